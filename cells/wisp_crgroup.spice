@@ -1,176 +1,304 @@
-* wisp_crgroup: one two-level charge-recycling group: the upper bit's data lines DU/DUB over
-* the lower bit's DL/DLB (bits 0 over 1, or 2 over 3), with the column power switches of its
-* upper bit's four columns. This is the core that is drawn.
-*   EQ   (CLK high): each pair shorted: upper to 3VDDA/4, lower to VDDA/4.
-*   EV   (CLK low):  data-steered chain VDDA - H1, L1 - H2, L2 - VSS. H1 is DU when XU = 1, else
-*        DUB; H2 is DL when XL = 1, else DLB. Pairs end at (VDDA, VDDA/2) and (VDDA/2, 0).
-*        The exchangers of the plan are folded into the chain: each EV switch is steered by
-*        the data (one device in series instead of two), so the charge path has half the
-*        resistance for the same gate area, and only the steering selects (static, data change
-*        only) and three EV gates move per write.
-*   FSDRV (full-swing write): lines precharged to VDDA by the mux; D pulled to 0 for a 0,
-*        DB for a 1, in both bits.
-*   COLF (write window): the selected upper column's VSSM floats (R6) and the selected lower
-*        column's VDDM floats: a lower cell that flips would otherwise feed VDDA through its
-*        pull-up and open access device into H2 for the whole wordline window and pump the
-*        stack's middle level up (design notes). Unselected columns keep their rails.
-* Ports: DU DUB DL DLB (data lines, VDDA domain), XU XL (data, VDD logic, held through the
-* write by the control latches), EQ EQB EV EVB FSDRV COLF (phases, VDD logic), CSEL0..3
-* (column address), VSSM0..3 (upper columns' VSSM), VDDM0..3 (lower columns' VDDM), VSL
-* (source line), VDDG (gate supply, VDD), VDDAL (line supply for the top switches, VDDA), VDDA
-* (column rails and n-well), VSS.
-* Sizes come from the switch sweep (docs/design-notes.md, R7) at ss -40 C, VDDA 1.30 V.
-.subckt wisp_crgroup DU DUB DL DLB XU XL EQ EQB EV EVB FSDRV COLF CSEL0 CSEL1 CSEL2 CSEL3
-+ VSSM0 VSSM1 VSSM2 VSSM3 VDDM0 VDDM1 VDDM2 VDDM3 VSL VDDG VDDAL VDDA VSS
+* wisp_crgroup: one two-level charge-recycling group, the drawn core: the upper bit's data lines
+* DU/DUB over the lower bit's DL/DLB (bits 0 over 1, or 2 over 3), with everything that acts on
+* them and on the bit lines of the group's 8 columns (the upper bit's 4 columns and the lower
+* bit's 4). Its write phases are made here, from CLK gated by the held mode (R27): only CLK and
+* static mode, address and data nets enter.
+*   EV   (CR window, CLK low):  data-steered chain VDDAL - H1, L1 - H2, L2 - VSS. H1 is DU when
+*        XU = 1, else DUB; H2 is DL when XL = 1, else DLB. The column's lines end at (VDDA, VDDA/2)
+*        and (VDDA/2, 0). Each switch's gate gets EV through static transmission gates set by the
+*        data, so a write moves only EV, EVB and the three steered gates.
+*   COLF (CR window and its tail): the written upper column's VSSM floats (R6) and the written
+*        lower column's VDDM floats (a flipping lower cell would otherwise pump the stack's middle
+*        level through its pull-up: design notes). Other columns keep their rails.
+*   EQ   (CLK high, after the window's tail): every column's pair is shorted on the bit lines
+*        themselves (R19): upper pairs meet at 3VDDA/4, lower at VDDA/4. The upper equalisers are
+*        PMOS whose common gate GK is pulled to 0 and then kicked below VSS by a MIM (R19, R28).
+*        Columns not written carry equal or write-end levels; shorting them costs no charge.
+*   FSDRV (FS window, CLK low): the full-swing write: D pulled to 0 for a 0, DB for a 1.
+*   Preset steps (from wisp_phases, one preset at a time, on every column): PD dumps the lower
+*        columns' lines to VSS, PL links each upper column's BBU (at VDDA) into its lower column's
+*        BL (at 0), PS holds EQ off until the link is done; the EQ then brings the pairs to
+*        3VDDA/4 and VDDA/4 (R18).
+*   TO  (self-timed limit from wisp_phases) closes both windows if CLK stays low.
+* Ports: CLK (clock, VDD logic); CRW FSWW (held mode: CR write, full-swing write); TO PS PD PL
+* (VDD logic from wisp_phases); XU XL (held data); CS0..3 (held one-hot column address); DU DUB
+* DL DLB (data lines, VDDA domain); BU/BBUk (upper columns' bit lines), BL/BBLk (lower columns');
+* VSSM0..3 (upper columns' VSSM), VDDM0..3 (lower columns' VDDM); VSL (source line); VDDK (logic
+* and gate supply, VDD); VDDAK (bootstrap driver supply, VDDA); VDDAL (top switches' line supply,
+* VDDA); VDDA (n-wells, VDDM switches); VSS.
+* Voltage ratings: GK swings from VDDAK to about -0.3 V. Every device on GK sees at most VDDA + 0.4
+* = 1.8 V between any two terminals: the equalisers' gate to n-well (VDDA), the restore PMOS's gate
+* (driven from VDDAK, never VDD) to drain, the pre-discharge NMOS's gate (0) to drain (GK).
+* Sizes: switch resistances from the switch sweep (doc/design-notes.md, R7) at ss -40 C.
+.subckt wisp_crgroup CLK CRW FSWW TO PS PD PL XU XL CS0 CS1 CS2 CS3 DU DUB DL DLB
++ BU0 BBU0 BU1 BBU1 BU2 BBU2 BU3 BBU3 BL0 BBL0 BL1 BBL1 BL2 BBL2 BL3 BBL3
++ VSSM0 VSSM1 VSSM2 VSSM3 VDDM0 VDDM1 VDDM2 VDDM3 VSL VDDK VDDAK VDDAL VDDA VSS
 *
-* ---- steering selects, static: they move only when the data change
-* xub, xlb: data complements (minimum inverters, 4 gate loads each)
-XIXU1 xub XU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIXU2 xub XU VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIXL1 xlb XL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIXL2 xlb XL VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* link selects, active low: lk_ab_b = NAND(upper select, lower select), one per middle link
-*   lk11: DUB-DL (XU=1, XL=1), lk10: DUB-DLB (XU=1, XL=0), lk01: DU-DL, lk00: DU-DLB
-XK11A lk11b XU k11 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK11B k11 XL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK11C lk11b XU VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK11D lk11b XL VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK10A lk10b XU k10 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK10B k10 xlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK10C lk10b XU VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK10D lk10b xlb VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK01A lk01b xub k01 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK01B k01 XL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK01C lk01b xub VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK01D lk01b XL VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK00A lk00b xub k00 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK00B k00 xlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK00C lk00b xub VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK00D lk00b xlb VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- mode and data complements (static in a burst): minimum inverters
+XICRN crwb CRW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XICRP crwb CRW VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIFSN fswb FSWW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIFSP fswb FSWW VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIXUN xub XU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIXUP xub XU VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIXLN xlb XL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIXLP xlb XL VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 *
-* ---- EV gate drivers: one gate stage each, so only the steered switch's gate moves per write
-* top switches (PMOS, active low): tpu = NAND(EV, XU) on DU, tpub = NAND(EV, xub) on DUB.
-* 0.42/0.84 um: 0.15 ns edges into the 2 um PMOS gate (about 4 fF); timing is not critical
-XTU1 tpu EV t1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTU2 t1 XU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTU3 tpu EV VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTU4 tpu XU VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTB1 tpub EV t2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTB2 t2 xub VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTB3 tpub EV VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTB4 tpub xub VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* link and bottom switches (NMOS, active high): g = NOR(EVB, select_b). Series PMOS 0.84 um
-* against the 0.42 um NMOS keeps the edges even into a 1 um NMOS gate (about 2 fF)
-XL11A g11 EVB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL11B g11 lk11b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL11C l11 EVB VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL11D g11 lk11b l11 VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL10A g10 EVB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL10B g10 lk10b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL10C l10 EVB VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL10D g10 lk10b l10 VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL01A g01 EVB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL01B g01 lk01b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL01C l01 EVB VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL01D g01 lk01b l01 VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL00A g00 EVB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL00B g00 lk00b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL00C l00 EVB VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL00D g00 lk00b l00 VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* bottom: L2 is DLB when XL = 1 (gate bl1 = NOR(EVB, xlb_b) = EV & XL), else DL
-XB1A bl1 EVB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XB1B bl1 xlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XB1C b1 EVB VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XB1D bl1 xlb b1 VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XB0A bl0 EVB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XB0B bl0 XL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XB0C b0 EVB VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XB0D bl0 XL b0 VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* ---- CR window: wcr = NOR3(CLK, crwb, TO), high while CLK is low in a CR write. The series
+* PMOS are 0.84 um so that its rise (which starts the window) is not the slowest edge
+XWN0 wcr CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XWN1 wcr crwb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XWN2 wcr TO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XWP0 w1 CLK VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XWP1 w2 crwb w1 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XWP2 wcr TO w2 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* gap chain: minimum inverters (R17: minimum length; each node is about 1.5 fF), two per tap
+XC1AN c1a wcr VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC1AP c1a wcr VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC1BN c1 c1a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC1BP c1 c1a VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC2AN c2a c1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC2AP c2a c1 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC2BN c2 c2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC2BP c2 c2a VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC3AN c3a c2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC3AP c3a c2 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC3BN c3 c3a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC3BP c3 c3a VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC4AN c4a c3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC4AP c4a c3 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC4BN c4 c4a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC4BP c4 c4a VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC5AN c5a c4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC5AP c5a c4 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC5BN c5 c5a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC5BP c5 c5a VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 *
-* ---- the chain
-* top: 2 um PMOS from VDDAL, 5 kohm at VDDA at ss/sf -40 C: with the mux PMOS in series,
-* tau = 1.7 ns on 170 fF, so H1 is within 10 mV of VDDA after the 6 ns window
+* ---- EV = c2 | c4: rises 4 inverters after the window opens and falls 8 after CLK rises, after
+* the wordline (WLEN falls within two gates of CLK rising, the word line about 0.2 ns later).
+* evb = NOR(c2, c4), EV = !evb. Each drives only static transmission gates' junctions and the
+* one gate steered through them: 0.84/1.68 um drivers give 0.1 ns edges into about 8 fF
+XEVBN evb c2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XEVBM evb c4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XEVBP evx c2 VDDK VDDK sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XEVBQ evb c4 evx VDDK sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XEVN ev evb VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XEVP ev evb VDDK VDDK sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+*
+* ---- steering: static transmission gates (minimum) pass EV (or EVB) to the steered gate; the
+* gate of a switch not chosen is held off by a minimum device set by the same data
+* top switches (PMOS, active low): tpu gets EVB when XU = 1, else is held at VDDK
+XTUN tpu XU evb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTUP tpu xub evb VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTUH tpu XU VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTBN tpub xub evb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTBP tpub XU evb VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTBH tpub xub VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* link gates, two levels: eu1 = EV when XU = 1 (L1 = DUB), eu0 = EV when XU = 0 (L1 = DU); then
+* g11 = eu1 when XL = 1 (H2 = DL), g10 = eu1 when XL = 0 (H2 = DLB), g01, g00 likewise
+XU1N eu1 XU ev VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU1P eu1 xub ev VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU1L eu1 xub VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU0N eu0 xub ev VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU0P eu0 XU ev VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU0L eu0 XU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG11N g11 XL eu1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG11P g11 xlb eu1 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG11L g11 xlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG10N g10 xlb eu1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG10P g10 XL eu1 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG10L g10 XL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG01N g01 XL eu0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG01P g01 xlb eu0 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG01L g01 xlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG00N g00 xlb eu0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG00P g00 XL eu0 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG00L g00 XL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* bottom gates: bg1 = EV when XL = 1 (L2 = DLB), bg0 = EV when XL = 0 (L2 = DL)
+XB1N bg1 XL ev VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB1P bg1 xlb ev VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB1L bg1 xlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB0N bg0 xlb ev VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB0P bg0 XL ev VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB0L bg0 XL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+*
+* ---- the chain (on the data lines; the mux joins them to the written column's bit lines)
+* top: 2 um PMOS from VDDAL, 4.5 kohm at VDDA at ss -40 C: H1 (bit line, data line and the mux's
+* PMOS half in series) settles within 10 mV of VDDA in about 2 ns of the 9 ns window
 XSTU DU tpu VDDAL VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSTB DUB tpub VDDAL VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* links: 1 um NMOS; they pass VDDA/4..3VDDA/4 and settle near VDDA/2, where a VDD-gated NMOS
-* is 2-4 kohm/um at every corner and the PMOS is off (switch sweep): NMOS alone serves
+* links: 1 um NMOS; they settle at VDDA/2, where a VDD-gated NMOS is 2-7 kohm um at every
+* corner (switch sweep): tau about 0.4 ns on the two lines in series
 XS11 DUB g11 DL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS10 DUB g10 DLB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS01 DU g01 DL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS00 DU g00 DLB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bottom: 1 um NMOS to VSS, about 1 kohm below VDDA/4
-XSB1 DLB bl1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSB0 DL bl0 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB1 DLB bg1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB0 DL bg0 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
-* ---- equalisers: the upper pair meets at 3VDDA/4, where both halves are weak at ss -40 C;
-* its level need not be exact (a residual step delta costs delta/2 of the next write's
-* differential), so a 1 um TG serves. The lower pair meets at VDDA/4: NMOS alone
-XEQN DU EQ DUB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XEQP DU EQB DUB VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XEQL DL EQ DLB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- preset steps, on each column's own lines (the mux's 1 um gates in series would make
+* each step several ns at ss, R28). The data lines follow through the mux, which ALL holds on.
+* dump: both lines of every lower column to VSS: 2 um NMOS, about 0.8 kohm at ss -40 C: tau
+* 0.1 ns on a bit line (140 fF), within 5 mV of VSS in the 0.6 ns step at tt (1 ns at ss)
+XPD0 BL0 PD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPDB0 BBL0 PD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD1 BL1 PD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPDB1 BBL1 PD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD2 BL2 PD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPDB2 BBL2 PD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD3 BL3 PD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPDB3 BBL3 PD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* link: in each column address, the upper column's BBU (at VDDA) into the lower column's BL (at
+* 0): 2 um NMOS, gate at VDD, about 1.5 kohm near VDDA/2 at ss: tau 0.1 ns on the two 140 fF
+* lines in series. Its twin BU - BBL is held off (gate at VSS): it gives BU and BBL the same
+* junction, so each pair stays matched
+XPL0 BBU0 PL BL0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPM0 BU0 VSS BBL0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPL1 BBU1 PL BL1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPM1 BU1 VSS BBL1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPL2 BBU2 PL BL2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPM2 BU2 VSS BBL2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPL3 BBU3 PL BL3 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPM3 BU3 VSS BBL3 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *
-* ---- full-swing drivers: FSDRV & !X pulls D, FSDRV & X pulls DB; 1 um NMOS discharge a
-* 170 fF line through the mux in about 1 ns
-XFI1 fsb FSDRV VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFI2 fsb FSDRV VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* fu0 = NOR(fsb, XU) = FSDRV & !XU: pull DU; fu1 = NOR(fsb, xub): pull DUB
-XFU0A fu0 fsb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFU0B fu0 XU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFU0C f1 fsb VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XFU0D fu0 XU f1 VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XFU1A fu1 fsb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFU1B fu1 xub VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFU1C f2 fsb VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XFU1D fu1 xub f2 VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XFL0A fl0 fsb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFL0B fl0 XL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFL0C f3 fsb VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XFL0D fl0 XL f3 VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XFL1A fl1 fsb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFL1B fl1 xlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFL1C f4 fsb VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XFL1D fl1 xlb f4 VDDG sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* ---- column power: COLF = wcr | c5 (on as the window opens, off 10 inverters after CLK rises,
+* after EV). Column k floats while COLF & CSk: vg_k = NAND(COLF, CSk) gates the 3 um NMOS VSSM
+* switch (one cell's read current, <= 60 uA, with <= 25 mV drop; restores the rail in 0.2 ns);
+* vp_k = !vg_k gates the 1 um PMOS VDDM switch (leakage and the rail's restore only)
+XCFN0 colfb wcr VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCFN1 colfb c5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCFP0 cf1 wcr VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XCFP1 colfb c5 cf1 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XCFIN colf colfb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCFIP colf colfb VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XV0A vg0 colf v0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV0B v0 CS0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV0C vg0 colf VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV0D vg0 CS0 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV0E vp0 vg0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV0F vp0 vg0 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV0S VSSM0 vg0 VSL VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XV0P VDDM0 vp0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XV1A vg1 colf v1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV1B v1 CS1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV1C vg1 colf VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV1D vg1 CS1 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV1E vp1 vg1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV1F vp1 vg1 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV1S VSSM1 vg1 VSL VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XV1P VDDM1 vp1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XV2A vg2 colf v2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV2B v2 CS2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV2C vg2 colf VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV2D vg2 CS2 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV2E vp2 vg2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV2F vp2 vg2 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV2S VSSM2 vg2 VSL VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XV2P VDDM2 vp2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XV3A vg3 colf v3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV3B v3 CS3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV3C vg3 colf VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV3D vg3 CS3 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV3E vp3 vg3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV3F vp3 vg3 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV3S VSSM3 vg3 VSL VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XV3P VDDM3 vp3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*
+* ---- column equalisers. EQ = CLK & CRW & !c5 & !PS: from after the window's tail (c5 falls 10
+* inverters after CLK rises, after EV) to CLK falling (2 gates, before EV rises 5 gates later),
+* held off during a preset's restore, dump and link (PS)
+XE1N0 e1 c5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XE1N1 e1 PS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XE1P0 e1x c5 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XE1P1 e1 PS e1x VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XEQN0 eqb CLK eq1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XEQN1 eq1 CRW eq2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XEQN2 eq2 e1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XEQP0 eqb CLK VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEQP1 eqb CRW VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEQP2 eqb e1 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEQIN eq eqb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEQIP eq eqb VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* rg = EQ in the VDDA domain (0 / VDDAK): gates the four lower equalisers (on) and the GK restore
+* PMOS (off). From VDDAK so that the restore PMOS's gate never exceeds VDDA + 0.4 V over GK
+XRGN rg eqb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRGP rg eqb VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* kick, timed by GK itself: gkl = !GK (VDDAK inverter, PMOS-strong so that it trips low, near
+* 0.4 V); kx = NAND(eq, gkl) falls once EQ is on and the pre-discharge has brought GK down, and
+* rises as soon as EQ goes off. GK swings -0.45..1.4 V: the sensing devices' gates see at most
+* VDDA + 0.45 V to their n-well or source
+XKSN gkl GK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKSP gkl GK VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XKXA kx eq kxa VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKXB kxa gkl VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKXC kx eq VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKXD kx gkl VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* GK: restore PMOS from VDDAK (on while EQ is off: GK = VDDA keeps the equalisers off with lines
+* at VDDA); pre-discharge: three series NMOS (EQ, kx, kx) pull GK to 0 at the start of EQ
+* (0.84 um: about 5 kohm in series, tau 60 ps on GK); once kx is low the two kx-gated devices,
+* L 0.3 um, share the 0.45 V that GK sits below VSS, so neither leaks GK back up
+XGKR GK rg VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGKA gka eq VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGKB gkb kx gka VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGKC GK kx gkb VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* bootstrap: 1.5 x 1.5 um MIM (5.4 fF; 4.3 fF at cap low, 6.8 fF at cap high) onto GK's about
+* 12 fF: kx falling by VDDA kicks GK from 0 to about -0.42 V (-0.37 V at ff, -0.47 V at ss,
+* where the switch is weakest); GK to the equalisers' n-well and to the restore PMOS's gate is
+* then at most 1.77 V. Bottom plate (c0) on the driven node kx
+XCB kx GK sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* upper equalisers: PMOS 1.5 um, gate GK (about -0.3 V: |Vgs| 1.3 V at 3VDDA/4, against 1.0 V
+* at ss -40 C unkicked): about 1 ns to 1 % on a bit-line pair; n-well at VDDA
+XQU0 BU0 GK BBU0 VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XQU1 BU1 GK BBU1 VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XQU2 BU2 GK BBU2 VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XQU3 BU3 GK BBU3 VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* lower equalisers: NMOS 0.42 um at VDDA/4 with a VDDA gate (Vgs about 1.0 V): about 3 kohm,
+* tau 0.2 ns
+XQL0 BL0 rg BBL0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQL1 BL1 rg BBL1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQL2 BL2 rg BBL2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQL3 BL3 rg BBL3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+*
+* ---- full-swing write: FS window wfs = NOR3(CLK, fswb, TO), delayed by 3 inverter pairs so
+* that the selected column's precharge (ACC from wisp_phases) is off first; FSDRV & !XU pulls
+* DU, FSDRV & XU pulls DUB, likewise DL/DLB. Drivers 1 um NMOS: an ordinary SRAM's write
+* driver for one column (150 fF through the mux in about 1 ns)
+XFWN0 wfs CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFWN1 wfs fswb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFWN2 wfs TO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFWP0 f1 CLK VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFWP1 f2 fswb f1 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFWP2 wfs TO f2 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF1AN f1a wfs VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF1AP f1a wfs VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF1BN f1b f1a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF1BP f1b f1a VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF2AN f2a f1b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF2AP f2a f1b VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF2BN f2b f2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF2BP f2b f2a VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF3AN fsdb f2b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF3AP fsdb f2b VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* fu0 = NOR(fsdb, XU) = FSDRV & !XU pulls DU; fu1 = NOR(fsdb, xub) pulls DUB; fl0, fl1 likewise
+XFU0A fu0 fsdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFU0B fu0 XU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFU0C fx1 fsdb VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFU0D fu0 XU fx1 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFU1A fu1 fsdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFU1B fu1 xub VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFU1C fx2 fsdb VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFU1D fu1 xub fx2 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFL0A fl0 fsdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFL0B fl0 XL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFL0C fx3 fsdb VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFL0D fl0 XL fx3 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFL1A fl1 fsdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFL1B fl1 xlb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFL1C fx4 fsdb VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFL1D fl1 xlb fx4 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XFDU DU fu0 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFDUB DUB fu1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFDL DL fl0 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFDLB DLB fl1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-*
-* ---- column power: while COLF is high the selected upper column's VSSM and the selected
-* lower column's VDDM float. cg = NAND(COLF, CSELk) gates the NMOS VSSM switch: 3 um carries
-* one cell's read current (<= 60 uA) with <= 25 mV drop and restores the rail in 0.2 ns after
-* the write. cgb = !cg gates the 1 um PMOS VDDM switch, which carries only leakage and the
-* rail's restore (20 fF through 5 kohm: 0.1 ns)
-XC0A cg0 COLF c0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC0B c0 CSEL0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC0C cg0 COLF VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC0D cg0 CSEL0 VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC0S VSSM0 cg0 VSL VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XC1A cg1 COLF c1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC1B c1 CSEL1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC1C cg1 COLF VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC1D cg1 CSEL1 VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC1S VSSM1 cg1 VSL VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XC2A cg2 COLF c2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC2B c2 CSEL2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC2C cg2 COLF VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC2D cg2 CSEL2 VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC2S VSSM2 cg2 VSL VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XC3A cg3 COLF c3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC3B c3 CSEL3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC3C cg3 COLF VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC3D cg3 CSEL3 VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC3S VSSM3 cg3 VSL VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-XC0E cgb0 cg0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC0F cgb0 cg0 VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC0P VDDM0 cgb0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC1E cgb1 cg1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC1F cgb1 cg1 VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC1P VDDM1 cgb1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC2E cgb2 cg2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC2F cgb2 cg2 VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC2P VDDM2 cgb2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC3E cgb3 cg3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC3F cgb3 cg3 VDDG VDDG sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC3P VDDM3 cgb3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends wisp_crgroup

@@ -1,0 +1,36 @@
+* core_energy: write energy of the charge-recycling group on the one-word slice (column address 0,
+* netlist/wisp_coreslice.spice), its control's outputs driven as wisp_ctrl drives them
+* (benches/stim/core_energy.spice), every supply class from its own source.
+.include netlist/wisp_array.spice
+.include netlist/wisp_coreslice.spice
+.include benches/stim/core_energy.spice
+vdd vdd 0 {vdd}
+vddp vddp 0 {vdd}
+vddw vddw 0 {vdd}
+vddg vddg 0 {vdd}
+vddk vddk 0 {vdd}
+vddak vddak 0 {vdda}
+vdda vdda 0 {vdda}
+vddal vddal 0 {vdda}
+vddap vddap 0 {vdda}
+vddar vddar 0 {vdda}
+ib vdd ibias 0
+vlo lo 0 0
+xdut clk ra0 ra1 ra2 ra3 csel0 csel1 csel2 csel3 xd0 xd1 xd2 xd3 crw fsww preset firstr wsel tq
++ q0 q1 q2 q3 lo lo lo lo ibias vdd vddp vddw vddg vddk vddak vdda vddal vddap vddar 0 wisp_coreslice
+xf0 clk q0 0 0 vdd vdd f0 sky130_fd_sc_hd__dfxtp_1
+xf1 clk q1 0 0 vdd vdd f1 sky130_fd_sc_hd__dfxtp_1
+xf2 clk q2 0 0 vdd vdd f2 sky130_fd_sc_hd__dfxtp_1
+xf3 clk q3 0 0 vdd vdd f3 sky130_fd_sc_hd__dfxtp_1
+.control
+set num_threads=1
+option method=gear
+save v(clk) v(f0) v(f1) v(f2) v(f3) v(xdut.d0) v(xdut.db0) v(xdut.d1) v(xdut.db1) v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1)
++ v(xdut.xcr0.gk) v(xdut.xcr0.ev) v(xdut.xcr0.colf) v(xdut.wlen) v(xdut.hold) v(xdut.sae) v(xdut.ps) v(xdut.pd) v(xdut.pl) v(xdut.pw) v(xdut.all) v(xdut.pch)
++ v(xdut.lwl1_0) v(xdut.lwl2_0) v(xdut.xarr0.x1_0.q) v(xdut.xarr0.x1_0.qb) v(xdut.xarr0.x1_1.q) v(xdut.xarr0.x1_1.qb) v(xdut.vssm0) v(xdut.vddm1)
++ v(xdut.bl4) v(xdut.blb4) v(xdut.bl5) v(xdut.blb5)
++ i(vddp) i(vddw) i(vddg) i(vddk) i(vddak) i(vdda) i(vddal) i(vddap) i(vddar)
+tran 0.1n 882n 0 1n
+write core_energy.raw
+.endc
+.end
