@@ -6,6 +6,9 @@
 #                                   gate-level netlist; the bench against planted mutants
 #                                   (each must fail); the SPICE converter's tests
 #   make -f rtl/rules.mk rtl-figures both benches' figures, for a sign-off command bench
+#   make -f rtl/rules.mk rtl-timing  clock-to-output delays on the kit's transistors at tt
+#                                   27 C 1.8 V, ss -40 C 1.71 V and ss 85 C 1.71 V (three
+#                                   ngspice runs, one after another, about 4 minutes each)
 # Needs PDK_ROOT, yosys, iverilog/vvp, verilator, python3. A missing kit file fails the build.
 
 RTL_KIT      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -22,7 +25,7 @@ RTL_IVERILOG ?= iverilog -g2012
 RTL_VVP      ?= vvp -n
 RTL_TB       := tests/rtl/tb_wisp_ctrl.sv
 
-.PHONY: rtl rtl-test rtl-lint rtl-bench rtl-bench-gl rtl-figures rtl-mutants rtl-converter-test rtl-clean
+.PHONY: rtl rtl-test rtl-lint rtl-bench rtl-bench-gl rtl-figures rtl-mutants rtl-converter-test rtl-timing rtl-clean
 
 rtl: $(RTL_OUT)/wisp_ctrl.spice
 
@@ -42,7 +45,7 @@ $(RTL_OUT)/wisp_ctrl.spice: $(RTL_OUT)/wisp_ctrl.json rtl/spice_netlist.py $(RTL
 
 rtl-test: rtl-lint rtl-bench rtl-bench-gl rtl-mutants rtl-converter-test
 
-# two modules in one file (the output stage lives with its only user): DECLFILENAME off
+# two modules in one file (the clock gate lives with its only user): DECLFILENAME off
 rtl-lint:
 	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module wisp_ctrl rtl/wisp_ctrl.sv
 
@@ -74,15 +77,21 @@ rtl-figures: $(RTL_SIM)/tb_rtl.vvp $(RTL_SIM)/tb_gl.vvp
 	done
 
 # The bench against copies of the RTL with one slip each; every one must fail it.
-#   noreset: d_q left out of the reset (XD unknown after reset: unknown_outputs > 0)
-#   nohold:  the output latches always transparent
-#   agelate: AGE selected by the registered, not the incoming, column address
+#   noreset: crmode left out of the reset (WSEL unknown after reset: unknown_outputs > 0)
+#   nomask:  the hold latches reset by RSTB instead of the first-access flag, so the
+#            registers without reset reach RA, XD, CRW... (unknown_outputs > 0)
+#   nohold:  the hold latches always transparent
+#   tqwrite: TQ toggles on writes too
+#   colmap:  the column address taken from ADDR[1:0], the row from ADDR[5:2]
+RTL_MUTANTS := noreset nomask nohold tqwrite colmap
 rtl-mutants: $(RTL_TB) rtl/wisp_ctrl.sv
 	mkdir -p $(RTL_MUT)
-	sed "/d_q      <= '0;/d" rtl/wisp_ctrl.sv > $(RTL_MUT)/noreset.sv
+	sed "/crmode   <= 1'b0;/d" rtl/wisp_ctrl.sv > $(RTL_MUT)/noreset.sv
+	sed 's/if (!v_q)       held = /if (!RSTB)      held = /' rtl/wisp_ctrl.sv > $(RTL_MUT)/nomask.sv
 	sed 's/else if (!HOLD) held = nxt;/else held = nxt;/' rtl/wisp_ctrl.sv > $(RTL_MUT)/nohold.sv
-	sed 's/AGE\[ADDR\[1:0\]\]/AGE[a_q[1:0]]/' rtl/wisp_ctrl.sv > $(RTL_MUT)/agelate.sv
-	@for m in noreset nohold agelate; do \
+	sed 's/tq_q <= tq_q ^ (WEB \&\& !SLEEP);/tq_q <= tq_q ^ !SLEEP;/' rtl/wisp_ctrl.sv > $(RTL_MUT)/tqwrite.sv
+	sed 's/a_q\[5:4\], a_q\[3:0\]}/a_q[1:0], a_q[5:2]}/' rtl/wisp_ctrl.sv > $(RTL_MUT)/colmap.sv
+	@for m in $(RTL_MUTANTS); do \
 	  if cmp -s rtl/wisp_ctrl.sv $(RTL_MUT)/$$m.sv; then echo "mutant $$m: the edit did not apply" >&2; exit 1; fi; \
 	  $(RTL_IVERILOG) -o $(RTL_MUT)/$$m.vvp $(RTL_TB) $(RTL_MUT)/$$m.sv || exit 1; \
 	  if $(RTL_VVP) $(RTL_MUT)/$$m.vvp > $(RTL_MUT)/$$m.log 2>&1; then \
@@ -91,9 +100,15 @@ rtl-mutants: $(RTL_TB) rtl/wisp_ctrl.sv
 	  echo "mutant $$m: caught, $$(sed -n 's/^failures = //p' $(RTL_MUT)/$$m.log) failures, $$(sed -n 's/^unknown_outputs = //p' $(RTL_MUT)/$$m.log) unknown outputs"; \
 	done
 	grep -q '^unknown_outputs = [1-9]' $(RTL_MUT)/noreset.log
+	grep -q '^unknown_outputs = [1-9]' $(RTL_MUT)/nomask.log
 
 rtl-converter-test: $(RTL_OUT)/wisp_ctrl.spice
 	$(RTL_PYTHON) -m unittest discover -s tests/rtl -p 'test_*.py'
+
+rtl-timing: $(RTL_OUT)/wisp_ctrl.spice
+	$(RTL_PYTHON) tests/rtl/ctrl_timing.py tt 27 1.8
+	$(RTL_PYTHON) tests/rtl/ctrl_timing.py ss -40 1.71
+	$(RTL_PYTHON) tests/rtl/ctrl_timing.py ss 85 1.71
 
 rtl-clean:
 	rm -rf $(RTL_OUT)

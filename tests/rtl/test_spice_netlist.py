@@ -94,6 +94,9 @@ class Converter(unittest.TestCase):
         self.assertIn("X0_inv_1 A VSS VSS VDD VDD mid sky130_fd_sc_hd__inv_1", lines)
         self.assertIn("X2_nand2_1 B0 B1 VSS VSS VDD VDD Y1 sky130_fd_sc_hd__nand2_1", lines)
         self.assertEqual(lines[-1], ".ends t")
+        # transistors: two inv_1 (2 each) and a nand2_1 (4), from the kit's subcircuits
+        self.assertTrue(lines[1].startswith("* Kit cells only: 3 instances, 8 transistors "),
+                        lines[1])
 
     def test_unknown_cell(self):
         rc, text, err = run(mutate(lambda m: m["cells"]["u_out"].update(
@@ -197,8 +200,8 @@ class Generated(unittest.TestCase):
         with open(path) as f:
             text = f.read().replace("\n+", "")
         want = ("CLK CSB WEB FSW SLEEP RSTB ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 "
-                "DIN3 AGE0 AGE1 AGE2 AGE3 HOLD RA0 RA1 RA2 RA3 CSEL0 CSEL1 CSEL2 CSEL3 XD0 XD1 "
-                "XD2 XD3 CS WE FSWQ PRESET FIRSTR WSEL TQ VDD VSS")
+                "DIN3 AGED HOLD RA0 RA1 RA2 RA3 CSEL0 CSEL1 CSEL2 CSEL3 XD0 XD1 "
+                "XD2 XD3 CRW FSWW PRESET FIRSTR WSEL TQ VDD VSS")
         line = [l for l in text.splitlines() if l.startswith(".subckt")]
         self.assertEqual(len(line), 1)
         self.assertEqual(line[0], ".subckt wisp_ctrl " + want)
@@ -207,23 +210,32 @@ class Generated(unittest.TestCase):
             if l.startswith("X"):
                 self.assertTrue(l.split()[-1].startswith("sky130_fd_sc_hd__"), l)
 
-    def test_outputs_buffered(self):
-        """Each output is the X pin of one kit buffer of buf_4 strength or more, and
-        appears nowhere else inside the subcircuit."""
+    def test_outputs_unbuffered(self):
+        """Each output is the output pin of one kit latch, register or decode gate (no
+        buffer: the loads are 10-25 fF), of drive _1 or _2, and appears on no other output
+        pin inside the subcircuit."""
         path = os.path.join(ROOT, "build", "rtl", "wisp_ctrl.spice")
         self.assertTrue(os.path.exists(path), f"{path} is missing: make -f rtl/rules.mk rtl")
         with open(path) as f:
             insts = [l.split() for l in f if l.startswith("X")]
+        sys.path.insert(0, os.path.dirname(TOOL))
+        import spice_netlist
+        kit = spice_netlist.read_kit_subckts(KIT)
+        self.assertFalse([w for w in insts if "__buf_" in w[-1] or "__clkbuf_" in w[-1]],
+                         "a buffer in the control logic")
         outputs = ([f"RA{i}" for i in range(4)] + [f"CSEL{i}" for i in range(4)]
-                   + [f"XD{i}" for i in range(4)] + ["CS", "WE", "FSWQ", "PRESET", "FIRSTR", "WSEL"])
-        strong = {f"sky130_fd_sc_hd__buf_{n}" for n in (4, 6, 8, 12, 16)}
+                   + [f"XD{i}" for i in range(4)]
+                   + ["CRW", "FSWW", "PRESET", "FIRSTR", "WSEL", "TQ"])
         for o in outputs:
-            users = [w for w in insts if o in w[1:-1]]
-            self.assertEqual(len(users), 1, f"{o}: on {len(users)} instances")
-            w = users[0]
-            self.assertIn(w[-1], strong, f"{o} is driven by {w[-1]}")
-            # buf_N pins: A VGND VNB VPB VPWR X
-            self.assertEqual(w[6], o, f"{o} is not the buffer's X pin: {' '.join(w)}")
+            drivers = []
+            for w in insts:
+                pins = kit[w[-1]]
+                for pin, node in zip(pins, w[1:-1]):
+                    if node == o and pin in ("Q", "Q_N", "X", "Y", "GCLK"):
+                        drivers.append(w)
+            self.assertEqual(len(drivers), 1, f"{o}: {len(drivers)} drivers")
+            cell = drivers[0][-1]
+            self.assertRegex(cell, r"_[12]$", f"{o} is driven by {cell}")
 
 
 if __name__ == "__main__":
