@@ -8,6 +8,9 @@
 #   make check      all of the above, then the open items (signoff/pending): what CI runs
 #   make pattern    the main job: the pattern write/read at typical, with the write-energy
 #                   ratio (two benches at tt, through signoff sim)
+#   make droop-rate outside CI: how fast parked bit lines move (one array quarter), at every
+#                   corner; figures in build/droop-rate/CORNER.log (recorded in doc/)
+#   make age        outside CI: the age timer wisp_age alone, at every corner
 .DEFAULT_GOAL := all
 PYTHON ?= python3
 # signoff's parallel runs: one a core, but no more than memory holds. A whole-macro deck
@@ -19,7 +22,7 @@ JOBS     ?= $(shell echo $$(( $(CORES) < $(MEM_JOBS) ? $(CORES) : $(MEM_JOBS) ))
 
 include rtl/rules.mk
 
-.PHONY: all netlists stimuli test regen-check signoff check pattern clean
+.PHONY: all netlists stimuli test regen-check signoff check pattern droop-rate age clean
 
 all: rtl netlists stimuli
 
@@ -56,6 +59,26 @@ check: test signoff
 
 pattern: all
 	signoff sim signoff/wisp.toml rw_pattern write_energy --corner tt
+
+# one ngspice run at a time (droop_rate: the quarter's 400 kit transistors and four column
+# muxes' 336, about 0.54 GB at the 0.73 MB a transistor of the design notes); each corner
+# keeps its log, and a run that fails stops the target
+AGE_CORNERS := ff tt ss sf fs
+droop-rate: netlists
+	mkdir -p build/droop-rate
+	@set -e; for c in $(AGE_CORNERS); do \
+	  log=build/droop-rate/$$c.log; \
+	  signoff sim signoff/wisp.toml droop_rate --corner $$c -j 1 --out build/droop-rate/sim-$$c \
+	    > $$log 2>&1 || { cat $$log; exit 1; }; cat $$log; \
+	done
+
+age:
+	mkdir -p build/age
+	@set -e; for c in $(AGE_CORNERS); do \
+	  log=build/age/$$c.log; \
+	  signoff sim signoff/wisp.toml age --corner $$c -j 1 --out build/age/sim-$$c \
+	    > $$log 2>&1 || { cat $$log; exit 1; }; cat $$log; \
+	done
 
 clean:
 	rm -rf build
