@@ -71,7 +71,8 @@ def write_png(mvg, name):
     mvg_path = ROOT / "build" / (name + ".mvg")
     mvg_path.parent.mkdir(exist_ok=True)
     mvg_path.write_text(mvg)
-    subprocess.run(["convert", "-font", "DejaVu-Sans", f"mvg:{mvg_path}", str(ROOT / "doc" / (name + ".png"))],
+    subprocess.run(["convert", "-font", "DejaVu-Sans", f"mvg:{mvg_path}", "+dither", "-colors", "48",
+                    str(ROOT / "doc" / (name + ".png"))],
                    check=True)
 
 
