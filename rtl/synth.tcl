@@ -18,9 +18,9 @@ read_liberty -lib $lib
 read_verilog -sv rtl/wisp_ctrl.sv
 hierarchy -check -top wisp_ctrl
 
-# The clock gate -> the kit's dlclkp_1 (latch open while CLK is low, then AND), before
+# The clock gate -> the kit's dlclkp_2 (latch open while CLK is low, then AND), before
 # flattening dissolves it: one cell instead of a load multiplexer on every access register.
-chtype -map wisp_cgate sky130_fd_sc_hd__dlclkp_1 t:wisp_cgate
+chtype -map wisp_cgate sky130_fd_sc_hd__dlclkp_2 t:wisp_cgate
 
 synth -top wisp_ctrl -flatten
 # flip-flops (async reset: dfrtp) and latches (reset latch) onto kit cells

@@ -90,7 +90,7 @@
 `default_nettype none
 
 // Clock gate: a plain latch and AND in RTL (the latch open while CLK is low, so GCLK
-// carries only whole pulses); synthesis turns each instance into the kit's dlclkp_1 (same
+// carries only whole pulses); synthesis turns each instance into the kit's dlclkp_2 (same
 // pin names: CLK, GATE, GCLK).
 module wisp_cgate (
   input  logic CLK, GATE,
