@@ -1,6 +1,11 @@
 * core_energy: write energy of the charge-recycling group on the one-word slice (column address 0,
-* netlist/wisp_coreslice.spice), its control's outputs driven as wisp_ctrl drives them
-* (benches/stim/core_energy.spice), every supply class from its own source.
+* netlist/wisp_coreslice.spice: both CR groups, the muxes, the array quarter with idle loads for
+* the other column addresses, phases, row decoder, word drivers, preset string, sense
+* amplifiers), its control's outputs driven as wisp_ctrl drives them (benches/stimulus.py,
+* core_energy), every supply class from its own source. The same passes as write_energy:
+* eight CR writes after a preset and eight full-swing writes of the same words, every cell
+* flipping. In signoff/wisp_core.toml the CR group is its extracted layout.
+* benches/write_energy.py core_energy prints the energies, their split and ratio_pct.
 .include netlist/wisp_array.spice
 .include netlist/wisp_coreslice.spice
 .include benches/stim/core_energy.spice
@@ -25,12 +30,10 @@ xf3 clk q3 0 0 vdd vdd f3 sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 option method=gear
-save v(clk) v(f0) v(f1) v(f2) v(f3) v(xdut.d0) v(xdut.db0) v(xdut.d1) v(xdut.db1) v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1)
-+ v(xdut.xcr0.gk) v(xdut.xcr0.ev) v(xdut.xcr0.colf) v(xdut.wlen) v(xdut.hold) v(xdut.sae) v(xdut.ps) v(xdut.pd) v(xdut.pl) v(xdut.pw) v(xdut.all) v(xdut.pch)
-+ v(xdut.lwl1_0) v(xdut.lwl2_0) v(xdut.xarr0.x1_0.q) v(xdut.xarr0.x1_0.qb) v(xdut.xarr0.x1_1.q) v(xdut.xarr0.x1_1.qb) v(xdut.vssm0) v(xdut.vddm1)
-+ v(xdut.bl4) v(xdut.blb4) v(xdut.bl5) v(xdut.blb5)
-+ i(vddp) i(vddw) i(vddg) i(vddk) i(vddak) i(vdda) i(vddal) i(vddap) i(vddar)
-tran 0.1n 882n 0 1n
-write core_energy.raw
+save v(clk) v(f0) v(f1) v(f2) v(f3)
++ v(vdd) v(vddp) v(vddw) v(vddg) v(vddk) v(vddak) v(vdda) v(vddal) v(vddap) v(vddar)
++ i(vdd) i(vddp) i(vddw) i(vddg) i(vddk) i(vddak) i(vdda) i(vddal) i(vddap) i(vddar)
+tran 0.1n 862n 0 1n
+write core_energy.raw v(clk) v(f0) v(f1) v(f2) v(f3) v(vdd) v(vddp) v(vddw) v(vddg) v(vddk) v(vddak) v(vdda) v(vddal) v(vddap) v(vddar) i(vdd) i(vddp) i(vddw) i(vddg) i(vddk) i(vddak) i(vdda) i(vddal) i(vddap) i(vddar)
 .endc
 .end

@@ -144,7 +144,7 @@ def sequence(ops, trim=0):
 
 CTRL_OUT = ["ra0", "ra1", "ra2", "ra3", "csel0", "csel1", "csel2", "csel3", "xd0", "xd1", "xd2",
             "xd3", "crw", "fsww", "preset", "firstr", "wsel", "tq"]
-HELD_AFTER_WRITE = 1.0   # ns after CLK rises: the hold latches open after the last window (tt)
+HELD_AFTER_WRITE = 1.1   # ns after CLK rises: HOLD falls about 0.85 ns after it (tt), the latch follows
 HELD = 0.6               # ns: register and open latch
 UNHELD = 0.5             # ns: register alone (FIRSTR, WSEL)
 
@@ -223,11 +223,13 @@ def ctrl_sequence(ops):
 # ---------------------------------------------------------------- the benches' sequences
 def rw_pattern():
     """Checkerboard, then its inverse, on 16 words: row r at column address r // 4, so every
-    row and column address is written and each column holds rows of both data. Each burst
-    of CR writes is followed by reads of all 16 words; the first read of each column meets
-    lines parked by a write of the opposite data (R3). Then a write followed by a read of
-    another word of the same row holding the opposite data (the next address must not reach
-    the array before the write's wordline is off)."""
+    row and column address is written and each column holds rows of both data; with row =
+    ADDR[3:0] each burst walks down a column and moves the mux every fourth write. Each burst
+    of CR writes is followed by reads of all 16 words, across column addresses (the first read
+    restores every line, R3). Then read/write turns across column addresses (R24): a CR write,
+    a read of another column address, a CR write to the first column again (a preset), reads
+    of both words; and a write followed by a read of another word of the same row holding the
+    opposite data (the next address must not reach the array while the write's wordline is on)."""
     ops = [("RST",), ("I",)]
     words = [(r, r // 4) for r in range(16)]
     for inv in (0, 1):
@@ -235,7 +237,8 @@ def rw_pattern():
             ops.append(("W", r, c, checkerboard(r) ^ (0b1111 * inv)))
         for r, c in words:
             ops.append(("R", r, c))
-    # same-row write then read of the opposite word
+    ops += [("W", 5, 1, 0b0110), ("R", 9, 2, "turn"), ("W", 6, 1, 0b1001), ("R", 5, 1, "turn"),
+            ("R", 6, 1, "turn")]
     ops += [("W", 2, 1, 0b0110), ("W", 2, 0, 0b1001), ("R", 2, 1, "same_row"),
             ("W", 9, 3, 0b1100), ("W", 9, 2, 0b0011), ("R", 9, 3, "same_row")]
     return ops
@@ -254,22 +257,41 @@ def clock_stop():
     return ops
 
 
-ENERGY_WORDS = [(1, 1, 0b0101), (1, 2, 0b1010), (1, 3, 0b0011), (2, 0, 0b1100),
-                (2, 1, 0b0110), (2, 2, 0b1001), (2, 3, 0b1111), (3, 0, 0b0000)]
+# Energy sequences. Words of a burst: rows 1-8 of column address 0 (consecutive addresses, R16),
+# data alternating so that every cell of every written word flips in each pass; words of the
+# burst whose column address changes every write (printed beside, R16).
+BURST = [(r, 0, 0b0101 if r % 2 else 0b1010) for r in range(1, 9)]
+BURST_X = [(r, (r - 1) % 4, 0b0011 if r % 2 else 0b1100) for r in range(1, 9)]
+
+
+def energy_passes(words, tag):
+    """One CR pass and one full-swing pass over `words`, each a write 0 (the CR one with its
+    preset) and eight writes labelled with the pass (CR: tag, full swing: tag + 'f'), every
+    cell flipping; the CR pass is followed by the first read after it (label 'restore' for
+    the burst in one column) and a steady read. The words must hold their data on entry."""
+    r0, c0 = words[0][0], words[0][1]
+    ops = [("R", r0, c0, "steady_" + tag), ("W", 0, c0, 0b1010, tag + "0")]
+    ops += [("W", r, c, d ^ 0b1111, tag) for r, c, d in words]
+    ops += [("I",), ("R", r0, c0, "restore_" + tag), ("R", r0, c0, "steady2_" + tag)]
+    ops += [("F", 0, c0, 0b0101, tag + "f0")]
+    ops += [("F", r, c, d, tag + "f") for r, c, d in words]
+    ops += [("I",), ("R", r0, c0, "check_" + tag)]
+    return ops
 
 
 def write_energy():
-    """From read mode: a CR write with preset (write 0), eight CR writes to consecutive
-    addresses with changing data (writes 1-8), an idle cycle, the first read after them
-    (which restores the lines), then a full-swing write 0 and the same eight writes with
-    FSW high, an idle cycle and a read. Write 0 of each kind makes the cycles of writes 1-8
-    alike: each window [edge of write 1, edge after write 8] holds eight writes' phases and
-    eight restore tails (write 0's to write 7's)."""
-    ops = [("RST",), ("I",), ("R", 0, 0), ("W", 0, 0, 0b1010)]
-    ops += [("W", r, c, d) for r, c, d in ENERGY_WORDS]
-    ops += [("I",), ("R", 1, 1, "restore"), ("I",), ("F", 0, 0, 0b1010)]
-    ops += [("F", r, c, d) for r, c, d in ENERGY_WORDS]
-    ops += [("I",), ("R", 1, 1, "check")]
+    """The write-energy sequence: the words set by full-swing writes, then for the burst in
+    one column and for the burst across column addresses: a read, a CR write with preset
+    (write 0), eight CR writes flipping every cell, an idle cycle, the first read after them
+    (which restores the lines) and a steady read, then a full-swing write 0 and the same
+    eight words written back with full-swing writes, an idle cycle and a read. Windows: from
+    the rising edge of write 1 to the edge after write 8 of each pass (eight writes' phases
+    and eight restore tails, the first from write 0)."""
+    ops = [("RST",), ("I",)]
+    ops += [("F", r, c, d) for r, c, d in BURST]
+    ops += [("F", r, c, d) for r, c, d in BURST_X if c != 0]
+    ops += energy_passes(BURST, "cr")
+    ops += energy_passes(BURST_X, "crx")
     return ops
 
 
@@ -323,22 +345,14 @@ def cell_write():
             ("W", 3, 0, 0b0101), ("W", 12, 0, 0b1010), ("I",), ("R", 3, 0), ("R", 12, 0)]
 
 
-CORE_WORDS = [(r, 0b0101 if r % 2 == 0 else 0b1010) for r in range(1, 9)]
-
-
 def core_energy():
-    """For benches/core_energy.sp (one-word slice without its control, column address 0): from
-    read mode, the words of rows 1-8 written with the opposite data (CR), read back, then a CR
-    write with preset (row 0) and eight CR writes to rows 1-8 with every cell flipping, an idle
-    cycle and the first read after them (the lines' restore), then a full-swing write 0 and the
-    same eight words full-swing back to the first data, an idle cycle, and reads of all eight."""
-    ops = [("RST",), ("I",), ("R", 0, 0)]
-    ops += [("W", r, 0, d ^ 0b1111) for r, d in CORE_WORDS]
-    ops += [("R", r, 0) for r, _ in CORE_WORDS[:2]]
-    ops += [("W", 0, 0, 0b1010)] + [("W", r, 0, d) for r, d in CORE_WORDS]
-    ops += [("I",), ("R", 1, 0, "restore"), ("I",), ("F", 0, 0, 0b0101)]
-    ops += [("F", r, 0, d ^ 0b1111) for r, d in CORE_WORDS]
-    ops += [("I",)] + [("R", r, 0, "check") for r, _ in CORE_WORDS]
+    """For benches/core_energy.sp (the one-word slice without its control, column address 0):
+    the burst words set by full-swing writes, then the burst's CR and full-swing passes as in
+    write_energy (energy_passes), and reads of every word."""
+    ops = [("RST",), ("I",)]
+    ops += [("F", r, c, d) for r, c, d in BURST]
+    ops += energy_passes(BURST, "cr")
+    ops += [("R", r, c, "check") for r, c, _ in BURST] + [("I",)]
     return ops
 
 

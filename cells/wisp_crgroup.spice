@@ -3,7 +3,7 @@
 * them and on the bit lines of the group's 8 columns (the upper bit's 4 columns and the lower
 * bit's 4). Its write phases are made here, from CLK gated by the held mode (R27): only CLK and
 * static mode, address and data nets enter.
-*   EV   (CR window, CLK low):  data-steered chain VDDAL - H1, L1 - H2, L2 - VSS. H1 is DU when
+*   EV   (CR window, CLK low, both edges about 0.5 ns late):  data-steered chain VDDAL - H1, L1 - H2, L2 - VSS. H1 is DU when
 *        XU = 1, else DUB; H2 is DL when XL = 1, else DLB. The column's lines end at (VDDA, VDDA/2)
 *        and (VDDA/2, 0). Each switch's gate gets EV through static transmission gates set by the
 *        data, so a write moves only EV, EVB and the three steered gates.
@@ -52,38 +52,30 @@ XWN2 wcr TO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1
 XWP0 w1 CLK VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XWP1 w2 crwb w1 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XWP2 wcr TO w2 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* gap chain: minimum inverters (R17: minimum length; each node is about 1.5 fF), two per tap
-XC1AN c1a wcr VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC1AP c1a wcr VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC1BN c1 c1a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC1BP c1 c1a VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC2AN c2a c1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC2AP c2a c1 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC2BN c2 c2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC2BP c2 c2a VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC3AN c3a c2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC3AP c3a c2 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC3BN c3 c3a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC3BP c3 c3a VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC4AN c4a c3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC4AP c4a c3 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC4BN c4 c4a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC4BP c4 c4a VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC5AN c5a c4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC5AP c5a c4 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC5BN c5 c5a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC5BP c5 c5a VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* d1 = wcr delayed on both edges by about 0.5 ns at tt: two starved inverters (minimum devices;
+* the input drives one gate of each, the other two series devices of each stack are held on),
+* R17: minimum-length stages with few toggling nodes, in place of a chain of ten inverters
+XDAN1 da wcr da1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDAN2 da1 VDDK da2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDAN3 da2 VDDK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDAP1 da wcr da3 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDAP2 da3 VSS da4 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDAP3 da4 VSS VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDBN1 d1 da db1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDBN2 db1 VDDK db2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDBN3 db2 VDDK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDBP1 d1 da db3 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDBP2 db3 VSS db4 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDBP3 db4 VSS VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 *
-* ---- EV = c2 | c4: rises 4 inverters after the window opens and falls 8 after CLK rises, after
-* the wordline (WLEN falls within two gates of CLK rising, the word line about 0.2 ns later).
-* evb = NOR(c2, c4), EV = !evb. Each drives only static transmission gates' junctions and the
-* one gate steered through them: 0.84/1.68 um drivers give 0.1 ns edges into about 8 fF
-XEVBN evb c2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XEVBM evb c4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XEVBP evx c2 VDDK VDDK sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XEVBQ evb c4 evx VDDK sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XEVN ev evb VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XEVP ev evb VDDK VDDK sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* ---- EV = d1: rises about 0.5 ns after the window opens (after EQ is off) and falls about 0.5 ns
+* after CLK rises, after the wordline (WLEN falls within two gates of CLK rising, the word line
+* about 0.2 ns later). evb = !d1, EV = !evb: each drives only static transmission gates'
+* junctions and the one gate steered through them (about 5 fF): 0.42/0.84 um
+XEVBN evb d1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEVBP evb d1 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XEVN ev evb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEVP ev evb VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 *
 * ---- steering: static transmission gates (minimum) pass EV (or EVB) to the steered gate; the
 * gate of a switch not chosen is held off by a minimum device set by the same data
@@ -162,14 +154,14 @@ XPM2 BU2 VSS BBL2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 XPL3 BBU3 PL BL3 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPM3 BU3 VSS BBL3 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *
-* ---- column power: COLF = wcr | c5 (on as the window opens, off 10 inverters after CLK rises,
-* after EV). Column k floats while COLF & CSk: vg_k = NAND(COLF, CSk) gates the 3 um NMOS VSSM
+* ---- column power: COLF = wcr | d1 (on as the window opens, off with EV, about 0.5 ns after
+* CLK rises). Column k floats while COLF & CSk: vg_k = NAND(COLF, CSk) gates the 3 um NMOS VSSM
 * switch (one cell's read current, <= 60 uA, with <= 25 mV drop; restores the rail in 0.2 ns);
 * vp_k = !vg_k gates the 1 um PMOS VDDM switch (leakage and the rail's restore only)
 XCFN0 colfb wcr VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCFN1 colfb c5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCFN1 colfb d1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCFP0 cf1 wcr VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XCFP1 colfb c5 cf1 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XCFP1 colfb d1 cf1 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCFIN colf colfb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCFIP colf colfb VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XV0A vg0 colf v0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -205,12 +197,12 @@ XV3F vp3 vg3 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 p
 XV3S VSSM3 vg3 VSL VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XV3P VDDM3 vp3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
-* ---- column equalisers. EQ = CLK & CRW & !c5 & !PS: from after the window's tail (c5 falls 10
-* inverters after CLK rises, after EV) to CLK falling (2 gates, before EV rises 5 gates later),
+* ---- column equalisers. EQ = CLK & CRW & !EV & !PS: from after EV has gone off (so never both:
+* that would short VDDAL to VSS through the chain) to CLK falling (2 gates, 0.5 ns before EV),
 * held off during a preset's restore, dump and link (PS)
-XE1N0 e1 c5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XE1N0 e1 ev VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XE1N1 e1 PS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XE1P0 e1x c5 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XE1P0 e1x ev VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XE1P1 e1 PS e1x VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XEQN0 eqb CLK eq1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XEQN1 eq1 CRW eq2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -260,26 +252,30 @@ XQL1 BL1 rg BBL1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=
 XQL2 BL2 rg BBL2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XQL3 BL3 rg BBL3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 *
-* ---- full-swing write: FS window wfs = NOR3(CLK, fswb, TO), delayed by 3 inverter pairs so
-* that the selected column's precharge (ACC from wisp_phases) is off first; FSDRV & !XU pulls
-* DU, FSDRV & XU pulls DUB, likewise DL/DLB. Drivers 1 um NMOS: an ordinary SRAM's write
-* driver for one column (150 fF through the mux in about 1 ns)
+* ---- full-swing write: FS window wfs = NOR3(CLK, fswb, TO), delayed on both edges by two starved
+* inverters (about 0.5 ns) so that the selected column's precharge (ACC from wisp_phases) is off
+* first; fsdb = !FSDRV. FSDRV & !XU pulls DU, FSDRV & XU pulls DUB, likewise DL/DLB. Drivers 1 um
+* NMOS: an ordinary SRAM's write driver for one column (150 fF through the mux in about 1 ns)
 XFWN0 wfs CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFWN1 wfs fswb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFWN2 wfs TO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFWP0 f1 CLK VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XFWP1 f2 fswb f1 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XFWP2 wfs TO f2 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XF1AN f1a wfs VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF1AP f1a wfs VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF1BN f1b f1a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF1BP f1b f1a VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF2AN f2a f1b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF2AP f2a f1b VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF2BN f2b f2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF2BP f2b f2a VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF3AN fsdb f2b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF3AP fsdb f2b VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFAN1 fa wfs fa1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFAN2 fa1 VDDK fa2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFAN3 fa2 VDDK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFAP1 fa wfs fa3 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFAP2 fa3 VSS fa4 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFAP3 fa4 VSS VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFBN1 fsd fa fb1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFBN2 fb1 VDDK fb2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFBN3 fb2 VDDK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFBP1 fsd fa fb3 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFBP2 fb3 VSS fb4 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFBP3 fb4 VSS VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF3AN fsdb fsd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF3AP fsdb fsd VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * fu0 = NOR(fsdb, XU) = FSDRV & !XU pulls DU; fu1 = NOR(fsdb, xub) pulls DUB; fl0, fl1 likewise
 XFU0A fu0 fsdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFU0B fu0 XU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -11,8 +11,8 @@
 *          CLK rises, after the CR groups' EV and COLF are off, so no new address, data or mode
 *          reaches the array while the last write's wordline, chain or rails are on.
 *   ACC  = FSWW & HOLD in full-swing writes (the selected column's precharge off), and the read
-*          window in reads. PCH = !WSEL & !HOLD, or the preset's restore step: the precharges are
-*          on outside charge-recycling mode once the last window is over.
+*          window in reads. PCH = !WSEL & !(HOLD & CRW), or the preset's restore step: the
+*          precharges are on outside charge-recycling mode, once the last CR window is over.
 *   Read: CV = TQ xor REF, where TQ toggles on each read through the same register and hold latch
 *          as the row address, and REF is TQ latched while CLK is high: CV rises when this read's
 *          control outputs have arrived (however long the control and its hold took). The row
@@ -67,9 +67,9 @@ XGWNC w TO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.
 XGWPA gw_x CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XGWPB gw_y wrb gw_x VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XGWPC w TO gw_y VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* Wd: W delayed on its rise by two starved stages (minimum-length devices, R17: the input of each
-* is one minimum gate; four series NMOS, gates at VDD, slow the falling edge of the first and the
-* second inverts it), about 0.3 ns at tt; its fall is quick
+* Wd: W delayed on its rise by three starved stages (minimum-length devices, R17: the input of
+* each is one minimum gate; four series NMOS, gates at VDD, slow its falling edge; an inverter
+* follows each), about 0.5 ns at tt, after the CR groups' EV (0.5 ns); its fall is quick
 XSD1A wd1 w sd1_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSD1B sd1_a VDD sd1_b VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSD1C sd1_b VDD sd1_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -82,8 +82,15 @@ XSD3B sd3_a VDD sd3_b VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.12
 XSD3C sd3_b VDD sd3_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSD3D sd3_c VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSD3P wd3 wd2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD4N wd wd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD4P wd wd3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD4N wd4 wd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD4P wd4 wd3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD5A wd5 wd4 sd5_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD5B sd5_a VDD sd5_b VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD5C sd5_b VDD sd5_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD5D sd5_c VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD5P wd5 wd4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD6N wd wd5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD6P wd wd5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Wh: W delayed on its fall by three starved stages (four series PMOS slow the rise of each),
 * about 0.45 ns at tt: HOLD's tail after CLK rises, past the CR groups' EV (which falls after the
 * wordline)
@@ -108,14 +115,19 @@ XSH5D sh5_c VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 
 XSH5N wh5 wh4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSH6N wh wh5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSH6P wh wh5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* wh9: Wh's fall delayed by two more starved stages (about 0.3 ns): the preset chain starts
-* only this long after HOLD falls, once the control's latches have passed this cycle's PRESET (a
-* held PRESET of the last cycle must not start a second preset at CLK rising)
-XSH7A wh7 wh sh7_a VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* wh9: pq = Wh | !PRESET (wh5 = !Wh) with its fall delayed by two starved stages (about 0.3 ns):
+* the preset chain starts only this long after HOLD falls, once the control's latches have passed
+* this cycle's PRESET (a held PRESET of the last cycle must not start a second preset at CLK
+* rising). With PRESET low, as in every write of a burst, these stages do not move
+XGPQNA pq wh5 gpq_x VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGPQNB gpq_x PRESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGPQPA pq wh5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGPQPB pq PRESET VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH7A wh7 pq sh7_a VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSH7B sh7_a VSS sh7_b VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSH7C sh7_b VSS sh7_c VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSH7D sh7_c VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSH7N wh7 wh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH7N wh7 pq VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSH8N wh8 wh7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSH8P wh8 wh7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSH9A wh9 wh8 sh9_a VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -253,16 +265,24 @@ XIT3CN t3c t3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd
 XIT3CP t3c t3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT3DN t3g t3c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT3DP t3g t3c VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* restore: rstn = NAND(pst, t1c) (pst & !t1); PCH = NAND(pchn, rstn) with pchn = NAND(!WSEL,
-* !HOLD) = OR(WSEL, HOLD): PCH = (!WSEL & !HOLD) | restore, driven for 4 mux slices (10 fF)
+* restore: rstn = NAND(pst, t1c) (pst & !t1); PCH = NAND(pchn, rstn) with pchn = !pchq,
+* pchq = NOR(WSEL, HOLD & CRW): PCH = (!WSEL & !(HOLD & CRW)) | restore, driven for 4 mux slices
+* (10 fF). Outside charge-recycling mode the precharges stay on (a full-swing write turns off
+* only its own column's, by ACC); after CR writes they come on once the last CR window is over
 XGRSNA rstn pst grs_x VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGRSNB grs_x t1c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGRSPA rstn pst VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGRSPB rstn t1c VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGHCNA hcn HOLD ghc_x VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGHCNB ghc_x CRW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGHCPA hcn HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGHCPB hcn CRW VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIHCN hc hcn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIHCP hc hcn VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGPC0NA pchq WSEL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGPC0NB pchq HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGPC0NB pchq hc VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGPC0PA gpc0_x WSEL VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XGPC0PB pchq HOLD gpc0_x VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGPC0PB pchq hc gpc0_x VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIPC0N pchn pchq VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIPC0P pchn pchq VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGPCNA PCH pchn gpc_x VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -396,3 +396,27 @@ def test_differentials_at():
     assert dv[1] == pytest.approx(-0.063, rel=1e-6)              # signed towards the bit
     with pytest.raises(MeasureError):                            # no rising strobe: an error
         m.differentials_at(t, 1.8 - strobe, [(vp, vn)], [1], 0.9, 0, 4 * NS)
+
+
+# ------------------------------------------------------------------ write-energy arithmetic
+
+def test_write_ratio_pct():
+    # (0.30 + 0.25) / (0.30 + 0.80) = 50 %: a factor of 2 on any term moves it off
+    assert m.write_ratio_pct(0.30, 0.25, 0.30, 0.80) == pytest.approx(50.0, rel=1e-9)
+    assert m.write_ratio_pct(0.30, 0.50, 0.30, 0.80) == pytest.approx(72.727, rel=1e-4)
+    # the modes are not symmetric: swapping K and F gives another answer
+    assert m.write_ratio_pct(0.30, 0.80, 0.30, 0.25) == pytest.approx(200.0, rel=1e-9)
+    for bad in ((float("nan"), 0.2, 0.3, 0.8), (0.3, -0.1, 0.3, 0.8), (0, 0, 0, 0)):
+        with pytest.raises(MeasureError):
+            m.write_ratio_pct(*bad)
+
+
+def test_burst_figures():
+    be, pct = m.burst_figures(4.0, 3.0, 0.6, 1.3, 8)
+    assert be == pytest.approx(10.0, rel=1e-9)                   # 7 pJ over 0.7 pJ saved a write
+    assert pct == pytest.approx(100.0 * (8 * 0.6 + 7.0) / (8 * 1.3), rel=1e-9)
+    # swapped energies: a CR write dearer than a full-swing one never breaks even
+    with pytest.raises(MeasureError):
+        m.burst_figures(4.0, 3.0, 1.3, 0.6, 8)
+    with pytest.raises(MeasureError):
+        m.burst_figures(4.0, float("nan"), 0.6, 1.3, 8)

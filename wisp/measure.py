@@ -26,6 +26,7 @@ import numpy as np
 __all__ = [
     "MeasureError", "Waves", "read_raw", "energy", "energy_by_supply", "crossings",
     "first_crossing", "access", "accesses", "worst", "worst_access", "sample", "bit_errors",
+    "write_ratio_pct", "burst_figures",
 ]
 
 
@@ -370,6 +371,42 @@ def bit_errors(expected, got):
     if np.any((g != 0) & (g != 1) & (g != -1)):
         raise MeasureError("read bits must be 0, 1 or -1")
     return int(np.count_nonzero(e != g))
+
+
+# ---------------------------------------------------------------------------- write energy
+
+def _finite_positive(**kw):
+    for k, v in kw.items():
+        if not np.isfinite(v):
+            raise MeasureError("%s is not finite: %r" % (k, v))
+        if v < 0:
+            raise MeasureError("%s is negative: %r" % (k, v))
+
+
+def write_ratio_pct(s_cr, k, s_fsw, f):
+    """Write energy ratio in percent, (S_cr + K) / (S_fsw + F): S is what the shared supplies
+    deliver in each mode, K what the mode supplies deliver in charge-recycling writes, F in
+    full-swing writes (per word, any one unit)."""
+    _finite_positive(s_cr=s_cr, k=k, s_fsw=s_fsw, f=f)
+    den = s_fsw + f
+    if den <= 0:
+        raise MeasureError("full-swing write energy is not positive")
+    return 100.0 * (s_cr + k) / den
+
+
+def burst_figures(preset, restore, e_cr, e_fsw, n):
+    """(break-even burst length, percent for a burst of n): a burst of n CR writes costs
+    preset + restore + n e_cr against n e_fsw full-swing writes. The break-even length is
+    (preset + restore) / (e_fsw - e_cr); a CR write that costs no less than a full-swing one
+    never breaks even (MeasureError)."""
+    _finite_positive(preset=preset, restore=restore, e_cr=e_cr, e_fsw=e_fsw)
+    if n < 1:
+        raise MeasureError("burst length must be at least 1")
+    if e_fsw <= 0:
+        raise MeasureError("full-swing write energy is not positive")
+    if e_fsw <= e_cr:
+        raise MeasureError("a CR write (%g) costs no less than a full-swing one (%g)" % (e_cr, e_fsw))
+    return (preset + restore) / (e_fsw - e_cr), 100.0 * (n * e_cr + preset + restore) / (n * e_fsw)
 
 
 # ---------------------------------------------------------------------------- command line
