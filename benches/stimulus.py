@@ -154,7 +154,8 @@ def ctrl_sequence(ops):
     rtl/wisp_ctrl.sv: row = ADDR[3:0], column address = ADDR[5:4], preset on a CR write after
     anything but a CR write, first read after CR writes, TQ toggling on reads), each changing
     a fixed delay after the rising edge that takes it (typical corner), for benches that drive
-    the macro's blocks without the control (benches/core_energy.sp). AGED is taken as 0.
+    the macro's blocks without the control (benches/core_energy.sp). AGED is 0 except for an
+    operation ("WA", r, c, d): a CR write whose AGED input is 1 (a preset inside CR mode).
     Returns (spice text, stop time ns)."""
     st = dict.fromkeys(CTRL_OUT, 0)
     st["csel0"] = 1
@@ -168,8 +169,11 @@ def ctrl_sequence(ops):
         if kind == "STOP":
             t_rise += op[1]
             continue
-        if kind not in ("RST", "I", "W", "F", "R"):
+        if kind not in ("RST", "I", "W", "WA", "F", "R"):
             raise ValueError(f"ctrl_sequence: operation {op!r} not supported")
+        aged = kind == "WA"
+        if aged:
+            kind = "W"
         new = dict(st)
         new.update(crw=0, fsww=0, preset=0, firstr=0)
         if kind in ("W", "F", "R"):
@@ -182,7 +186,7 @@ def ctrl_sequence(ops):
                     new[f"xd{k}"] = (op[3] >> k) & 1
             new["crw"] = 1 if kind == "W" else 0
             new["fsww"] = 1 if kind == "F" else 0
-            new["preset"] = 1 if (kind == "W" and not crmode) else 0
+            new["preset"] = 1 if (kind == "W" and (aged or not crmode)) else 0
             new["firstr"] = 1 if (kind in ("R", "F") and crmode) else 0
             if kind == "R":
                 new["tq"] = 1 - st["tq"]
@@ -375,7 +379,23 @@ SEQUENCES = {"rw_pattern": rw_pattern, "clock_stop": clock_stop, "write_energy":
              "cell_write": cell_write}
 
 
-CTRL_SEQUENCES = {"core_energy": core_energy}
+def preset():
+    """For benches/preset.sp (the one-word slice without its control): from read mode, a CR
+    write with preset (lines from VDDA), two CR writes, then a CR write with AGED (the preset
+    from parked levels, restore first), and one more CR write."""
+    return [("RST",), ("I",), ("R", 0, 0), ("W", 1, 0, 0b0101), ("W", 2, 0, 0b1010),
+            ("W", 3, 1, 0b0110), ("WA", 4, 2, 0b1001), ("W", 5, 2, 0b0101), ("I",)]
+
+
+def phase_gaps():
+    """For benches/phase_gaps.sp (the one-word slice without its control): from read mode, a CR
+    write with preset and two CR writes in column address 0; the gaps are judged on the second
+    write of the burst (row 2) and the equalise before it."""
+    return [("RST",), ("I",), ("R", 0, 0), ("W", 1, 0, 0b0101), ("W", 2, 0, 0b1010),
+            ("W", 3, 0, 0b0101), ("I",)]
+
+
+CTRL_SEQUENCES = {"core_energy": core_energy, "preset": preset, "phase_gaps": phase_gaps}
 
 
 def main(names):
@@ -387,8 +407,9 @@ def main(names):
             spice, _ = ctrl_sequence(ops)
             (out / f"{name}.spice").write_text(spice)
             # the expected reads, with the pins' sequence writer's bookkeeping
-            _, expect, _ = sequence(ops)
-            (out / f"{name}.expect").write_text(expect)
+            if not any(op[0] == "WA" for op in ops):
+                _, expect, _ = sequence(ops)
+                (out / f"{name}.expect").write_text(expect)
             continue
         spice, expect, _ = sequence(SEQUENCES[name]())
         (out / f"{name}.spice").write_text(spice)

@@ -218,7 +218,7 @@ XRGN rg eqb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1
 XRGP rg eqb VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * kick, timed by GK itself: gkl = !GK (VDDAK inverter, PMOS-strong so that it trips low, near
 * 0.4 V); kx = NAND(eq, gkl) falls once EQ is on and the pre-discharge has brought GK down, and
-* rises as soon as EQ goes off. GK swings -0.45..1.4 V: the sensing devices' gates see at most
+* rises as soon as EQ goes off. GK swings -0.36..1.4 V: the sensing devices' gates see at most
 * VDDA + 0.45 V to their n-well or source
 XKSN gkl GK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XKSP gkl GK VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -234,17 +234,17 @@ XGKR GK rg VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 p
 XGKA gka eq VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XGKB gkb kx gka VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XGKC GK kx gkb VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* bootstrap: 1.5 x 1.5 um MIM (5.4 fF; 4.3 fF at cap low, 6.8 fF at cap high) onto GK's about
-* 12 fF: kx falling by VDDA kicks GK from 0 to about -0.42 V (-0.37 V at ff, -0.47 V at ss,
-* where the switch is weakest); GK to the equalisers' n-well and to the restore PMOS's gate is
-* then at most 1.77 V. Bottom plate (c0) on the driven node kx
-XCB kx GK sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-* upper equalisers: PMOS 1.5 um, gate GK (about -0.3 V: |Vgs| 1.3 V at 3VDDA/4, against 1.0 V
-* at ss -40 C unkicked): about 1 ns to 1 % on a bit-line pair; n-well at VDDA
-XQU0 BU0 GK BBU0 VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XQU1 BU1 GK BBU1 VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XQU2 BU2 GK BBU2 VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XQU3 BU3 GK BBU3 VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* bootstrap: 1 x 1 um MIM (2.6 fF; 2.0 fF at cap low, 3.5 fF at cap high) onto GK's about 9 fF:
+* kx falling by VDDA kicks GK from 0 to about -0.3 V (-0.25 V at ff, -0.36 V at ss, where the
+* switch is weakest); GK to the equalisers' n-well and to the restore PMOS's gate is then at most
+* 1.7 V. Bottom plate (c0) on the driven node kx
+XCB kx GK sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* upper equalisers: PMOS 1 um, gate GK (about -0.3 V: |Vgs| 1.3 V at 3VDDA/4, against 1.0 V
+* at ss -40 C unkicked): about 1.5 ns to 1 % on a bit-line pair at ss; n-well at VDDA
+XQU0 BU0 GK BBU0 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQU1 BU1 GK BBU1 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQU2 BU2 GK BBU2 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQU3 BU3 GK BBU3 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lower equalisers: NMOS 0.42 um at VDDA/4 with a VDDA gate (Vgs about 1.0 V): about 3 kohm,
 * tau 0.2 ns
 XQL0 BL0 rg BBL0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -92,6 +92,23 @@ XSD3Q sd3_c VSS sd3_d VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.12
 XSD3R sd3_d VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSD4N wd wdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSD4P wd wdb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* wh9: pq = Wdd | !PRESET (wdb = !Wdd) with its fall delayed by two stages whose pull-up is two
+* series PMOS (about 0.3 ns at tt): the preset chain starts only this long after HOLD falls, once
+* the control's latches have passed this cycle's PRESET (a held PRESET of the last cycle must not
+* start a second preset at CLK rising). With PRESET low, as in every write of a burst, these
+* stages do not move
+XGPQNA pq wdb gpq_x VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGPQNB gpq_x PRESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGPQPA pq wdb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGPQPB pq PRESET VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH7A wh7 pq sh7_a VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH7B sh7_a VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH7N wh7 pq VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH8N wh8 wh7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH8P wh8 wh7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH9A wh9 wh8 sh9_a VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH9B sh9_a VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH9N wh9 wh8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * HOLD = W | Wdd, driven for the control's 14 latch gates (about 29 fF): 0.84/1.68 um
 XGHDNA holdn w VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGHDNB holdn wd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -196,28 +213,28 @@ XIPSP pst pstn VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 p
 * ALL = pst: every mux column on the data lines (4 mux slices' select NORs, about 8 fF)
 XIALLN ALL pstn VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIALLP ALL pstn VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* step delays: t1, t2, t3, each an inverter pair of L 1.2 um after the last (about 0.8 ns at tt,
+* step delays: t1, t2, t3, each an inverter pair of L 1.8 um after the last (about 0.8 ns at tt,
 * 1.2 ns at ss -40 C); tNg is tN two minimum inverters later (the gap between steps)
-XIT1AN t1a pst VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT1AP t1a pst VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.2 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT1BN t1 t1a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT1BP t1 t1a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT1AN t1a pst VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT1AP t1a pst VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT1BN t1 t1a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT1BP t1 t1a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIT1CN t1c t1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT1CP t1c t1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT1DN t1g t1c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT1DP t1g t1c VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2AN t2a t1g VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2AP t2a t1g VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.2 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT2BN t2 t2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2BP t2 t2a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT2AN t2a t1g VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT2AP t2a t1g VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT2BN t2 t2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT2BP t2 t2a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIT2CN t2c t2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT2CP t2c t2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT2DN t2g t2c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT2DP t2g t2c VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT3AN t3a t2g VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT3AP t3a t2g VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.2 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT3BN t3 t3a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT3BP t3 t3a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT3AN t3a t2g VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT3AP t3a t2g VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT3BN t3 t3a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT3BP t3 t3a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIT3CN t3c t3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT3CP t3c t3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT3DN t3g t3c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
