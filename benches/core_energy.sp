@@ -33,7 +33,7 @@ option method=gear
 save v(clk) v(f0) v(f1) v(f2) v(f3)
 + v(vdd) v(vddp) v(vddw) v(vddg) v(vddk) v(vddak) v(vdda) v(vddal) v(vddap) v(vddar)
 + i(vdd) i(vddp) i(vddw) i(vddg) i(vddk) i(vddak) i(vdda) i(vddal) i(vddap) i(vddar)
-tran 0.1n 862n 0 1n
+tran 0.1n 862n 0 0.2n
 write core_energy.raw v(clk) v(f0) v(f1) v(f2) v(f3) v(vdd) v(vddp) v(vddw) v(vddg) v(vddk) v(vddak) v(vdda) v(vddal) v(vddap) v(vddar) i(vdd) i(vddp) i(vddw) i(vddg) i(vddk) i(vddak) i(vdda) i(vddal) i(vddap) i(vddar)
 .endc
 .end

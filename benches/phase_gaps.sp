@@ -18,7 +18,7 @@ xdut clk ra0 ra1 ra2 ra3 csel0 csel1 csel2 csel3 xd0 xd1 xd2 xd3 crw fsww preset
 set num_threads=1
 option method=gear
 save v(clk) v(vdd) v(vdda) v(xdut.xcr0.eq) v(xdut.xcr0.ev) v(xdut.lwl2_0) v(xdut.hold)
-tran 0.02n 142n 0 1n
+tran 0.02n 142n 0 0.2n
 write phase_gaps.raw v(clk) v(vdd) v(vdda) v(xdut.xcr0.eq) v(xdut.xcr0.ev) v(xdut.lwl2_0) v(xdut.hold)
 .endc
 .end

@@ -21,7 +21,7 @@ xf3 clk q3 0 0 vdd vdd f3 sky130_fd_sc_hd__dfxtp_1
 set num_threads=1
 option method=gear
 save v(clk) v(f0) v(f1) v(f2) v(f3) v(xdut.sae) v(xdut.d0) v(xdut.db0) v(xdut.d1) v(xdut.db1) v(xdut.d2) v(xdut.db2) v(xdut.d3) v(xdut.db3)
-tran 0.2n 222n 0 1n
+tran 0.2n 222n 0 0.2n
 write rw_mismatch.raw v(clk) v(f0) v(f1) v(f2) v(f3) v(xdut.sae) v(xdut.d0) v(xdut.db0) v(xdut.d1) v(xdut.db1) v(xdut.d2) v(xdut.db2) v(xdut.d3) v(xdut.db3)
 .endc
 .end

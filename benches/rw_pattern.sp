@@ -22,7 +22,7 @@ xf3 clk q3 0 0 vdd vdd f3 sky130_fd_sc_hd__dfxtp_1
 set num_threads=1
 option method=gear
 save v(clk) v(f0) v(f1) v(f2) v(f3)
-tran 0.2n 1562n 0 1n
+tran 0.2n 1562n 0 0.2n
 write rw_pattern.raw v(clk) v(f0) v(f1) v(f2) v(f3)
 .endc
 .end

@@ -342,11 +342,15 @@ def rw_mismatch():
 
 
 def cell_write():
-    """On the one-word slice: two words written with the opposite data, a read (back to
-    read mode), then the measured writes: a CR write with preset and a CR write inside the
-    burst, each flipping every cell of its word."""
-    return [("RST",), ("I",), ("W", 3, 0, 0b1010), ("W", 12, 0, 0b0101), ("R", 3, 0),
-            ("W", 3, 0, 0b0101), ("W", 12, 0, 0b1010), ("I",), ("R", 3, 0), ("R", 12, 0)]
+    """On the one-word slice (column address 0): rows 3-6 written (CR) with alternating data, a
+    read (back to read mode), then the measured burst: the same four words written with their
+    inverse data (every cell flips, and consecutive writes carry opposite data: the case that
+    failed at ss in the first circuit, R6, R19, R20), an idle cycle and reads of the four."""
+    init = [(3, 0b1010), (4, 0b0101), (5, 0b1010), (6, 0b0101)]
+    ops = [("RST",), ("I",)] + [("W", r, 0, d) for r, d in init] + [("R", 3, 0)]
+    ops += [("W", r, 0, d ^ 0b1111, "burst") for r, d in init] + [("I",)]
+    ops += [("R", r, 0) for r, _ in init]
+    return ops
 
 
 def core_energy():

@@ -44,31 +44,37 @@ XIXUP xub XU VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 p
 XIXLN xlb XL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIXLP xlb XL VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 *
-* ---- CR window: wcr = NOR3(CLK, crwb, TO), high while CLK is low in a CR write. Minimum devices:
-* its slow rise only delays COLF and the starved delay that follows it
+* ---- CR window: wcr = NOR3(CLK, crwb, TO), high while CLK is low in a CR write. Its series PMOS
+* are 0.84 um so that its rise, which starts COLF and EV, is not slow
 XWN0 wcr CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWN1 wcr crwb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWN2 wcr TO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XWP0 w1 CLK VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XWP1 w2 crwb w1 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XWP2 wcr TO w2 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* d1 = wcr delayed on both edges by about 0.5 ns at tt: two starved inverters (minimum devices;
-* the input drives one gate of each, the other two series devices of each stack are held on),
-* R17: minimum-length stages with few toggling nodes, in place of a chain of ten inverters
+XWP0 w1 CLK VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XWP1 w2 crwb w1 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XWP2 wcr TO w2 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* d1 = wcr delayed: about 0.35 ns on its rise (EV on after the equaliser is off) and 0.9 ns on
+* its fall (EV off after the written word's wordline): two starved inverters of minimum devices
+* (the input drives one gate of each stack; the other series devices are held on), R17: two
+* toggling stages in place of a chain of inverters. The rise path has one held-on device a
+* stack (da's NMOS, d1's PMOS), the fall path five (da's PMOS, d1's NMOS)
 XDAN1 da wcr da1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDAN2 da1 VDDK da2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDAN3 da2 VDDK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDAN2 da1 VDDK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDAP1 da wcr da3 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDAP2 da3 VSS da4 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDAP3 da4 VSS VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDAP3 da4 VSS da5 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDAP4 da5 VSS da6 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDAP5 da6 VSS da7 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDAP6 da7 VSS VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDBN1 d1 da db1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDBN2 db1 VDDK db2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDBN3 db2 VDDK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDBN3 db2 VDDK db5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDBN4 db5 VDDK db6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDBN5 db6 VDDK db7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDBN6 db7 VDDK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDBP1 d1 da db3 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDBP2 db3 VSS db4 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDBP3 db4 VSS VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDBP2 db3 VSS VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 *
-* ---- EV = d1: rises about 0.5 ns after the window opens (after EQ is off) and falls about 0.5 ns
+* ---- EV = d1: rises about 0.35 ns after the window opens (after EQ is off) and falls about 0.9 ns
 * after CLK rises, after the wordline (WLEN falls within two gates of CLK rising, the word line
 * about 0.2 ns later). evb = !d1, EV = !evb: each drives only static transmission gates'
 * junctions and the one gate steered through them (about 5 fF): 0.42/0.84 um
@@ -199,19 +205,20 @@ XV3P VDDM3 vp3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 *
 * ---- column equalisers. EQ = CLK & CRW & !EV & !PS: from after EV has gone off (so never both:
 * that would short VDDAL to VSS through the chain) to CLK falling (2 gates, 0.5 ns before EV),
-* held off during a preset's restore, dump and link (PS)
+* held off during a preset's restore, dump and link (PS). VDD logic: at ss -40 C a VDDA-supplied
+* gate's pull-up has little overdrive, and EQ must start promptly after the preset's link
 XE1N0 e1 ev VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XE1N1 e1 PS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XE1P0 e1x ev VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XE1P1 e1 PS e1x VDDAK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XE1P0 e1x ev VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XE1P1 e1 PS e1x VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XEQN0 eqb CLK eq1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XEQN1 eq1 CRW eq2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XEQN2 eq2 e1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XEQP0 eqb CLK VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XEQP1 eqb CRW VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XEQP2 eqb e1 VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEQP0 eqb CLK VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEQP1 eqb CRW VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEQP2 eqb e1 VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XEQIN eq eqb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XEQIP eq eqb VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XEQIP eq eqb VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * rg = EQ in the VDDA domain (0 / VDDAK): gates the four lower equalisers (on) and the GK restore
 * PMOS (off). From VDDAK so that the restore PMOS's gate never exceeds VDDA + 0.4 V over GK
 XRGN rg eqb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -237,8 +244,9 @@ XGKC GK kx gkb VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.244 as=0.244 pd=2.2
 * bootstrap: 1 x 1 um MIM (2.6 fF; 2.0 fF at cap low, 3.5 fF at cap high) onto GK's about 9 fF:
 * kx falling by VDDA kicks GK from 0 to about -0.3 V (-0.25 V at ff, -0.36 V at ss, where the
 * switch is weakest); GK to the equalisers' n-well and to the restore PMOS's gate is then at most
-* 1.7 V. Bottom plate (c0) on the driven node kx
-XCB kx GK sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* 1.7 V. Top plate (c0, capm) on GK, bottom plate (c1, metal 3, with the larger stray
+* capacitance) on the driven node kx
+XCB GK kx sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * upper equalisers: PMOS 1 um, gate GK (about -0.3 V: |Vgs| 1.3 V at 3VDDA/4, against 1.0 V
 * at ss -40 C unkicked): about 1.5 ns to 1 % on a bit-line pair at ss; n-well at VDDA
 XQU0 BU0 GK BBU0 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -68,28 +68,37 @@ XGWNC w TO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.
 XGWPA gw_x CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XGWPB gw_y wrb gw_x VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XGWPC w TO gw_y VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* Wdd: W delayed on both edges by three starved stages (minimum-length devices, R17: each
-* stage's input is one minimum gate; two series devices of each stack are held on, which slows
-* both edges), about 0.75 ns at tt: WLEN = W & Wdd rises after the CR groups' EV (0.5 ns after
-* CLK falls) and HOLD = W | Wdd falls after their EV goes off (0.5 ns after CLK rises)
-XSD1A wd1 w sd1_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD1B sd1_a VDD sd1_b VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD1C sd1_b VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD1P wd1 w sd1_c VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD1Q sd1_c VSS sd1_d VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD1R sd1_d VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD2A wd2 wd1 sd2_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD2B sd2_a VDD sd2_b VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD2C sd2_b VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD2P wd2 wd1 sd2_c VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD2Q sd2_c VSS sd2_d VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD2R sd2_d VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD3A wdb wd2 sd3_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD3B sd3_a VDD sd3_b VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD3C sd3_b VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD3P wdb wd2 sd3_c VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD3Q sd3_c VSS sd3_d VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSD3R sd3_d VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Wdd: W delayed by three starved stages (minimum-length devices, R17: each stage's input is
+* one minimum gate; the other series devices of each stack are held on), about 0.6 ns on its rise
+* and 1.1 ns on its fall at tt: WLEN = W & Wdd rises after the CR groups' EV (0.35 ns after CLK
+* falls) and HOLD = W | Wdd falls after their EV goes off (0.9 ns after CLK rises)
+XSD1N0 wd1 w sd1_n0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD1N1 sd1_n0 VDD sd1_n1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD1N2 sd1_n1 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD1P0 wd1 w sd1_p0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD1P1 sd1_p0 VSS sd1_p1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD1P2 sd1_p1 VSS sd1_p2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD1P3 sd1_p2 VSS sd1_p3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD1P4 sd1_p3 VSS sd1_p4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD1P5 sd1_p4 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD2N0 wd2 wd1 sd2_n0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD2N1 sd2_n0 VDD sd2_n1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD2N2 sd2_n1 VDD sd2_n2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD2N3 sd2_n2 VDD sd2_n3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD2N4 sd2_n3 VDD sd2_n4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD2N5 sd2_n4 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD2P0 wd2 wd1 sd2_p0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD2P1 sd2_p0 VSS sd2_p1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD2P2 sd2_p1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD3N0 wdb wd2 sd3_n0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD3N1 sd3_n0 VDD sd3_n1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD3N2 sd3_n1 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD3P0 wdb wd2 sd3_p0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD3P1 sd3_p0 VSS sd3_p1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD3P2 sd3_p1 VSS sd3_p2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD3P3 sd3_p2 VSS sd3_p3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD3P4 sd3_p3 VSS sd3_p4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSD3P5 sd3_p4 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSD4N wd wdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSD4P wd wdb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * wh9: pq = Wdd | !PRESET (wdb = !Wdd) with its fall delayed by two stages whose pull-up is two
@@ -213,7 +222,8 @@ XIPSP pst pstn VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 p
 * ALL = pst: every mux column on the data lines (4 mux slices' select NORs, about 8 fF)
 XIALLN ALL pstn VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIALLP ALL pstn VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* step delays: t1, t2, t3, each an inverter pair of L 1.8 um after the last (about 0.8 ns at tt,
+* step delays: t1 (restore) an inverter pair of L 1.8 um, t2 (dump) and t3 (link) pairs of L 1.5 um,
+* each after the last (about 1.0, 0.65 and 0.65 ns at tt,
 * 1.2 ns at ss -40 C); tNg is tN two minimum inverters later (the gap between steps)
 XIT1AN t1a pst VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT1AP t1a pst VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -223,18 +233,18 @@ XIT1CN t1c t1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd
 XIT1CP t1c t1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT1DN t1g t1c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT1DP t1g t1c VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2AN t2a t1g VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2AP t2a t1g VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT2BN t2 t2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2BP t2 t2a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT2AN t2a t1g VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT2AP t2a t1g VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT2BN t2 t2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT2BP t2 t2a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIT2CN t2c t2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT2CP t2c t2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT2DN t2g t2c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT2DP t2g t2c VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT3AN t3a t2g VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT3AP t3a t2g VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT3BN t3 t3a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT3BP t3 t3a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT3AN t3a t2g VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT3AP t3a t2g VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT3BN t3 t3a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT3BP t3 t3a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIT3CN t3c t3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT3CP t3c t3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT3DN t3g t3c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
