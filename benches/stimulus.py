@@ -301,17 +301,16 @@ def write_energy():
 
 def power():
     """Alternating bursts of eight CR writes and eight reads, twice (32 cycles, the measured
-    window). Each write burst follows reads, so it starts with a preset, as it does in the
+    window), at consecutive addresses (rows of column address 0, as a program's buffer would
+    be written). Each write burst follows reads, so it starts with a preset, as it does in the
     steady alternation; each read burst starts with the lines' restore."""
     ops = [("RST",), ("I",)]
-    words = [(r, c) for r in range(4) for c in range(4)]
     for burst in range(2):
         for k in range(8):
-            r, c = words[(8 * burst + k) % 16]
-            ops.append(("W", r, c, checkerboard(r + c + burst)))
+            r = 8 * burst + k
+            ops.append(("W", r, 0, checkerboard(r + burst)))
         for k in range(8):
-            r, c = words[(8 * burst + k + 3) % 16]
-            ops.append(("R", r, c))
+            ops.append(("R", (8 * burst + k + 3) % 16, 0))
     return ops
 
 
