@@ -7,11 +7,9 @@
 *        XU = 1, else DUB; H2 is DL when XL = 1, else DLB. The column's lines end at (VDDA, VDDA/2)
 *        and (VDDA/2, 0). Each switch's gate gets EV through static transmission gates set by the
 *        data, so a write moves only EV, EVB and the three steered gates.
-*   COLF (CR window and its tail): both rails of the written upper column float (R6: with VSSM
-*        alone floating, the fs corner's strong pull-up held the old high node against the weak
-*        access device: design notes) and the written lower column's VDDM floats (a flipping
-*        lower cell would otherwise pump the stack's middle level through its pull-up). Other
-*        columns keep their rails.
+*   COLF (CR window and its tail): the written upper column's VSSM floats (R6) and the written
+*        lower column's VDDM floats (a flipping lower cell would otherwise pump the stack's middle
+*        level through its pull-up: design notes). Other columns keep their rails.
 *   EQ   (CLK high, after the window's tail): every column's pair is shorted on the bit lines
 *        themselves (R19): upper pairs meet at 3VDDA/4, lower at VDDA/4. The upper equalisers are
 *        PMOS whose common gate GK is pulled to 0 and then kicked below VSS by a MIM (R19, R28).
@@ -25,8 +23,7 @@
 * Ports: CLK (clock, VDD logic); CRW FSWW (held mode: CR write, full-swing write); TO PS PD PL
 * (VDD logic from wisp_phases); XU XL (held data); CS0..3 (held one-hot column address); DU DUB
 * DL DLB (data lines, VDDA domain); BU/BBUk (upper columns' bit lines), BL/BBLk (lower columns');
-* VSSM0..3 and VDDMU0..3 (upper columns' rails), VDDM0..3 (lower columns' VDDM); VSL (source
-* line); VDDK (logic
+* VSSM0..3 (upper columns' VSSM), VDDM0..3 (lower columns' VDDM); VSL (source line); VDDK (logic
 * and gate supply, VDD); VDDAK (bootstrap driver supply, VDDA); VDDAL (top switches' line supply,
 * VDDA); VDDA (n-wells, VDDM switches); VSS.
 * Voltage ratings: GK swings from VDDAK to about -0.3 V. Every device on GK sees at most VDDA + 0.4
@@ -35,7 +32,7 @@
 * Sizes: switch resistances from the switch sweep (doc/design-notes.md, R7) at ss -40 C.
 .subckt wisp_crgroup CLK CRW FSWW TO PS PD PL XU XL CS0 CS1 CS2 CS3 DU DUB DL DLB
 + BU0 BBU0 BU1 BBU1 BU2 BBU2 BU3 BBU3 BL0 BBL0 BL1 BBL1 BL2 BBL2 BL3 BBL3
-+ VSSM0 VSSM1 VSSM2 VSSM3 VDDMU0 VDDMU1 VDDMU2 VDDMU3 VDDM0 VDDM1 VDDM2 VDDM3 VSL VDDK VDDAK VDDAL VDDA VSS
++ VSSM0 VSSM1 VSSM2 VSSM3 VDDM0 VDDM1 VDDM2 VDDM3 VSL VDDK VDDAK VDDAL VDDA VSS
 *
 * ---- mode and data complements (static in a burst): minimum inverters
 XICRN crwb CRW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -181,7 +178,6 @@ XV0E vp0 vg0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=
 XV0F vp0 vg0 VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XV0S VSSM0 vg0 VSL VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV0P VDDM0 vp0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XV0U VDDMU0 vp0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XV1A vg1 colf v1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XV1B v1 CS1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XV1C vg1 colf VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -190,7 +186,6 @@ XV1E vp1 vg1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=
 XV1F vp1 vg1 VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XV1S VSSM1 vg1 VSL VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV1P VDDM1 vp1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XV1U VDDMU1 vp1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XV2A vg2 colf v2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XV2B v2 CS2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XV2C vg2 colf VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -199,7 +194,6 @@ XV2E vp2 vg2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=
 XV2F vp2 vg2 VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XV2S VSSM2 vg2 VSL VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV2P VDDM2 vp2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XV2U VDDMU2 vp2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XV3A vg3 colf v3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XV3B v3 CS3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XV3C vg3 colf VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -208,7 +202,6 @@ XV3E vp3 vg3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=
 XV3F vp3 vg3 VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XV3S VSSM3 vg3 VSL VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV3P VDDM3 vp3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XV3U VDDMU3 vp3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
 * ---- column equalisers. EQ = CLK & CRW & !EV & !PS: from after EV has gone off (so never both:
 * that would short VDDAL to VSS through the chain) to CLK falling (2 gates, 0.5 ns before EV),

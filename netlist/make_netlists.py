@@ -62,32 +62,31 @@ def array():
          "* wisp_array: one column address of the array: 16 rows x 4 bit columns of wisp_cell (the",
          "* four cells of word (r, c) share LWLr), each bit line pair with the rest of its 128-row",
          "* column (wisp_colload). wisp_core places four of them (c = 0..3): 16 x 16 in all. Upper-",
-         "* level columns (bits 0 and 2) have their own VSSM and VDDM; lower-level columns (bits 1",
-         "* and 3) have their own VDDM and tie VSSM to VSL. The CR group floats both rails of the",
-         "* written upper column (R6) and the VDDM of the written lower column.",
+         "* level columns (bits 0 and 2) have their own VSSM and tie VDDM to VDDA; lower-level",
+         "* columns (bits 1 and 3) have their own VDDM and tie VSSM to VSL. The CR group floats the",
+         "* written upper column's VSSM (R6) and the written lower column's VDDM.",
          "* (A quarter a subcircuit also keeps every line under ngspice's port-count trap: see",
          "* doc/design-notes.md.)",
          ".subckt wisp_array"]
     ports = [f"BL{b} BLB{b}" for b in range(4)]
     ports += [f"LWL{r}" for r in range(ROWS)]
     ports += [f"VSSM{b}" for b in UPPER_BITS]
-    ports += [f"VDDM{b}" for b in range(4)]
+    ports += [f"VDDM{b}" for b in LOWER_BITS]
     ports += ["VSL", "VDDA", "VSS"]
     for k in range(0, len(ports), 12):
         L.append("+ " + " ".join(ports[k:k + 12]))
     for b in range(4):
         vssm = f"VSSM{b}" if b in UPPER_BITS else "VSL"
-        vddm = f"VDDM{b}"
+        vddm = "VDDA" if b in UPPER_BITS else f"VDDM{b}"
         for r in range(ROWS):
             L.append(f"X{r}_{b} BL{b} BLB{b} LWL{r} {vddm} {vssm} VDDA VSS wisp_cell")
         L.append(f"XL{b} BL{b} BLB{b} VDDA VSS wisp_colload")
         L.append(f"* wire estimate: bit lines of 128 rows, {C_BL} fF each")
         L.append(f"CBL{b} BL{b} VSS {C_BL}f")
         L.append(f"CBLB{b} BLB{b} VSS {C_BL}f")
-        L.append(f"* wire estimate: 16-row column rail segments, {C_VSSM} fF each")
-        if b in UPPER_BITS:
-            L.append(f"CVS{b} VSSM{b} VSS {C_VSSM}f")
-        L.append(f"CVD{b} VDDM{b} VSS {C_VSSM}f")
+        rail = f"VSSM{b}" if b in UPPER_BITS else f"VDDM{b}"
+        L.append(f"* wire estimate: 16-row column rail segment, {C_VSSM} fF")
+        L.append(f"CVM{b} {rail} VSS {C_VSSM}f")
     L.append(f"* wire estimate: source line across these 4 columns, {C_VSL / 4} fF")
     L.append(f"CVSL VSL VSS {C_VSL / 4}f")
     L.append(f"* wire estimate: divided wordlines, {C_LWL} fF each")
@@ -175,7 +174,7 @@ def body(built, idle_loads=False, with_ctrl=True):
         arr = " ".join(f"bl{col(b, c)} blb{col(b, c)}" for b in range(4))
         arr += " " + " ".join(f"lwl{r}_{c}" for r in range(ROWS))
         arr += " " + " ".join(f"vssm{col(b, c)}" for b in UPPER_BITS)
-        arr += " " + " ".join(f"vddm{col(b, c)}" for b in range(4))
+        arr += " " + " ".join(f"vddm{col(b, c)}" for b in LOWER_BITS)
         L.append(f"XARR{c} {arr} vsl VDDA VSS wisp_array")
     idle = [c for c in range(WORDS) if c not in built]
     if idle and idle_loads:
@@ -187,9 +186,8 @@ def body(built, idle_loads=False, with_ctrl=True):
                 L.append(f"XIDL{j} bl{j} blb{j} VDDA VSS wisp_colidle")
                 L.append(f"CBL{j} bl{j} VSS {C_BL}f")
                 L.append(f"CBLB{j} blb{j} VSS {C_BL}f")
-                if b in UPPER_BITS:
-                    L.append(f"CVS{j} vssm{j} VSS {C_VSSM}f")
-                L.append(f"CVD{j} vddm{j} VSS {C_VSSM}f")
+                rail = f"vssm{j}" if b in UPPER_BITS else f"vddm{j}"
+                L.append(f"CVM{j} {rail} VSS {C_VSSM}f")
     for c in range(WORDS):
         lines = " ".join(f"bl{col(b, c)} blb{col(b, c)}" for b in range(4))
         data = " ".join(f"d{b} db{b}" for b in range(4))
@@ -202,12 +200,11 @@ def body(built, idle_loads=False, with_ctrl=True):
         lines = " ".join(f"bl{col(bu, c)} blb{col(bu, c)}" for c in range(WORDS))
         lines += " " + " ".join(f"bl{col(bl, c)} blb{col(bl, c)}" for c in range(WORDS))
         vssm = " ".join(f"vssm{col(bu, c)}" for c in range(WORDS))
-        vddmu = " ".join(f"vddm{col(bu, c)}" for c in range(WORDS))
         vddm = " ".join(f"vddm{col(bl, c)}" for c in range(WORDS))
         L.append(f"XCR{g} clki crw fsww to ps pd pl xd{bu} xd{bl} csel0 csel1 csel2 csel3 "
                  f"d{bu} db{bu} d{bl} db{bl}")
         L.append(f"+ {lines}")
-        L.append(f"+ {vssm} {vddmu} {vddm} vsl VDDK VDDAK VDDAL VDDA VSS wisp_crgroup")
+        L.append(f"+ {vssm} {vddm} vsl VDDK VDDAK VDDAL VDDA VSS wisp_crgroup")
     L.append("XPR pw pwb d0 db0 d2 db2 d1 db1 d3 db3 VDDG VDDAR VDDA VSS wisp_preset")
     for b in range(4):
         L.append(f"XSA{b} d{b} db{b} sae q{b} VDD VSS wisp_sa")
