@@ -13,11 +13,11 @@ XPGR BLB WL QB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.061 as=0.063 pd=0.
 * pull-down: 0.64 um against the 0.42 um access device: cell ratio 1.5 for read stability
 XPDL Q QB VSSM VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.096 as=0.186 pd=0.94 ps=1.86
 XPDR QB Q VSSM VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.096 as=0.186 pd=0.94 ps=1.86
-* pull-up: minimum width, L 0.3 um: the upper level's write must pull the old high node down
+* pull-up: minimum width, L 0.5 um: the upper level's write must pull the old high node down
 * through the access device to the stack's middle line (about VDDA/2, so the access device has
 * little overdrive), against this pull-up; at fs -40 C (fast PMOS, slow NMOS) a 0.15 um pull-up
-* held the node (cell_write at fs, design notes). The longer device also cuts the cell's standby
+* held the node, and 0.3 um left 17 mV at the window's end (cell_write at fs, design notes). The longer device also cuts the cell's standby
 * leakage, which is its off pull-up's. Its n-well is the array's VDDA, not the split VDDM
-XPUL Q QB VDDM VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.063 as=0.122 pd=0.72 ps=1.42
-XPUR QB Q VDDM VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 ad=0.063 as=0.122 pd=0.72 ps=1.42
+XPUL Q QB VDDM VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.063 as=0.122 pd=0.72 ps=1.42
+XPUR QB Q VDDM VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.063 as=0.122 pd=0.72 ps=1.42
 .ends wisp_cell
