@@ -1,9 +1,158 @@
 # wisp: design notes
 
-One entry a design failure met while building the first cut: what was seen, its cause, its
-fix, and the run that shows the fix. Figures are from the schematic (transistor netlists with
+One entry a design failure met while building the macro: what was seen, its cause, its fix,
+and the run that shows the fix. Figures are from the schematic (transistor netlists with
 estimated wire loads) unless an entry says otherwise. "tt", "ss", ... are the lock's corners
-(signoff/wisp.limits.toml).
+(signoff/wisp.limits.toml: sf is now hot, fs cold). Runs named "signoff sim BENCH --corner C"
+were made one bench at one corner while working; CI's figures are in the README.
+
+# Revision 2 (architecture revision 2, reviews R16-R29)
+
+## Plan changes
+
+- **Column equalisers for all four columns of a group at once.** The plan's EQ acts on the
+  written column's bit lines. wisp_crgroup shorts every one of its columns' pairs in each CR
+  write's EQ: columns not written hold equal levels or a write's end levels, so shorting them
+  moves no charge, and one bootstrapped gate node (GK) serves four PMOS equalisers instead of a
+  select gate and a kick capacitor per column (a MIM cannot be made small enough for a single
+  equaliser's gate: its 1 x 1 um minimum, 2.6 fF, would kick one 1.5 fF gate far past the
+  rating).
+- **The preset's dump and link act on each column's own lines**, not on the data lines through
+  the mux: through the mux's 1 um gates in series a dump of four columns took 3-5 tau of
+  0.3 ns at tt (entry below). Eight 2 um dump devices and four 2 um links a group (with a held-off
+  twin on the other line of each pair, for matching) do each step in about 0.6 ns at tt.
+- **The kick is timed by GK itself.** The CR group senses GK with an inverter and kicks only once
+  the pre-discharge has brought it low (entry below), instead of a fixed delay.
+- **EQ logic from VDD, rail logic from VDDA.** The column rails' gate logic and the bootstrap
+  drivers run from VDDAK (VDDA): their gates swing 1.35 V instead of 1.8 V. The EQ logic went
+  back to VDD (entry below).
+- **One delay, two edges.** The CR group's window and the phases' WLEN/HOLD each come from one
+  chain of two or three starved stages (minimum devices, R17) whose rise and fall delays differ
+  by the depth of their stacks, in place of chains of inverters: EV rises about 0.45 ns after
+  CLK falls and falls after the word line; WLEN rises after EV; HOLD falls after EV.
+- **The cell's pull-up is 0.5 um long** (entry below): the plan kept the cell and listed cell
+  ratio as the third remedy for the upper write (R6); at the lock's new fs corner it was needed.
+- **Mux slices by column address.** wisp_colmux is one column address's four bit columns with
+  one select and one precharge driver, not one bit's four columns: a column change or an access
+  moves one driver a slice (and 168 fewer transistors in the macro).
+- **The control holds only what reaches the array** (row, column, data, mode, PRESET and TQ),
+  loads its address and data registers through one clock gate, toggles TQ on reads only, and has
+  no output buffers: 832 kit transistors instead of 1 271 (rtl/wisp_ctrl.sv; doc/notes-ctrl.md).
+- **Age by time, measured.** The droop bench (benches/droop_rate.sp, doc/notes-age.md) puts the
+  parked lines' droop at ff/85 C at 2-8 mV/us, 240-1450 times slower than R8's estimate: a
+  100 mV move takes 6.1 us on the fastest line. wisp_age (res_high_po + MIM, as planned) raises
+  AGED after 0.42 us at ff (0.60-0.96 us at the other corners), well inside half the droop time.
+  Its constant RC cannot follow leakage, so at tt a long burst pays a restore and preset every
+  0.6 us (about every 31 writes at 50 MHz): a leakage-tracking timer would remove that and is
+  left as a later change (doc/notes-age.md).
+
+## Failures
+
+### Two nets of the CR group were one: bl0 and BL0
+Seen: core_energy, tt, first run: EV sat at 0.15 V when it should be 0, and the lower column's
+lines of column address 0 sat at 0.7-1.1 V in read mode.
+Cause: SPICE names are case-insensitive: the internal bottom-switch gates bl0/bl1 were the ports
+BL0/BL1 (the lower columns' bit lines).
+Fix: internal names bg0/bg1; a check of every cell's internal nets against its ports by reading
+the netlists found no other clash. Rerun: EV at 0 V, lines at VDDA in reads.
+
+### The preset through the mux took several ns
+Seen: core_energy dev run, tt: the dump left the lower lines at 0.25 V after its 0.6 ns step and
+the link stopped 110 mV short; the levels landed 170 mV off.
+Cause: all four columns' lines reached the dump and link switches through the mux's 1 um gates
+(four in parallel, about 250 ohm) on top of the switch: tau about 0.3 ns on 600 fF.
+Fix: dump and link devices on each column's own lines (plan change above). Rerun (preset bench,
+tt): 7.6 mV worst line error.
+
+### The kick came before the pre-discharge
+Seen: dev run, tt: GK fell from 1.35 V only to 0.4 V before the kick and ended at +0.1 V, so the
+upper equalisers stayed nearly off.
+Cause: a fixed two-gate delay between EQ and the kick, against the restore PMOS still turning off
+and the pre-discharge's 10 fF.
+Fix: the kick is taken from GK itself (gkl = !GK, kx = NAND(EQ, gkl)). Rerun: GK at -0.18 to
+-0.3 V in every EQ at tt, -0.36 V at ss.
+
+### EQ started 1 ns late at ss: logic from VDDA is slow when cold
+Seen: preset, ss: 196-279 mV error; the EQ step's equalisers came on 0.9 ns after PS fell.
+Cause: the EQ logic ran from VDDAK (1.30 V at ss) where a PMOS pull-up has |Vgs| 1.3 V against
+|Vt| about 1.0 V at -40 C.
+Fix: EQ logic back on VDDK (VDD); the bootstrap's drivers stay on VDDAK (their gate levels must
+stay within VDDA + 0.45 V of GK for the rating). Rerun (preset, ss): 19.8 mV.
+
+### A second preset started at the next clock
+Seen: dev run, tt: PS, PD and PL pulsed again in the write after the preset write.
+Cause: PRESET is held by the control's latch until HOLD falls (0.8 ns after CLK rises), so for a
+while CLK & PRESET & CRW was true with the last cycle's PRESET.
+Fix: the preset chain starts only after HOLD has fallen and a further delay (wh9), and that
+delay's stages move only while PRESET is high. Rerun: one preset.
+
+### The full-swing write turned off every precharge
+Seen: core_energy, tt: 0.44 pJ of mux gate energy in full-swing writes: all four slices' precharge
+gates switched each write.
+Cause: PCH = !WSEL & !HOLD turned the precharge off in every write window, not only in CR mode.
+Fix: PCH = !WSEL & !(HOLD & CRW) (or the preset's restore): in full-swing writes only ACC turns off
+the written column's precharge, as an ordinary SRAM does. The full-swing reference would
+otherwise have been padded by 0.44 pJ.
+
+### EV fell before the word line
+Seen: phase_gaps, tt: the word line fell 0.10 ns after EV.
+Cause: the word line's fall took 0.26 ns through the word enable and the word driver (a 0.42 um
+pull-down into 10 fF); the starved stages' delay is set by their small nodes and did not grow
+much with deeper stacks.
+Fix: word driver pull-down 0.84 um, word-enable NMOS 1.68 um, and deeper fall stacks. Rerun:
+gap 0.071 ns at tt, 0.151 ns at ss (row phase_gaps, at least 0.05).
+
+### A cell read wrong at ss was the integration's, not the circuit's
+Seen: cell_write, ss, 1 ns maximum step: three upper cells written with 180 mV flipped back 2 ns
+after their word line fell.
+Cause: with Gear and a 1 ns maximum step ngspice resolved a slowly regenerating cell (VDDA 1.30 V
+at -40 C) the wrong way: rerun with 0.2 ns and 0.05 ns maximum steps, the same cells resolve
+right and agree with each other.
+Fix: the function benches use a 0.2 ns maximum step (tran ... 0 0.2n). The options table
+(doc/options.md) holds every speed option to the figures of the committed decks.
+
+### The upper write at fs -40 C
+Seen: rw_pattern, fs (cold, slow NMOS, fast PMOS, VDD 1.71 V, VDDA 1.40 V): 22 upper bits wrong,
+all in the second to fourth consecutive write to a column; cell_write at fs: -121 mV.
+Cause: the old high node must be pulled to the middle line (0.75 V) through an access device
+whose source sits at that line (overdrive about 0.1 V with body effect, slow and cold) against
+the cell's pull-up, which is strong at fs.
+Tried: floating the upper column's VDDM too (both rails): the floating rails rose together with
+VSSM and the word line to 1.65 V, above VDDA, and the cell held harder (cell_write at fs -931 mV);
+reverted.
+Fix: the cell's pull-up 0.3 um long (cell_write at fs: 17 mV at the window's end, reads right),
+then 0.5 um (64 mV, reads right; ss 183 mV). The row upper_write_differential (at least 150 mV)
+is still missed at fs: the cell finishes its flip 2-8 ns after its word line falls. The next
+remedy in the plan's order is a bootstrapped upper-level word line, which needs the word's
+upper and lower cells on separate word lines (a lower cell's access device would see more than
+1.8 V): not built.
+
+## Write energy, attempt 2 (R16, R17, R27)
+
+Measured on core_energy (the one-word slice without its control, both CR groups; schematic, tt)
+after each step:
+
+| step | CR pJ | FSW pJ | ratio |
+|---|---|---|---|
+| first cut of revision 2 | 1.400 | 2.298 | 60.9 % (FSW padded: entry above) |
+| PCH fixed (FSW no longer padded) | 1.40 | about 1.80 | about 78 % |
+| starved stages for the CR group's window | 1.251 | 1.808 | 69.2 % |
+| VDDA-supplied rail and bootstrap logic, one phases delay | 1.074 | 1.731 | 62.1 % |
+| 1 um equalisers, smaller kick | 1.063 | 1.731 | 61.4 % |
+
+Macro (write_energy, tt, schematic, KLU): CR 1.237 pJ, FSW 1.904 pJ, 65.0 % (burst in one
+column), 65.7 % with the column changing every write; burst of 8 with preset and restore 96.6 %
+of eight full-swing writes (row burst8_cr_over_fsw_pct < 100), break-even 7.2 writes; preset
+2.21 pJ, restore 2.60 pJ.
+
+Where a CR write's energy goes (core_energy, per group, supplies split by section): the CR
+group's window and delay 43 fJ, EV and its steering 66, column rails 56, EQ logic 47, bootstrap
+40; the phases' HOLD 50, WLEN 51, self-timed limit 41, window 32, delay 40; row decoder 80.
+Against a full-swing write the CR write saves 0.75 pJ of line charge (0.88 against 0.14) and
+pays about 0.3 pJ more in gates. The drawn core adds the wire of every toggling net (entry on
+the layout).
+
+# First cut (revision 1)
 
 ## Plan changes
 
