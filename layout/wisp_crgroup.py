@@ -55,42 +55,64 @@ CELL = "wisp_crgroup"
 # halves of a gate one over the other.
 # ---------------------------------------------------------------------------------------
 ROWS = [
-    # logic, first pair: data complements, link NANDs, top NANDs, full-swing NORs
-    ("p1", "p", "VDDG", True,
-     ["TAP", "XIXU2", "XIXL2", "XK11C", "XK11D", "XK10C", "XK10D", "XK01C", "XK01D",
-      "XK00C", "XK00D", "XTU3", "XTU4", "XTB3", "XTB4", "XFI2",
-      "XFU0C", "XFU0D", "XFU1C", "XFU1D", "TAP"]),
-    ("n1", "n", "VSS", False,
-     ["TAP", "XIXU1", "XIXL1", "XK11A", "XK11B", "XK10A", "XK10B", "XK01A", "XK01B",
-      "XK00A", "XK00B", "XTU1", "XTU2", "XTB1", "XTB2", "XFI1",
-      "XFU0A", "XFU0B", "XFU1A", "XFU1B", "TAP"]),
-    # logic, second pair: link and bottom NORs, full-swing NORs of the lower bit, column gates
-    ("p2", "p", "VDDG", True,
-     ["TAP", "XL11C", "XL11D", "XL10C", "XL10D", "XL01C", "XL01D", "XL00C", "XL00D",
-      "XB1C", "XB1D", "XB0C", "XB0D", "XFL0C", "XFL0D", "XFL1C", "XFL1D", "TAP"]),
-    ("n2", "n", "VSS", False,
-     ["TAP", "XL11A", "XL11B", "XL10A", "XL10B", "XL01A", "XL01B", "XL00A", "XL00B",
-      "XB1A", "XB1B", "XB0A", "XB0B", "XFL0A", "XFL0B", "XFL1A", "XFL1B", "TAP"]),
-    ("p3", "p", "VDDG", True,
-     ["TAP", "XC0C", "XC0D", "XC0F", "XC1C", "XC1D", "XC1F",
-      "XC2C", "XC2D", "XC2F", "XC3C", "XC3D", "XC3F", "TAP"]),
-    ("n3", "n", "VSS", False,
+    # The chain on top, mirror-symmetric about the block's axis: the mirror swaps DU with
+    # DUB and DL with DLB at once (XS01 <-> XS10, XS00 <-> XS11, XSB0 <-> XSB1, ...), and the
+    # devices between a pair's lines (XEQP, XEQL, XEQN) sit on the axis. The data lines leave
+    # at the top edge on met3 and cross only the chain's own rows.
+    ("pa", "p", "VDDA", False,
+     ["TAP", "DUMMY:2", "XSTU", "XEQP", "XSTB/s", "DUMMY:2", "TAP"]),
+    ("na", "n", "VSS", True,
+     ["TAP", "DUMMY:1", "XFDL", "XSB0", "XFDU", "XS01", "XS00", "XEQL",
+      "XS11/s", "XS10/s", "XFDUB/s", "XSB1/s", "XFDLB/s", "DUMMY:1", "TAP"]),
+    # EV gate drivers: their NMOS drains face the chain's gate channel, so the steered gates
+    # (g.., bl.., tpu/tpub) are short; mirrored like the chain. XEQN on the axis.
+    ("nd", "n", "VSS", True,
+     ["TAP", "XB0A", "XB0B", "XL01A", "XL01B", "XL00A", "XL00B", "XTU1", "XTU2", "XEQN",
+      "XTB2/s", "XTB1/s", "XL11B/s", "XL11A/s", "XL10B/s", "XL10A/s", "XB1B/s", "XB1A/s",
+      "TAP"]),
+    ("pd", "p", "VDDG", False,
+     ["TAP", "XB0C", "XB0D", "XL01C", "XL01D", "XL00C", "XL00D", "XTU3", "XTU4", "GAP:1.07",
+      "XTB4/s", "XTB3/s", "XL11D/s", "XL11C/s", "XL10D/s", "XL10C/s", "XB1D/s", "XB1C/s",
+      "TAP"]),
+    # steering selects (static: they move when the data change) and the full-swing inverter
+    ("nl", "n", "VSS", True,
+     ["TAP", "XIXU1", "XK01A", "XK01B", "XK00A", "XK00B", "XFI1",
+      "XK11B", "XK11A", "XK10B", "XK10A", "XIXL1", "TAP"]),
+    ("pl", "p", "VDDG", False,
+     ["TAP", "XIXU2", "XK01C", "XK01D", "XK00C", "XK00D", "XFI2",
+      "XK11D", "XK11C", "XK10D", "XK10C", "XIXL2", "TAP"]),
+    # full-swing drivers (they move in FSW writes only)
+    ("nf", "n", "VSS", True,
+     ["TAP", "XFL0A", "XFL0B", "XFU0A", "XFU0B", "XFU1B", "XFU1A", "XFL1B", "XFL1A", "TAP"]),
+    ("pf", "p", "VDDG", False,
+     ["TAP", "XFL0C", "XFL0D", "XFU0C", "XFU0D", "XFU1D", "XFU1C", "XFL1D", "XFL1C", "TAP"]),
+    # column power: NAND(COLF, CSELk) and its inverter, then the switches, whose gates share
+    # one channel
+    ("nk", "n", "VSS", True,
      ["TAP", "XC0A", "XC0B", "XC0E", "XC1A", "XC1B", "XC1E",
       "XC2A", "XC2B", "XC2E", "XC3A", "XC3B", "XC3E", "TAP"]),
-    # the chain and the column power switches
-    ("pa", "p", "VDDA", True,
-     ["TAP", "DUMMY:2", "XSTU", "XEQP", "XSTB/s", "DUMMY:2", "XC0P", "XC1P", "XC2P", "XC3P",
-      "TAP"]),
-    ("na", "n", "VSS", False,
-     ["TAP", "DUMMY:1", "XFDU", "XS01", "XS00", "XEQN", "XS10/s", "XS11/s", "XFDUB/s",
-      "XEQL", "XSB0", "XFDL", "XSB1/s", "XFDLB/s", "DUMMY:1", "TAP"]),
-    ("nc", "n", "VSS", True,
+    ("pk", "p", "VDDG", False,
+     ["TAP", "XC0C", "XC0D", "XC0F", "XC1C", "XC1D", "XC1F",
+      "XC2C", "XC2D", "XC2F", "XC3C", "XC3D", "XC3F", "TAP"]),
+    ("pc", "p", "VDDA", True,
+     ["TAP", "XC0P", "XC1P", "XC2P", "XC3P", "TAP"]),
+    ("nc", "n", "VSS", False,
      ["TAP", "XC0S", "XC1S", "XC2S", "XC3S", "TAP"]),
 ]
 
 # matched line pairs: (net A, net B). Their trunks sit mirror-symmetric about the mean of
-# their ideal places, and their tracks share a track index in every channel where both are.
+# their ideal places, no other trunk comes within PAIR_KEEP of them, and their tracks share a
+# track index in every channel where both are.
 PAIRS = [("DU", "DUB"), ("DL", "DLB")]
+PAIR_KEEP = 1400
+# nets that leave the block at its top edge on a met3 trunk (to the column mux above)
+EDGE_NETS = ["DU", "DUB", "DL", "DLB"]
+# nets whose wiring mirrors each other about the axis (the gates of mirror-image switches):
+# mirrored trunks, and one track index where both share a channel, so that the pairs above
+# see the same neighbours on both sides
+MIRRORS = [("tpu", "tpub"), ("g01", "g10"), ("g00", "g11"), ("bl0", "bl1"), ("fu0", "fu1"),
+           ("fl0", "fl1"), ("l01", "l10"), ("l00", "l11"), ("b0", "b1"), ("t1", "t2"),
+           ("lk01b", "lk10b"), ("lk00b", "lk11b"), ("f1", "f2"), ("f3", "f4")]
 
 # ---------------------------------------------------------------------------------------
 # geometry (nm). Layers are GDS (layer, datatype) of sky130A.
@@ -114,7 +136,8 @@ XMCON = (-770, -600)
 SD_EDGE = XPAD[0]     # the row's S/D-side extent that a channel starts from
 STUB_W = 140          # met1 stub width
 V1_PAD_M1 = (130, 160)   # met1 around via1: half-sizes x, y (0.055 / 0.085 enclosure)
-V1_PAD_M2 = (160, 130)   # met2 around via1
+V1_PAD_M2 = (130, 160)   # met2 around via1: 0.085 above and below, so that the pads of
+                         # two S/D columns of one device (0.44 um apart) clear each other
 V2_PAD_M2 = (185, 140)   # met2 around via2 (0.085 / 0.04)
 TRUNK_W = 330         # met3 trunk width: 0.065 enclosure of via2 on both sides
 TRUNK_END = 185       # met3 beyond the end vias (0.085 enclosure)
@@ -376,8 +399,8 @@ class Row:
 
 
 class Gen:
-    def __init__(self, spice, out, workdir):
-        self.spice, self.out, self.workdir = spice, out, workdir
+    def __init__(self, spice, out, workdir, verbose=False):
+        self.spice, self.out, self.workdir, self.verbose = spice, out, workdir, verbose
         self.ports, self.devices = read_subckt(spice, CELL)
         self.by_name = {d.name: d for d in self.devices}
         self.ly = db.Layout()
@@ -533,8 +556,11 @@ class Gen:
     # -- trunks
     def plan_trunks(self):
         """A net whose pins sit in more than one channel, or on rails as well, gets a met3
-        trunk. Its x is chosen here; its y span follows from the channels and rails."""
-        places = collections.defaultdict(set)    # net -> set of ("ch", i) / ("rail", ri)
+        trunk; an edge net gets one to the top edge. Supplies (rail nets) get one at each end
+        of the block, so that they load both halves alike. Pairs and mirror nets get trunks
+        mirror-symmetric about the mean of their ideal places; others go as near their pins'
+        median as the trunks already placed allow."""
+        places = collections.defaultdict(set)    # net -> set of ("ch", i) / ("rail", ri) / ("edge", 0)
         xs = collections.defaultdict(list)
         for ch in self.channels:
             for side in ("top", "bottom"):
@@ -545,81 +571,113 @@ class Gen:
             for ri in rows:
                 places[net].add(("rail", ri))
         self.trunk_nets = {net: pl for net, pl in places.items() if len(pl) > 1}
-        # span in "levels": channel i sits at level 2i, row i at 2i+1 (rails live in rows)
+        for net in EDGE_NETS:
+            if net not in places:
+                fail(f"edge net {net} has no pin")
+            self.trunk_nets[net] = set(places[net]) | {("edge", 0)}
+        # span in levels: the edge at -1, channel i at 2i, row i at 2i + 1
         span = {}
         for net, pl in self.trunk_nets.items():
-            lv = [2 * i if k == "ch" else 2 * i + 1 for k, i in pl]
+            lv = [2 * i if k == "ch" else 2 * i + 1 if k == "rail" else -1 for k, i in pl]
             span[net] = (min(lv), max(lv))
-        ideal = {}
-        for net in self.trunk_nets:
-            if xs[net]:
-                v = sorted(xs[net])
-                ideal[net] = (v[(len(v) - 1) // 2] + v[len(v) // 2]) // 20 * 10
-            else:
-                ideal[net] = 0 if net != "VSS" else self.width
+        self.span = span
         self.trunk_x = {}
         placed = []
+        matched, mirror = {}, {}
+        for a, b in PAIRS:
+            if a in self.trunk_nets and b in self.trunk_nets:
+                matched[a], matched[b] = b, a
+        for a, b in MIRRORS:
+            if a in self.trunk_nets and b in self.trunk_nets:
+                mirror[a], mirror[b] = b, a
+        xmin = min(r.x0 for r in self.rows)
+        xmax = max(r.x0 + r.width for r in self.rows)
+        # supplies at both ends, outside the rows
+        supplies = [n for n in self.trunk_nets if n in self.rail_nets]
+        for k, net in enumerate(sorted(supplies, key=lambda n: (-len(self.rail_nets[n]), n))):
+            d = 600 + k * TRUNK_PITCH
+            self.trunk_x[net] = [(xmin - d) // 10 * 10, (xmax + d) // 10 * 10]
+        ideal = {}
+        for net in self.trunk_nets:
+            v = sorted(xs[net]) or [(xmin + xmax) // 2]
+            ideal[net] = (v[(len(v) - 1) // 2] + v[len(v) // 2]) // 20 * 10
 
         def free(x, net):
             a, b = span[net]
             for (x2, n2) in placed:
                 a2, b2 = span[n2]
-                if not (b < a2 - 0 or b2 < a - 0) and abs(x - x2) < TRUNK_PITCH:
+                keep = PAIR_KEEP if (n2 in matched) != (net in matched) else TRUNK_PITCH
+                if not (b < a2 or b2 < a) and abs(x - x2) < keep:
                     return False
             return True
 
         def best(net, target):
             cands = {target}
             for (x2, n2) in placed:
-                cands.add(x2 + TRUNK_PITCH)
-                cands.add(x2 - TRUNK_PITCH)
-            lo, hi = 0, self.width
-            ok = [c for c in cands if lo <= c <= hi and free(c, net)]
-            if not ok:
-                ok = [c for c in cands if free(c, net)]
+                for k in (TRUNK_PITCH, PAIR_KEEP):
+                    cands.add(x2 + k)
+                    cands.add(x2 - k)
+            ok = [c for c in cands if xmin <= c <= xmax and free(c, net)] or \
+                [c for c in cands if free(c, net)]
             return min(ok, key=lambda c: (abs(c - target), c))
 
-        paired = {}
-        for a, b in PAIRS:
-            if a in self.trunk_nets and b in self.trunk_nets:
-                paired[a], paired[b] = b, a
-        order = sorted(self.trunk_nets, key=lambda n: (n not in paired, -(span[n][1] - span[n][0]), n))
-        done = set()
-        for net in order:
-            if net in done:
+        mate = dict(mirror)
+        mate.update(matched)
+        # a net whose pins mirror onto themselves (a gate of devices on both halves, or of a
+        # device on the axis) gets its trunk on the axis, or two mirrored trunks
+        axis = (xmin + xmax) // 20 * 10
+
+        def self_mirror(net):
+            v = sorted(xs[net])
+            return bool(v) and all(abs((a - axis) + (b - axis)) <= 10 for a, b in zip(v, reversed(v)))
+        for net in sorted(self.trunk_nets, key=lambda n: (-(span[n][1] - span[n][0]), n)):
+            if net in self.trunk_x or net in mate or not self_mirror(net):
                 continue
-            if net in paired:
-                other = paired[net]
+            if free(axis, net):
+                self.trunk_x[net] = [axis]
+                placed.append((axis, net))
+                continue
+            for d in range(TRUNK_PITCH // 2, xmax - axis + 20 * TRUNK_PITCH, 10):
+                if free(axis - d, net) and free(axis + d, net) and 2 * d >= TRUNK_PITCH:
+                    self.trunk_x[net] = [axis - d, axis + d]
+                    placed += [(axis - d, net), (axis + d, net)]
+                    break
+        order = sorted((n for n in self.trunk_nets if n not in self.trunk_x),
+                       key=lambda n: (n not in matched, n not in mirror, -(span[n][1] - span[n][0]), n))
+        for net in order:
+            if net in self.trunk_x:
+                continue
+            if net in mate:
+                other = mate[net]
                 axis = (ideal[net] + ideal[other]) // 20 * 10
                 half = max(abs(ideal[net] - ideal[other]) // 2, TRUNK_PITCH // 2)
                 sgn = 1 if ideal[net] >= ideal[other] else -1
                 # the nearest mirror places that are free for both
-                for k in range(0, 200):
-                    for d in (half + k * 20, half - k * 20):
+                for k in range(0, 400):
+                    hit = None
+                    for d in (half + k * 10, half - k * 10):
                         if d < TRUNK_PITCH // 2:
                             continue
                         xa, xb = (axis + sgn * d) // 10 * 10, (axis - sgn * d) // 10 * 10
                         if free(xa, net) and free(xb, other):
+                            hit = (xa, xb)
                             break
-                    else:
-                        continue
-                    break
+                    if hit:
+                        break
                 else:
                     fail(f"no symmetric trunk places for {net}/{other}")
-                self.trunk_x[net], self.trunk_x[other] = xa, xb
+                xa, xb = hit
+                self.trunk_x[net], self.trunk_x[other] = [xa], [xb]
                 placed += [(xa, net), (xb, other)]
-                done |= {net, other}
             else:
                 x = best(net, ideal[net])
-                self.trunk_x[net] = x
+                self.trunk_x[net] = [x]
                 placed.append((x, net))
-                done.add(net)
-        self.span = span
 
     # -- channel routing
     def route_channels(self):
         pairmate = {}
-        for a, b in PAIRS:
+        for a, b in PAIRS + MIRRORS:
             pairmate[a], pairmate[b] = b, a
         for ch in self.channels:
             nets = collections.defaultdict(lambda: {"xs": [], "top": [], "bottom": []})
@@ -634,9 +692,9 @@ class Gen:
             for net, v in nets.items():
                 lo = min(v["xs"]) - V1_PAD_M2[0]
                 hi = max(v["xs"]) + V1_PAD_M2[0]
-                if "trunk" in v:
-                    lo = min(lo, v["trunk"] - V2_PAD_M2[0])
-                    hi = max(hi, v["trunk"] + V2_PAD_M2[0])
+                for tx in v.get("trunk", []):
+                    lo = min(lo, tx - V2_PAD_M2[0])
+                    hi = max(hi, tx + V2_PAD_M2[0])
                 iv[net] = (lo, hi)
             # vertical constraints: a top stub over a bottom stub of another net at a close x
             above = collections.defaultdict(set)    # net -> nets that must lie below it
@@ -656,19 +714,29 @@ class Gen:
                 if not ready:
                     fail(f"channel {ch['i']}: cyclic vertical constraints among "
                          + " ".join(sorted(unplaced)) + " (change the placement)")
-                track, last = [], None
+                track = []
+
+                def fits(n):
+                    return all(iv[n][0] >= iv[o][1] + M2_SPACE or iv[o][0] >= iv[n][1] + M2_SPACE
+                               for o in track)
                 for n in ready:
-                    if last is None or iv[n][0] >= last + M2_SPACE:
-                        # a pair's mate goes in the same track when it fits
-                        track.append(n)
-                        last = iv[n][1]
-                # keep pairs together: if one of a pair is in and its mate is ready, add it
-                for n in list(track):
+                    if n in track:
+                        continue
                     m = pairmate.get(n)
-                    if m and m in unplaced and m not in track and m in ready:
-                        if all(iv[m][0] >= iv[o][1] + M2_SPACE or iv[o][0] >= iv[m][1] + M2_SPACE
-                               for o in track):
-                            track.append(m)
+                    if m in nets and (m in unplaced or m in track):
+                        # a pair goes in together, or waits; alone only when it cannot wait
+                        if m in unplaced and m in ready and m not in track and fits(n):
+                            track.append(n)
+                            if fits(m):
+                                track.append(m)
+                            else:
+                                track.pop()
+                        continue
+                    if fits(n):
+                        track.append(n)
+                if not track:
+                    # pairs that could not go in together: place the first alone
+                    track.append(ready[0])
                 for n in track:
                     unplaced.discard(n)
                 tracks.append(track)
@@ -763,9 +831,9 @@ class Gen:
             x0 = min(p["xl"] for p in row.placed) - 200
             x1 = max(p["xr"] for p in row.placed) + 200
             for net in [row.rail]:
-                if net in self.trunk_x:
-                    x0 = min(x0, self.trunk_x[net] - 300)
-                    x1 = max(x1, self.trunk_x[net] + 300)
+                for tx in self.trunk_x.get(net, []):
+                    x0 = min(x0, tx - 300)
+                    x1 = max(x1, tx + 300)
             row.rail_span = (x0, x1)
             self.rbox(row, "met1", x0, RAIL[0], x1, RAIL[1])
             # one implant band over each run of devices between taps (Magic's per-device
@@ -784,6 +852,7 @@ class Gen:
                 wx0, wy0, wx1, wy1 = self.well_box(row)
                 self.rbox(row, "nwell", wx0, wy0, wx1, wy1)
         self.draw_channels()
+        self.equalise_stubs()
         self.draw_trunks()
 
     def rbox(self, row, layer, x0, y0, x1, y1):
@@ -813,8 +882,7 @@ class Gen:
                         for pin in v[side]:
                             self.draw_stub(ch, side, pin, yk)
                             pads.append((pin.x - V1_PAD_M2[0], pin.x + V1_PAD_M2[0], V1_PAD_M2[1]))
-                    if "trunk" in v:
-                        tx = v["trunk"]
+                    for tx in v.get("trunk", []):
                         self.cbox("via2", tx, yk, 100, 100)
                         self.cbox("met2", tx, yk, *V2_PAD_M2)
                         pads.append((tx - V2_PAD_M2[0], tx + V2_PAD_M2[0], V2_PAD_M2[1]))
@@ -824,6 +892,44 @@ class Gen:
                         if a1 < b0 < a1 + M2_SPACE:
                             h = min(ah, bh)
                             self.box("met2", a1 - 10, yk - h, b0 + 10, yk + h)
+
+    def equalise_stubs(self):
+        """A matched pair on two tracks of one channel: the stubs of the net on the nearer
+        track are drawn on (met1, no via) to the other's track, so both nets carry stubs of
+        the same length; skipped where another net's stub comes too close."""
+        self.extensions = 0
+        for ch in self.channels:
+            for a, b in PAIRS:
+                if (ch["i"], a) not in self.track_y or (ch["i"], b) not in self.track_y:
+                    continue
+                ya, yb = self.track_y[(ch["i"], a)], self.track_y[(ch["i"], b)]
+                if ya == yb:
+                    continue
+                for side in ("top", "bottom"):
+                    # bottom pins reach up: the lower track's stubs are the shorter ones
+                    if side == "bottom":
+                        short, y_to = (a, yb) if ya < yb else (b, ya)
+                    else:
+                        short, y_to = (a, yb) if ya > yb else (b, ya)
+                    other_side = "top" if side == "bottom" else "bottom"
+                    for pin in ch["nets"][short][side]:
+                        clash = False
+                        for n2, v2 in ch["nets"].items():
+                            if n2 == short:
+                                continue
+                            y2 = self.track_y[(ch["i"], n2)]
+                            for p2 in v2[other_side]:
+                                if abs(p2.x - pin.x) < STUB_CLEAR:
+                                    # p2's stub runs from its edge to y2
+                                    if (side == "bottom" and y2 < y_to + TRACK_PITCH) or \
+                                       (side == "top" and y2 > y_to - TRACK_PITCH):
+                                        clash = True
+                        if clash:
+                            continue
+                        y0 = self.track_y[(ch["i"], short)]
+                        self.box("met1", pin.x - STUB_W // 2, y0, pin.x + STUB_W // 2, y_to)
+                        self.cbox("met1", pin.x, y_to, *V1_PAD_M1)
+                        self.extensions += 1
 
     def draw_stub(self, ch, side, pin, yk):
         """From the pin's pad at the channel's edge to its track: met1, then via1."""
@@ -835,34 +941,45 @@ class Gen:
         self.cbox("via", x, yk, 75, 75)
         self.cbox("met2", x, yk, *V1_PAD_M2)
 
+    def trunk_ys(self, net):
+        ys = []
+        for k, i in self.trunk_nets[net]:
+            if k == "ch":
+                ys.append(self.track_y[(i, net)])
+            elif k == "edge":
+                ys.append(self.ytop - TRUNK_END)
+            else:
+                ys.append(self.gy(self.rows[i], (RAIL[0] + RAIL[1]) // 2))
+        return ys
+
     def draw_trunks(self):
-        for net, pl in self.trunk_nets.items():
-            tx = self.trunk_x[net]
-            ys = []
-            for k, i in pl:
-                if k == "ch":
-                    ys.append(self.track_y[(i, net)])
-                else:
+        self.ytop = self.channels[0]["ytop"]
+        for net in self.trunk_nets:
+            ys = self.trunk_ys(net)
+            for tx in self.trunk_x[net]:
+                for k, i in self.trunk_nets[net]:
+                    if k != "rail":
+                        continue
                     row = self.rows[i]
                     yr = self.gy(row, (RAIL[0] + RAIL[1]) // 2)
-                    ys.append(yr)
                     if not (row.rail_span[0] + 200 <= tx <= row.rail_span[1] - 200):
                         fail(f"trunk of {net} misses the rail of row {row.name}")
                     self.cbox("via", tx, yr, 75, 75)
                     self.cbox("met2", tx, yr, 185, 170)
                     self.cbox("via2", tx, yr, 100, 100)
-            self.box("met3", tx - TRUNK_W // 2, min(ys) - TRUNK_END, tx + TRUNK_W // 2,
-                     max(ys) + TRUNK_END)
+                self.box("met3", tx - TRUNK_W // 2, min(ys) - TRUNK_END, tx + TRUNK_W // 2,
+                         max(ys) + TRUNK_END)
 
     # -- ports
     def label_ports(self):
         self.port_at = {}
         for net in self.ports:
             if net in self.trunk_x:
-                pl = self.trunk_nets[net]
-                ys = [self.track_y[(i, net)] if k == "ch" else
-                      self.gy(self.rows[i], (RAIL[0] + RAIL[1]) // 2) for k, i in pl]
-                x, y, lay = self.trunk_x[net], (min(ys) + max(ys)) // 20 * 10, "met3"
+                ys = self.trunk_ys(net)
+                if net in EDGE_NETS:       # at the top edge, where the level above meets it
+                    x, y, lay = self.trunk_x[net][0], self.ytop - 150, "met3"
+                else:
+                    x, y, lay = self.trunk_x[net][0], (min(ys) + max(ys)) // 20 * 10, "met3"
                 self.cbox("met3.pin", x, y, TRUNK_W // 2, 150)
             elif net in self.rail_nets:
                 row = self.rows[self.rail_nets[net][0]]
@@ -933,6 +1050,14 @@ class Gen:
         self.draw()
         self.label_ports()
         self.check_connectivity()
+        if self.verbose:
+            for ch in self.channels:
+                print(f"channel {ch['i']}: y {ch['ytop'] / 1000:.2f} .. {ch['ybot'] / 1000:.2f}")
+                for k, tr in enumerate(ch["tracks"]):
+                    print(f"   track {k}: " + "  ".join(
+                        f"{n}[{ch['iv'][n][0] / 1000:.2f},{ch['iv'][n][1] / 1000:.2f}]" for n in tr))
+            for net in sorted(self.trunk_x):
+                print(f"trunk {net}: x " + " ".join(f"{x / 1000:.2f}" for x in self.trunk_x[net]))
         # one cell: the devices' own cells stay as children (Magic's generated geometry)
         os.makedirs(os.path.dirname(self.out), exist_ok=True)
         self.ly.write(self.out)
@@ -948,9 +1073,10 @@ def main():
     ap.add_argument("--spice", default=os.path.join(ROOT, "cells", CELL + ".spice"))
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "gds", CELL + ".gds"))
     ap.add_argument("--work", default=os.path.join(ROOT, "build", "layout"))
+    ap.add_argument("-v", "--verbose", action="store_true", help="print channels and trunks")
     a = ap.parse_args()
     try:
-        Gen(a.spice, a.out, a.work).run()
+        Gen(a.spice, a.out, a.work, a.verbose).run()
     except LayoutError as e:
         print(f"{CELL} layout: ERROR: {e}", file=sys.stderr)
         if os.path.exists(a.out):
