@@ -20,6 +20,11 @@ import re
 import sys
 
 PAIRS = [("DU", "DUB"), ("DL", "DLB")]
+# what a CR write moves in wisp_crgroup: the phases (each charged once a write), and one net
+# of each data-steered or column-selected group (the mean of the group is taken)
+CR_PHASES = ["EQ", "EQB", "EV", "EVB", "COLF"]
+CR_GROUPS = [["tpu", "tpub"], ["g11", "g10", "g01", "g00"], ["bl1", "bl0"],
+             ["cg0", "cg1", "cg2", "cg3"], ["cgb0", "cgb1", "cgb2", "cgb3"]]
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -96,6 +101,13 @@ def main(argv=None):
         verdict = "met" if mm <= a.limit_pct else "MISSED"
         print(f"mismatch_{x}_{y}_pct = {mm:.3f}   (limit {a.limit_pct:g} %: {verdict})")
     print(f"mismatch_worst_pct = {worst:.3f}")
+    # wire that a CR write charges (gate and phase nets): where the layout costs energy
+    cr = sum(total.get(n, 0.0) for n in CR_PHASES)
+    for g in CR_GROUPS:
+        have = [total[n] for n in g if n in total]
+        cr += sum(have) / len(have) if have else 0.0
+    print(f"cr_switched_wire_fF = {cr * 1e15:.3f}   (phases {' '.join(CR_PHASES)} and one net "
+          f"of each steered group)")
     print("# every net, largest first (port nets marked *)")
     for net, c in sorted(total.items(), key=lambda kv: (-kv[1], kv[0])):
         if net == a.ground:

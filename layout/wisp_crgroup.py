@@ -71,7 +71,7 @@ ROWS = [
       "XTB2/s", "XTB1/s", "XL11B/s", "XL11A/s", "XL10B/s", "XL10A/s", "XB1B/s", "XB1A/s",
       "TAP"]),
     ("pd", "p", "VDDG", False,
-     ["TAP", "XB0C", "XB0D", "XL01C", "XL01D", "XL00C", "XL00D", "XTU3", "XTU4", "GAP:1.07",
+     ["TAP", "XB0C", "XB0D", "XL01C", "XL01D", "XL00C", "XL00D", "XTU3", "XTU4", "GAP:1.0",
       "XTB4/s", "XTB3/s", "XL11D/s", "XL11C/s", "XL10D/s", "XL10C/s", "XB1D/s", "XB1C/s",
       "TAP"]),
     # steering selects (static: they move when the data change) and the full-swing inverter
@@ -127,7 +127,8 @@ LAY = {
     "met1.pin": (68, 16), "met2.pin": (69, 16), "met3.pin": (70, 16),
 }
 
-DIFF_GAP = 340        # diff to diff (and tap) in a row: difftap.3 is 270; 340 keeps the
+DEV_GAP = 270         # diff to diff of two devices in a row (difftap.3); their implants merge
+DIFF_GAP = 340        # diff to a tap: 340 keeps the
                       # implants of a tap and its neighbour from overlapping (2 x 125)
 RAIL = (-400, -60)    # rail on met1, row-local y (diff bottom at 0): 340 tall
 RAIL_MCON = (-315, -145)
@@ -142,6 +143,9 @@ V2_PAD_M2 = (185, 140)   # met2 around via2 (0.085 / 0.04)
 TRUNK_W = 330         # met3 trunk width: 0.065 enclosure of via2 on both sides
 TRUNK_END = 185       # met3 beyond the end vias (0.085 enclosure)
 TRUNK_PITCH = 700     # trunk centre to centre (pads 370 + 300 spacing)
+TRUNK_PREF = 1400     # preferred spacing of trunks that run side by side (less coupling):
+                      # a trunk pays up to 2 nm of distance from its pins for each nm it comes
+                      # closer, by how long the two run side by side
 TRACK_PITCH = 460     # met2 track pitch: a via pad at a stub end (met1 320 tall) clears the
                       # next track's pad by 140
 TRACK_MARGIN = 300    # from a channel's edge to its first track
@@ -467,18 +471,20 @@ class Gen:
 
         # x placement, row-local
         for row in self.rows:
-            x = 0
+            x = 0              # right edge of the last diffusion, plus any GAP
+            prev = None        # "tap" or "dev"
             row.placed = []    # dicts
-            prev_tap = None
             for it, d, swap in row.items:
                 if it.startswith("GAP:"):
                     x += nm(it.split(":")[1])
                     continue
                 if it == "TAP":
                     w = 410
+                    x += DIFF_GAP if prev else 0
                     cx = x + w // 2
                     row.placed.append({"what": "tap", "x": cx, "xl": cx - w // 2, "xr": cx + w // 2})
-                    x += w + DIFF_GAP
+                    x += w
+                    prev = "tap"
                     continue
                 if it.startswith("DUMMY:"):
                     model = "sky130_fd_pr__nfet_01v8" if row.kind == "n" else "sky130_fd_pr__pfet_01v8"
@@ -489,13 +495,15 @@ class Gen:
                     t = self.tpl[dev_key(d.model, d.w, d.l)]
                     nets = d.nets
                     name = d.name
+                x += (DIFF_GAP if prev == "tap" else DEV_GAP) if prev else 0
                 cx = x - t.xl
                 left, right = ("s", "d") if swap else ("d", "s")
                 row.placed.append({"what": "dev", "name": name, "t": t, "x": cx, "nets": nets,
                                    "left": left, "right": right, "xl": cx + t.xl, "xr": cx + t.xr,
                                    "dummy": d is None})
-                x = cx + t.xr + DIFF_GAP
-            row.width = x - DIFF_GAP
+                x = cx + t.xr
+                prev = "dev"
+            row.width = x
             # taps near every diffusion
             taps = [p["x"] for p in row.placed if p["what"] == "tap"]
             for p in row.placed:
@@ -597,6 +605,7 @@ class Gen:
         for k, net in enumerate(sorted(supplies, key=lambda n: (-len(self.rail_nets[n]), n))):
             d = 600 + k * TRUNK_PITCH
             self.trunk_x[net] = [(xmin - d) // 10 * 10, (xmax + d) // 10 * 10]
+            placed += [(x, net) for x in self.trunk_x[net]]
         ideal = {}
         for net in self.trunk_nets:
             v = sorted(xs[net]) or [(xmin + xmax) // 2]
@@ -611,15 +620,25 @@ class Gen:
                     return False
             return True
 
+        def crowd(x, net):
+            a, b = span[net]
+            pen = 0
+            for (x2, n2) in placed:
+                a2, b2 = span[n2]
+                if not (b < a2 or b2 < a):
+                    # weighted by how many channels and rows the two run side by side
+                    pen += max(0, TRUNK_PREF - abs(x - x2)) * min(min(b, b2) - max(a, a2) + 1, 4)
+            return pen // 2
+
         def best(net, target):
             cands = {target}
             for (x2, n2) in placed:
-                for k in (TRUNK_PITCH, PAIR_KEEP):
+                for k in (TRUNK_PITCH, PAIR_KEEP, TRUNK_PREF):
                     cands.add(x2 + k)
                     cands.add(x2 - k)
             ok = [c for c in cands if xmin <= c <= xmax and free(c, net)] or \
                 [c for c in cands if free(c, net)]
-            return min(ok, key=lambda c: (abs(c - target), c))
+            return min(ok, key=lambda c: (abs(c - target) + crowd(c, net), c))
 
         mate = dict(mirror)
         mate.update(matched)
@@ -653,7 +672,7 @@ class Gen:
                 half = max(abs(ideal[net] - ideal[other]) // 2, TRUNK_PITCH // 2)
                 sgn = 1 if ideal[net] >= ideal[other] else -1
                 # the nearest mirror places that are free for both
-                for k in range(0, 400):
+                for k in range(0, 2 * (xmax - xmin) // 10 + 400):
                     hit = None
                     for d in (half + k * 10, half - k * 10):
                         if d < TRUNK_PITCH // 2:
@@ -878,9 +897,18 @@ class Gen:
                              hi, yk + TRACK_W // 2)
                     v = ch["nets"][net]
                     pads = []
+                    vias = []
                     for side in ("top", "bottom"):
-                        for pin in v[side]:
-                            self.draw_stub(ch, side, pin, yk)
+                        for pin in sorted(v[side], key=lambda p: p.x):
+                            # a top and a bottom stub of one net close together share a via
+                            # (via.2: 0.17 um between vias); their met1 pads are joined
+                            near = [x for x in vias if abs(x - pin.x) < 320]
+                            self.draw_stub(ch, side, pin, yk, via=not near)
+                            for x in near:
+                                self.box("met1", min(x, pin.x) - V1_PAD_M1[0], yk - V1_PAD_M1[1],
+                                         max(x, pin.x) + V1_PAD_M1[0], yk + V1_PAD_M1[1])
+                            if not near:
+                                vias.append(pin.x)
                             pads.append((pin.x - V1_PAD_M2[0], pin.x + V1_PAD_M2[0], V1_PAD_M2[1]))
                     for tx in v.get("trunk", []):
                         self.cbox("via2", tx, yk, 100, 100)
@@ -931,15 +959,16 @@ class Gen:
                         self.cbox("met1", pin.x, y_to, *V1_PAD_M1)
                         self.extensions += 1
 
-    def draw_stub(self, ch, side, pin, yk):
+    def draw_stub(self, ch, side, pin, yk, via=True):
         """From the pin's pad at the channel's edge to its track: met1, then via1."""
         row = self.rows[ch["i"] - 1] if side == "top" else self.rows[ch["i"]]
         y_start = self.gy(row, pin.y0)
         x = pin.x
         self.box("met1", x - STUB_W // 2, y_start, x + STUB_W // 2, yk)
         self.cbox("met1", x, yk, *V1_PAD_M1)
-        self.cbox("via", x, yk, 75, 75)
-        self.cbox("met2", x, yk, *V1_PAD_M2)
+        if via:
+            self.cbox("via", x, yk, 75, 75)
+            self.cbox("met2", x, yk, *V1_PAD_M2)
 
     def trunk_ys(self, net):
         ys = []
