@@ -8,6 +8,10 @@
 #   make check      all of the above, then the open items (signoff/pending): what CI runs
 #   make pattern    the main job: the pattern write/read at typical, with the write-energy
 #                   ratio (two benches at tt, through signoff sim)
+#   make layout     the drawn core: build/gds/wisp_crgroup.gds from layout/wisp_crgroup.py
+#   make core-caps  extract the drawn core and print its line capacitance, the pairs'
+#                   mismatch (limit 1 %) and the wire of every net
+#   make layout-png doc/wisp_crgroup_layout.png, the datasheet's picture of the layout
 .DEFAULT_GOAL := all
 PYTHON ?= python3
 # signoff's parallel runs: one a core, but no more than memory holds. A whole-macro deck
@@ -19,9 +23,23 @@ JOBS     ?= $(shell echo $$(( $(CORES) < $(MEM_JOBS) ? $(CORES) : $(MEM_JOBS) ))
 
 include rtl/rules.mk
 
-.PHONY: all netlists stimuli test regen-check signoff check pattern clean
+# the layout generator needs Python with the klayout module (and Magic on the PATH)
+LAYOUT_PY ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 
-all: rtl netlists stimuli
+.PHONY: all netlists stimuli test regen-check signoff check pattern clean layout core-caps layout-png
+
+all: rtl netlists stimuli layout
+
+# always rerun (about a second): the GDS follows the script and the schematic
+layout:
+	$(LAYOUT_PY) layout/wisp_crgroup.py
+
+core-caps: layout
+	signoff extract signoff/wisp_core.toml wisp_crgroup
+	$(PYTHON) layout/core_caps.py
+
+layout-png: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/wisp_crgroup.gds -rd png=doc/wisp_crgroup_layout.png
 
 netlists: netlist/wisp.spice netlist/wisp_array.spice netlist/wisp_slice.spice
 netlist/wisp.spice netlist/wisp_array.spice netlist/wisp_slice.spice: netlist/make_netlists.py
@@ -39,7 +57,7 @@ regen-check:
 	git diff --exit-code -- netlist benches/stim
 
 test: all regen-check rtl-test
-	$(PYTHON) -m pytest -q tests/test_measure.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_core_caps.py
 
 signoff: all
 	mkdir -p build

@@ -9,13 +9,17 @@ error); then the wire capacitance of every net, largest first, so that the gate 
 nets that toggle in a write can be seen. Device junctions are not in these figures (the
 extracted MOS carry them as ad/as/pd/ps, which ngspice turns into capacitance).
 
-Exit status: 0 when every pair is within the limit, 1 when one is not, 2 when the netlist is
-missing or unreadable (a check that cannot run fails).
+Exit status: 0 when every pair is within the limit, 1 when one is not (0 with --figures,
+where the sign-off row judges the printed figure), 2 when the netlist is missing or
+unreadable (a check that cannot run fails).
 
-Run: python3 layout/core_caps.py [NETLIST] [--limit-pct 1]
+Run: python3 layout/core_caps.py [NETLIST] [--limit-pct 1] [--figures]
+(make core-caps; in signoff/wisp_core.toml it is the command bench core_caps, reading
+$SIGNOFF_NETLIST)
 """
 import argparse
 import collections
+import os
 import re
 import sys
 
@@ -80,7 +84,11 @@ def main(argv=None):
     ap.add_argument("netlist", nargs="?", default="build/extracted/wisp_crgroup.spice")
     ap.add_argument("--limit-pct", type=float, default=1.0)
     ap.add_argument("--ground", default="VSS", help="the net whose own total is not listed")
+    ap.add_argument("--figures", action="store_true",
+                    help="exit 0 on a miss: the caller judges the printed figures")
     a = ap.parse_args(argv)
+    if a.netlist.startswith("$"):
+        a.netlist = os.path.expandvars(a.netlist)
     try:
         ports, total, _ = read_caps(a.netlist)
         for x, y in PAIRS:
@@ -99,15 +107,16 @@ def main(argv=None):
         mm = mismatch_pct(total[x], total[y])
         worst = max(worst, mm)
         verdict = "met" if mm <= a.limit_pct else "MISSED"
-        print(f"mismatch_{x}_{y}_pct = {mm:.3f}   (limit {a.limit_pct:g} %: {verdict})")
+        print(f"# {x}/{y}: limit {a.limit_pct:g} %: {verdict}")
+        print(f"mismatch_{x}_{y}_pct = {mm:.3f}")
     print(f"mismatch_worst_pct = {worst:.3f}")
     # wire that a CR write charges (gate and phase nets): where the layout costs energy
     cr = sum(total.get(n, 0.0) for n in CR_PHASES)
     for g in CR_GROUPS:
         have = [total[n] for n in g if n in total]
         cr += sum(have) / len(have) if have else 0.0
-    print(f"cr_switched_wire_fF = {cr * 1e15:.3f}   (phases {' '.join(CR_PHASES)} and one net "
-          f"of each steered group)")
+    print(f"# wire a CR write charges: phases {' '.join(CR_PHASES)} and one net of each steered group")
+    print(f"cr_switched_wire_fF = {cr * 1e15:.3f}")
     print("# every net, largest first (port nets marked *)")
     for net, c in sorted(total.items(), key=lambda kv: (-kv[1], kv[0])):
         if net == a.ground:
@@ -115,7 +124,7 @@ def main(argv=None):
         mark = "*" if net in ports else " "
         print(f"  {mark} {net:<8} {c * 1e15:8.3f} fF")
     print(f"wire_total_fF = {sum(c for _, _, c in read_caps(a.netlist)[2]) * 1e15:.3f}")
-    return 0 if worst <= a.limit_pct else 1
+    return 0 if worst <= a.limit_pct or a.figures else 1
 
 
 if __name__ == "__main__":

@@ -42,15 +42,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = "wisp_crgroup"
 
 # ---------------------------------------------------------------------------------------
-# Placement spec. Rows from top to bottom. Each row: its name, device kind ("n" or "p"), the
-# net of its rail (for "p", also its n-well's net), whether it is flipped (gate side down)
-# and its items, left to right:
+# Placement spec. Rows from top to bottom. Each row: its name, device kind ("n", "p", or "c"
+# for MIM capacitors), the net of its rail (for "p", also its n-well's net; None for "c"),
+# whether it is flipped (gate side down) and its items, left to right:
 #   NAME      a device of the schematic, drain on the left
 #   NAME/s    the same, source on the left (mirrors it)
 #   TAP       a well or substrate tap onto the rail
 #   DUMMY:W   a dummy device of width W (um, L of the row's first device), every terminal on
 #             the rail's net
 #   GAP:X     X um of empty row
+# A capacitor row ("c") holds MIMs (and GAPs): each bottom plate (met3) is taken down by
+# via2/via1 to a met1 stub on the row's S/D side, each top plate out by met4 1.2 um beyond
+# its plate, then down to a met1 stub on the gate side; no trunk passes over a plate.
 # A PMOS row flipped over an NMOS row shares its gate channel with it: put the PMOS and NMOS
 # halves of a gate one over the other.
 # ---------------------------------------------------------------------------------------
@@ -155,6 +158,14 @@ M2_SPACE = 140
 WELL_SPACE = 1270     # n-wells of different nets (nwell.2a)
 NWELL_NDIFF = 340     # n-well to n-diffusion
 TAP_EVERY = 12000     # no diffusion further than this from a tap of its row (x)
+CAP_GAP = 1300        # bottom plate to bottom plate (capm.2b: 1.2 um)
+CAP_KEEP = 1200 + TRUNK_W // 2 + 30   # a trunk's centre from a plate (capm.2b_a: 1.2 um)
+CAP_EXIT = 1500       # top-plate exit via stack: its centre above the plate's top edge; its
+                      # met3 pad (0.5 um) starts 1.25 um above the plate
+CAP_TAB = 450         # the bottom plate's met3 tab below the plate, with its via2 0.35 um
+                      # from the capm (capm.8) and the via stack down to met1
+CAP_SD_EDGE = -1700   # a capacitor row's S/D-side extent: a trunk's end in the channel below
+                      # stays 1.2 um from the plate's tab
 
 
 class LayoutError(Exception):
@@ -274,7 +285,8 @@ def magic_devices(keys, workdir):
            "  gds write $name.gds", "}"]
     for key, (model, w, l) in sorted(keys.items()):
         if model == CAP_MODEL:
-            tcl.append(f"mk {key} {model} w {w:.3f} l {l:.3f} guard 0")
+            # the generator's own minimum is 2 um; the kit's rule (capm.1) is 1 um
+            tcl.append(f"mk {key} {model} w {w:.3f} l {l:.3f} wmin 1 lmin 1 guard 0")
         else:
             # one finger, gate contact on top only, no metal: the wiring is drawn here
             tcl.append(f"mk {key} {model} w {w:.3f} l {l:.3f} nf 1 m 1 guard 0 topc 1 botc 0 "
@@ -358,6 +370,9 @@ def load_template(main, key, gds):
             fail(f"{key}: expected two met4 plates")
         t.m4_top, t.m4_bot = m4     # left: top plate (capm); right: bottom plate's via3 strap
         t.capm = lb("capm")[0]
+        want = sorted(int(v) for v in re.findall(r"_[wl](\d+)", key))
+        if sorted((t.capm.width(), t.capm.height())) != want:
+            fail(f"{key}: Magic drew a {t.capm.width()} x {t.capm.height()} nm MIM")
         t.bbox = t.m3
         t.xl, t.xr = t.m3.left, t.m3.right
         t.height = t.m3.height()
@@ -438,9 +453,13 @@ class Gen:
             first_l = None
             for it in items:
                 if it == "TAP" or it.startswith("GAP:"):
+                    if it == "TAP" and kind == "c":
+                        fail(f"row {rname}: a capacitor row has no taps")
                     row.items.append((it, None, False))
                     continue
                 if it.startswith("DUMMY:"):
+                    if kind == "c":
+                        fail(f"row {rname}: a capacitor row has no dummies")
                     row.items.append((it, None, False))
                     continue
                 name, _, opt = it.partition("/")
@@ -452,11 +471,15 @@ class Gen:
                 d = self.by_name[name]
                 if d.kind != kind:
                     fail(f"row {rname} holds {kind}-devices; {name} is {d.kind}")
+                if kind == "c" and (it == "TAP" or opt):
+                    fail(f"row {rname}: a capacitor row holds only MIMs and GAPs")
                 if first_l is None:
                     first_l = d.l
                 keys[dev_key(d.model, d.w, d.l)] = (d.model, d.w, d.l)
                 row.items.append((name, d, opt == "s"))
             row.first_l = first_l or 0.15
+            if (kind == "c") != (rail is None):
+                fail(f"row {rname}: a capacitor row has no rail, and every other row one")
             for it, d, _ in row.items:
                 if it.startswith("DUMMY:"):
                     model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
@@ -486,6 +509,15 @@ class Gen:
                     x += w
                     prev = "tap"
                     continue
+                if row.kind == "c":
+                    t = self.tpl[dev_key(d.model, d.w, d.l)]
+                    x += CAP_GAP if prev else 0
+                    cx = x - t.xl
+                    row.placed.append({"what": "cap", "name": d.name, "t": t, "x": cx, "nets": d.nets,
+                                       "xl": cx + t.xl, "xr": cx + t.xr})
+                    x = cx + t.xr
+                    prev = "cap"
+                    continue
                 if it.startswith("DUMMY:"):
                     model = "sky130_fd_pr__nfet_01v8" if row.kind == "n" else "sky130_fd_pr__pfet_01v8"
                     t = self.tpl[dev_key(model, float(it.split(":")[1]), row.first_l)]
@@ -509,7 +541,18 @@ class Gen:
             for p in row.placed:
                 if p["what"] == "dev" and (not taps or min(abs(p["x"] - tx) for tx in taps) > TAP_EVERY):
                     fail(f"row {row.name}: {p['name']} is more than {TAP_EVERY / 1000} um from a tap")
+            row.sd_edge = SD_EDGE
+            if row.kind == "c":
+                caps = [p for p in row.placed if p["what"] == "cap"]
+                if not caps:
+                    fail(f"row {row.name} is empty")
+                row.wmax = max(p["t"].height for p in caps)
+                row.gate_edge = row.wmax + CAP_EXIT + 250 + 300
+                row.sd_edge = CAP_SD_EDGE
+                continue
             devs = [p for p in row.placed if p["what"] == "dev"]
+            if not devs:
+                fail(f"row {row.name} holds no device")
             row.gate_edge = max(p["t"].gate_edge for p in devs)
             row.wmax = max(p["t"].wtop for p in devs)
         # centre the rows on one axis
@@ -528,6 +571,13 @@ class Gen:
         self.rail_nets = collections.defaultdict(list)    # net -> rows
         for ri, row in enumerate(self.rows):
             row.gate_pins, row.sd_pins, row.rail_x = [], [], []
+            if row.kind == "c":
+                for p in row.placed:
+                    t = p["t"]
+                    top_x = p["x"] + t.m4_top.center().x
+                    row.gate_pins.append(Pin(p["nets"]["t"], top_x, t.height + CAP_EXIT, "top", p))
+                    row.sd_pins.append(Pin(p["nets"]["c"], p["x"], -CAP_TAB + 200, "bottom", p))
+                continue
             self.rail_nets[row.rail].append(ri)
             for p in row.placed:
                 if p["what"] == "tap":
@@ -598,8 +648,9 @@ class Gen:
         for a, b in MIRRORS:
             if a in self.trunk_nets and b in self.trunk_nets:
                 mirror[a], mirror[b] = b, a
-        xmin = min(r.x0 for r in self.rows)
-        xmax = max(r.x0 + r.width for r in self.rows)
+        # (a capacitor row counts wider: no trunk comes within 1.2 um of a plate)
+        xmin = min(r.x0 - (CAP_KEEP - 600 if r.kind == "c" else 0) for r in self.rows)
+        xmax = max(r.x0 + r.width + (CAP_KEEP - 600 if r.kind == "c" else 0) for r in self.rows)
         # supplies at both ends, outside the rows
         supplies = [n for n in self.trunk_nets if n in self.rail_nets]
         for k, net in enumerate(sorted(supplies, key=lambda n: (-len(self.rail_nets[n]), n))):
@@ -611,8 +662,14 @@ class Gen:
             v = sorted(xs[net]) or [(xmin + xmax) // 2]
             ideal[net] = (v[(len(v) - 1) // 2] + v[len(v) // 2]) // 20 * 10
 
+        plates = [(2 * ri + 1, min(p["xl"] for p in r.placed), max(p["xr"] for p in r.placed))
+                  for ri, r in enumerate(self.rows) if r.kind == "c"]
+
         def free(x, net):
             a, b = span[net]
+            for lv, c0, c1 in plates:
+                if a <= lv <= b and c0 - CAP_KEEP < x < c1 + CAP_KEEP:
+                    return False
             for (x2, n2) in placed:
                 a2, b2 = span[n2]
                 keep = PAIR_KEEP if (n2 in matched) != (net in matched) else TRUNK_PITCH
@@ -778,9 +835,9 @@ class Gen:
                 break
             row = self.rows[i]
             # the row's upper extent sits at the channel's bottom
-            up_ext = -SD_EDGE if row.flip else row.gate_edge
-            row.y0 = y - up_ext if not row.flip else y + SD_EDGE
-            dn_ext = row.gate_edge if row.flip else -SD_EDGE
+            up_ext = -row.sd_edge if row.flip else row.gate_edge
+            row.y0 = y - up_ext if not row.flip else y + row.sd_edge
+            dn_ext = row.gate_edge if row.flip else -row.sd_edge
             y = row.y0 - dn_ext if not row.flip else row.y0 - row.gate_edge
         self.ybot = y
         for ch in self.channels:
@@ -799,13 +856,15 @@ class Gen:
             x0, lo, x1, hi = self.well_box(row)
         else:
             lo, hi = 0, row.wmax
-        return hi - row.gate_edge if side == "gate" else SD_EDGE - lo
+        return hi - row.gate_edge if side == "gate" else row.sd_edge - lo
 
     def min_gap(self, a, b):
         """Smallest channel between rows a (above) and b (below) that keeps n-wells of
         different nets 1.27 um apart and n-diffusion 0.34 um from an n-well."""
         sa = "gate" if a.flip else "sd"       # a's lower side
         sb = "sd" if b.flip else "gate"       # b's upper side
+        if a.kind == "c" or b.kind == "c":
+            return 0
         if a.kind == "p" and b.kind == "p":
             need = WELL_SPACE
         elif a.kind != b.kind:
@@ -818,8 +877,39 @@ class Gen:
         return row.y0 - y if row.flip else row.y0 + y
 
     # -- drawing
+    def draw_cap(self, row, p):
+        t = p["t"]
+        self.top.insert(db.CellInstArray(t.cell.cell_index(), db.Trans(0, row.flip, p["x"], row.y0)))
+        # bottom plate: a met3 tab below it, with via2 and via1 stacked in the tab
+        xb, yb = p["x"], -CAP_TAB + 200
+        self.rbox(row, "met3", xb - 250, -CAP_TAB, xb + 250, 10)
+        self.rcbox(row, "via2", xb, yb, 100, 100)
+        self.rcbox(row, "met2", xb, yb, 185, 140)
+        self.rcbox(row, "via", xb, yb, 75, 75)
+        self.rcbox(row, "met1", xb, yb, *V1_PAD_M1)
+        self.probes.append((p["nets"]["c"], "met3", (xb, self.gy(row, yb)), p["name"] + ".c"))
+        # top plate: met4 up and out 1.25 um beyond the plate, via3, then down to met1
+        m4 = t.m4_top.moved(p["x"], 0)
+        xt, yt = m4.center().x, t.height + CAP_EXIT
+        self.rbox(row, "met4", xt - 200, m4.top - 200, xt + 200, yt + 250)
+        self.rcbox(row, "via3", xt, yt, 100, 100)
+        self.rcbox(row, "met3", xt, yt, 250, 250)
+        self.rcbox(row, "via2", xt, yt, 100, 100)
+        self.rcbox(row, "met2", xt, yt, 185, 140)
+        self.rcbox(row, "via", xt, yt, 75, 75)
+        self.rcbox(row, "met1", xt, yt, *V1_PAD_M1)
+        self.probes.append((p["nets"]["t"], "met4", (m4.center().x, self.gy(row, m4.center().y)),
+                            p["name"] + ".t"))
+
+    def rcbox(self, row, layer, cx, cy, hx, hy):
+        self.rbox(row, layer, cx - hx, cy - hy, cx + hx, cy + hy)
+
     def draw(self):
         for row in self.rows:
+            if row.kind == "c":
+                for p in row.placed:
+                    self.draw_cap(row, p)
+                continue
             for p in row.placed:
                 if p["what"] == "dev":
                     t = p["t"]
@@ -1033,12 +1123,19 @@ class Gen:
         ftop = flat.cell(CELL)
         ftop.flatten(True)
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, ftop, []))
-        names = ["li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
+        names = ["li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "capm"]
         regs = {n: l2n.make_layer(flat.layer(*LAY[n]), n) for n in names}
-        for n in names:
-            l2n.connect(regs[n])
+        # via3 over a MIM's capm joins the top plate to met4, not the bottom plate (met3)
+        v3c = regs["via3"] & regs["capm"]
+        v3m = regs["via3"] - regs["capm"]
+        l2n.register(v3c, "via3_capm")
+        l2n.register(v3m, "via3_met3")
+        regs["via3_capm"], regs["via3_met3"] = v3c, v3m
+        for n in names + ["via3_capm", "via3_met3"]:
+            if n != "via3":
+                l2n.connect(regs[n])
         for a, v, b in [("li1", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"),
-                        ("met3", "via3", "met4")]:
+                        ("met3", "via3_met3", "met4"), ("capm", "via3_capm", "met4")]:
             l2n.connect(regs[a], regs[v])
             l2n.connect(regs[v], regs[b])
         l2n.extract_netlist()
