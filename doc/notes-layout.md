@@ -72,3 +72,22 @@ NORs under their switches: 40.98 fF (EV then spans the row), dropped. Trunks kep
 apart where room allows (EVB 8.18 -> 7.52 fF, g01 5.60 -> 5.25 fF): kept. At 1.8 V this wire alone is about
 0.13 pJ a write against the plan's 0.08 pJ for the whole CR class (K): the number of gates
 on the phase nets, not the drawing, is the lever there (the schematic's redesign).
+
+### MIM capacitors (proved on a variant of the schematic with four MIMs, 1x1 to 4x4 um)
+The redesigned wisp_crgroup will carry bootstrap MIMs; the generator was run on a copy of
+cells/wisp_crgroup.spice with XCB1..4 (2x2, 2x2, 1x1, 4x4 um) in a capacitor row.
+- Seen: LVS, "XCB3 is cap_mim_m3_1 area=1 in the schematic and area=4 in the layout".
+  Cause: Magic's generator clamps w and l to its own minimum of 2 um. Fix: it is called with
+  wmin 1 lmin 1 (the kit's capm.1 is 1 um), and the script fails when the drawn capm is not
+  W x L.
+- Seen: Magic DRC, capm.8 - via2.4 (32 places): the bottom plate's via2 sat 0.1 um inside the
+  plate, within 0.1 um of the capm. Fix: a met3 tab below the plate carries the via2, 0.35 um
+  from the capm.
+- Seen: KLayout capm.2b_a and Magic capm.11 (1.2 / 1.34 um to unrelated met3) at the block's
+  edge: the supply trunks stand 0.6 um outside the widest row, and the capacitor row was the
+  widest. Fix: a capacitor row counts 1.4 um wider when the supply trunks are placed, no
+  trunk crosses a capacitor row within 1.4 um of a plate, and the channels next to it keep
+  trunk ends 1.2 um from the plate.
+After these: 121 devices and 29 ports match, no DRC violation (KLayout and Magic), 270.6 fF
+of wiring; with XIXU1 at L = 1 um, XIXU2 at L = 0.5 um and XC0S at W = 4 um as well, still
+clean and matched. The variant was not committed: the current schematic has no MIM.
