@@ -16,7 +16,7 @@ layout/plot_layout.py (`make layout-png`). Every figure here is from the extract
 | wiring (extracted C) | 201.5 fF in all (signoff pex) |
 | data lines | DU 5.594 fF, DUB 5.609 fF, DL 4.459 fF, DLB 4.442 fF of wire |
 | pair mismatch | DU/DUB 0.270 %, DL/DLB 0.363 % (row core_pair_mismatch, limit 1 %) |
-| wire a CR write charges | 40.547 fF: EQ 1.74, EQB 0.49, EV 2.66, EVB 7.52, COLF 3.85, and per steered group tpu/tpub about 6.2, g.. about 5, bl0/bl1 about 5, cg about 4.4, cgb about 3.3 (cr_switched_wire_fF) |
+| wire a CR write charges | 40.547 fF (cr_switched_wire_fF): EQ 1.738, EQB 0.494, EV 2.655, EVB 7.519, COLF 3.847, and the mean of each steered group: tpu/tpub 6.24, g11..g00 5.31, bl1/bl0 5.05, cg0..3 4.53, cgb0..3 3.17 fF |
 | write energy ratio on the extracted core | not measured: the core_energy bench is not written yet (signoff/pending) |
 
 ## Floorplan (top to bottom)
