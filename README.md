@@ -39,10 +39,11 @@ next. What is not met or not built is listed in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads;
-no block is drawn yet) and was made by one `signoff run signoff/wisp.toml` of `make check` on
-a clean clone (71 and 76 minutes of simulation in two such runs, six runs at a time); "model" and "extracted" figures
-do not exist yet. "(own)" marks the project's own rows; the others are the specification's.
+Every figure below comes from the schematic (transistor netlists with estimated wire loads)
+and was made by one `signoff run signoff/wisp.toml` of `make check` on a clean clone (71 and
+76 minutes of simulation in two such runs, six runs at a time), except the line-pair
+mismatch, which is the extracted layout of the drawn core (`signoff run
+signoff/wisp_core.toml`); "model" figures do not exist yet. "(own)" marks the project's own rows; the others are the specification's.
 Corners are the lock's (signoff/wisp.limits.toml): tt 27 C 1.8/1.35 V, ss -40 C 1.71/1.30 V,
 ff 85 C 1.89/1.40 V, sf -40 C 1.71/1.30 V, fs 85 C 1.71/1.30 V. What is missed or not built is
 in signoff/pending, with its reason.
