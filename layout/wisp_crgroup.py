@@ -2,22 +2,30 @@
 """wisp_crgroup layout generator: the drawn core of wisp.
 
 Reads the subcircuit wisp_crgroup from cells/wisp_crgroup.spice (devices, sizes, nets, port
-order), takes every MOS (and MIM capacitor) from Magic's sky130 device generators, places the
+order), takes every MOS and MIM capacitor from Magic's sky130 device generators, places the
 devices in rows from the placement spec below, wires every net as segments computed here, and
 writes build/gds/wisp_crgroup.gds.
 
 Structure (no router tool; every wire is a listed segment):
   - rows of devices, one kind (nfet or pfet) a row, each single finger with its gate contact
     on one side (the gate side) and its source/drain contacts taken out on li1 to the other
-    side (the S/D side); a row may be flipped (gate side down), so that a PMOS row over an
-    NMOS row shares one channel for the gates (inputs) of both;
-  - a supply rail on metal 1 along each row's S/D side, with its taps (n-well taps to the
-    well's net, substrate taps to VSS): sources on the rail's net drop onto it;
+    side (the S/D side); a row may be flipped (gate side down), so that two rows share one
+    channel for their gates or for their sources and drains;
+  - a PMOS row is cut into well segments (WELL:NET), each with its own n-well, taps and rail,
+    1.27 um apart where their nets differ;
+  - a supply rail on metal 1 along each row segment's S/D side, with its taps (n-well taps
+    to the well's net, substrate taps to VSS): sources on the rail's net drop onto it;
+  - neighbouring devices whose facing source/drain are one net are joined on li1 across the
+    gap (a series stack's inner node then takes no wire at all);
   - a channel between rows: each net that has pins there gets a horizontal metal-2 track
     (left-edge track assignment under the vertical constraints of the stubs); pins reach
     their track by a vertical metal-1 stub;
   - a net that spans several channels or rails gets one vertical metal-3 trunk, joined to
-    its tracks by via2 and to its rails by via1/via2 stacks. The data lines are such trunks.
+    its tracks by via2 and to its rails by via1/via2 stacks. Lines that leave the block (the
+    data lines, the columns' bit lines and rails) run on such trunks to its top edge;
+  - a MIM capacitor sits in a row: both of its plates are taken to the row's gate side (the
+    bottom plate by a met3 tab, the top plate by met4 to a via stack 1.25 um beside it), and
+    no other net's met3 comes within 1.2 um of it;
   - matched pairs (PAIRS): the two nets' trunks are placed mirror-symmetric about the
     pair's axis and their tracks on the same track index, so that both lines carry the same
     wire.
@@ -32,7 +40,6 @@ import collections
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -40,82 +47,105 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = "wisp_crgroup"
+COLS = range(4)
 
 # ---------------------------------------------------------------------------------------
-# Placement spec. Rows from top to bottom. Each row: its name, device kind ("n", "p", or "c"
-# for MIM capacitors), the net of its rail (for "p", also its n-well's net; None for "c"),
-# whether it is flipped (gate side down) and its items, left to right:
-#   NAME      a device of the schematic, drain on the left
-#   NAME/s    the same, source on the left (mirrors it)
-#   TAP       a well or substrate tap onto the rail
-#   DUMMY:W   a dummy device of width W (um, L of the row's first device), every terminal on
-#             the rail's net
-#   GAP:X     X um of empty row
-# A capacitor row ("c") holds MIMs (and GAPs): each bottom plate (met3) is taken down by
-# via2/via1 to a met1 stub on the row's S/D side, each top plate out by met4 1.2 um beyond
-# its plate, then down to a met1 stub on the gate side; no trunk passes over a plate.
-# A PMOS row flipped over an NMOS row shares its gate channel with it: put the PMOS and NMOS
-# halves of a gate one over the other.
+# Placement spec. Rows from top to bottom. Each row: its name, device kind ("n" or "p"), the
+# net of its (first) rail and n-well, whether it is flipped (gate side down), and its items,
+# left to right:
+#   NAME        a device of the schematic, drain on the left
+#   NAME/s      the same, source on the left (mirrors it)
+#   ...@REF     centred on device REF of a row above (the items before it pack against it,
+#               those after it pack after it)
+#   TAP         a well or substrate tap onto the rail
+#   DUMMY:W     a dummy device of width W (um, L of the row's first device), every terminal on
+#               the rail's net
+#   GAP:X       X um of empty row
+#   WELL:NET    (PMOS rows) a new n-well segment on NET, with its own rail and taps
+# A MIM capacitor is an item like a device; both its plates leave on the row's gate side.
 # ---------------------------------------------------------------------------------------
+
+
+def slice_n(k):
+    # one column's NMOS, mirror-symmetric about XQLk: the mirror swaps BUk with BBUk and BLk
+    # with BBLk at once (XPMk <-> XPLk, XPDk <-> XPDBk), so each pair's lines meet the same
+    # junctions, stubs and neighbours
+    return [f"XPM{k}", f"XPD{k}", f"XQL{k}", f"XPDB{k}/s", f"XPL{k}/s"]
+
+
 ROWS = [
-    # The chain on top, mirror-symmetric about the block's axis: the mirror swaps DU with
-    # DUB and DL with DLB at once (XS01 <-> XS10, XS00 <-> XS11, XSB0 <-> XSB1, ...), and the
-    # devices between a pair's lines (XEQP, XEQL, XEQN) sit on the axis. The data lines leave
-    # at the top edge on met3 and cross only the chain's own rows.
-    ("pa", "p", "VDDA", False,
-     ["TAP", "DUMMY:2", "XSTU", "XEQP", "XSTB/s", "DUMMY:2", "TAP"]),
-    ("na", "n", "VSS", True,
-     ["TAP", "DUMMY:1", "XFDL", "XSB0", "XFDU", "XS01", "XS00", "XEQL",
-      "XS11/s", "XS10/s", "XFDUB/s", "XSB1/s", "XFDLB/s", "DUMMY:1", "TAP"]),
-    # EV gate drivers: their NMOS drains face the chain's gate channel, so the steered gates
-    # (g.., bl.., tpu/tpub) are short; mirrored like the chain. XEQN on the axis.
-    ("nd", "n", "VSS", True,
-     ["TAP", "XB0A", "XB0B", "XL01A", "XL01B", "XL00A", "XL00B", "XTU1", "XTU2", "XEQN",
-      "XTB2/s", "XTB1/s", "XL11B/s", "XL11A/s", "XL10B/s", "XL10A/s", "XB1B/s", "XB1A/s",
-      "TAP"]),
-    ("pd", "p", "VDDG", False,
-     ["TAP", "XB0C", "XB0D", "XL01C", "XL01D", "XL00C", "XL00D", "XTU3", "XTU4", "GAP:1.0",
-      "XTB4/s", "XTB3/s", "XL11D/s", "XL11C/s", "XL10D/s", "XL10C/s", "XB1D/s", "XB1C/s",
-      "TAP"]),
-    # steering selects (static: they move when the data change) and the full-swing inverter
-    ("nl", "n", "VSS", True,
-     ["TAP", "XIXU1", "XK01A", "XK01B", "XK00A", "XK00B", "XFI1",
-      "XK11B", "XK11A", "XK10B", "XK10A", "XIXL1", "TAP"]),
-    ("pl", "p", "VDDG", False,
-     ["TAP", "XIXU2", "XK01C", "XK01D", "XK00C", "XK00D", "XFI2",
-      "XK11D", "XK11C", "XK10D", "XK10C", "XIXL2", "TAP"]),
-    # full-swing drivers (they move in FSW writes only)
-    ("nf", "n", "VSS", True,
-     ["TAP", "XFL0A", "XFL0B", "XFU0A", "XFU0B", "XFU1B", "XFU1A", "XFL1B", "XFL1A", "TAP"]),
-    ("pf", "p", "VDDG", False,
-     ["TAP", "XFL0C", "XFL0D", "XFU0C", "XFU0D", "XFU1D", "XFU1C", "XFL1D", "XFL1C", "TAP"]),
-    # column power: NAND(COLF, CSELk) and its inverter, then the switches, whose gates share
-    # one channel
+    # the lines' devices on top: the columns' preset, link and lower equalisers, then the
+    # chain, mirror-symmetric about its own axis (the mirror swaps DU with DUB and DL with
+    # DLB at once). Sources and drains face the top edge, where the lines leave on met3.
+    ("nq", "n", "VSS", True,
+     ["TAP", "DUMMY:2"] + slice_n(0) + slice_n(1) + ["TAP"] + slice_n(2) + slice_n(3)
+     + ["DUMMY:2", "TAP", "DUMMY:1", "XFDL", "XSB0", "XFDU", "XS01", "XS00",
+        "XS11/s", "XS10/s", "XFDUB/s", "XSB1/s", "XFDLB/s", "DUMMY:1", "TAP"]),
+    # upper equalisers under their columns (their lines meet the row above in one channel),
+    # the VDDM switches, the chain's top switches under the chain
+    ("pq", "p", "VDDA", True,
+     ["TAP", "DUMMY:1.5", "XQU0@XQL0", "XV0P", "XQU1@XQL1", "XV1P", "TAP", "XQU2@XQL2", "XV2P",
+      "XQU3@XQL3", "XV3P", "TAP", "DUMMY:2@XS01", "XSTU@XS00", "XSTB/s@XS11", "DUMMY:2", "TAP"]),
+    # GK's kick beside the equalisers (bootstrap drivers on VDDAK, the MIM), EQ's gates, EV's
+    # drivers; the steering transmission gates under the chain, mirrored like it. The two rows
+    # share one channel for their outputs
+    ("pk", "p", "VDDAK", False,
+     ["TAP", "XKSP", "XKXD/s", "XKXC", "XGKR/s", "XRGP", "XCB", "TAP",
+      "WELL:VDDK", "TAP", "XE1P0", "XE1P1/s", "XEQP0/s", "XEQP1", "XEQP2/s", "XEQIP",
+      "XEVBP", "XEVP", "TAP",
+      "XB0P", "XU0P/s", "GAP:2", "XG01P", "XG00P/s", "XTUP/s", "XTUH@XS00", "XTBH/s", "XTBP",
+      "XG11P", "XG10P/s", "GAP:2", "XU1P", "XB1P/s", "XIXUP", "XIXLP", "TAP"]),
     ("nk", "n", "VSS", True,
-     ["TAP", "XC0A", "XC0B", "XC0E", "XC1A", "XC1B", "XC1E",
-      "XC2A", "XC2B", "XC2E", "XC3A", "XC3B", "XC3E", "TAP"]),
-    ("pk", "p", "VDDG", False,
-     ["TAP", "XC0C", "XC0D", "XC0F", "XC1C", "XC1D", "XC1F",
-      "XC2C", "XC2D", "XC2F", "XC3C", "XC3D", "XC3F", "TAP"]),
-    ("pc", "p", "VDDA", True,
-     ["TAP", "XC0P", "XC1P", "XC2P", "XC3P", "TAP"]),
-    ("nc", "n", "VSS", False,
-     ["TAP", "XC0S", "XC1S", "XC2S", "XC3S", "TAP"]),
+     ["TAP", "XKSN", "XKXB/s", "XKXA/s", "XGKC", "XGKB", "XGKA", "XRGN/s", "TAP",
+      "XE1N0/s", "XE1N1", "XEQN2/s", "XEQN1/s", "XEQN0/s", "XEQIN", "XEVBN", "XEVN", "TAP",
+      "XB0L/s", "XB0N", "XU0N/s", "XU0L", "XG01L/s", "XG01N", "XG00N/s", "XG00L",
+      "XTUN@XS00", "XTBN/s", "XG11L/s", "XG11N", "XG10N/s", "XG10L", "XU1L/s", "XU1N",
+      "XB1N/s", "XB1L", "XIXUN", "XIXLN", "TAP"]),
+    # column power under the columns (NAND(COLF, CSk), its inverter, the VSSM switch), COLF,
+    # the window and its delays; the PMOS row's gates sit on their NMOS partners' (one channel)
+    ("nw", "n", "VSS", True,
+     ["TAP"] + sum([[f"XV{k}A", f"XV{k}B", f"XV{k}E/s", f"XV{k}S"] for k in COLS], [])
+     + ["XCFIN", "XCFN1", "XCFN0/s", "TAP", "XWN0/s", "XWN1", "XWN2/s", "XDAN1", "XDAN2",
+        "XDAN3", "XDBN1", "XDBN2", "XDBN3", "TAP"]),
+    ("pw", "p", "VDDK", False,
+     ["TAP"] + sum([[f"XV{k}C@XV{k}A", f"XV{k}D/s", f"XV{k}F"] for k in COLS], [])
+     + ["XCFIP", "XCFP1", "XCFP0", "TAP", "XWP0/s@XWN0", "XWP1/s", "XWP2/s", "XDAP1", "XDAP2",
+        "XDAP3", "XDBP1", "XDBP2", "XDBP3", "TAP"]),
+    # the full-swing write's window, delays and drivers (they move in FSW writes only), and
+    # the static complements of the mode and data
+    ("nf", "n", "VSS", True,
+     ["TAP", "XICRN", "XIFSN", "XFWN0/s", "XFWN1", "XFWN2/s",
+      "XFAN1", "XFAN2", "XFAN3", "XFBN1", "XFBN2", "XFBN3", "XF3AN", "TAP",
+      "XFL0A/s", "XFL0B", "XFU0A/s", "XFU0B@XS00", "XFU1B/s", "XFU1A", "XFL1B/s", "XFL1A",
+      "TAP"]),
+    ("pf", "p", "VDDK", False,
+     ["TAP", "XICRP@XICRN", "XIFSP", "XFWP0/s", "XFWP1/s", "XFWP2/s",
+      "XFAP1", "XFAP2", "XFAP3", "XFBP1", "XFBP2", "XFBP3", "XF3AP", "TAP",
+      "XFL0C/s@XFL0A", "XFL0D/s", "XFU0C/s", "XFU0D/s", "XFU1D", "XFU1C", "XFL1D", "XFL1C",
+      "TAP"]),
 ]
 
 # matched line pairs: (net A, net B). Their trunks sit mirror-symmetric about the mean of
-# their ideal places, no other trunk comes within PAIR_KEEP of them, and their tracks share a
-# track index in every channel where both are.
-PAIRS = [("DU", "DUB"), ("DL", "DLB")]
+# their ideal places and their tracks share a track index in every channel where both are.
+# The data lines' pairs also keep every other trunk PAIR_KEEP away.
+DATA_PAIRS = [("DU", "DUB"), ("DL", "DLB")]
+COLUMN_PAIRS = [(f"{a}{k}", f"{b}{k}") for k in COLS for a, b in (("BU", "BBU"), ("BL", "BBL"))]
+PAIRS = DATA_PAIRS + COLUMN_PAIRS
 PAIR_KEEP = 1400
-# nets that leave the block at its top edge on a met3 trunk (to the column mux above)
-EDGE_NETS = ["DU", "DUB", "DL", "DLB"]
-# nets whose wiring mirrors each other about the axis (the gates of mirror-image switches):
-# mirrored trunks, and one track index where both share a channel, so that the pairs above
-# see the same neighbours on both sides
-MIRRORS = [("tpu", "tpub"), ("g01", "g10"), ("g00", "g11"), ("bl0", "bl1"), ("fu0", "fu1"),
-           ("fl0", "fl1"), ("l01", "l10"), ("l00", "l11"), ("b0", "b1"), ("t1", "t2"),
-           ("lk01b", "lk10b"), ("lk00b", "lk11b"), ("f1", "f2"), ("f3", "f4")]
+ISO_TRACKS = 2        # tracks on each side of a data line that no other net shares with it
+# nets that leave the block at its top edge on a met3 trunk (to the column mux and array)
+EDGE_NETS = ["DU", "DUB", "DL", "DLB"] + [f"{n}{k}" for k in COLS
+                                          for n in ("BU", "BBU", "BL", "BBL", "VSSM", "VDDM")]
+# nets whose wiring mirrors each other about the chain's axis (the gates of mirror-image
+# switches and the steering that drives them): mirrored trunks, and one track index where
+# both share a channel, so that the data lines see the same neighbours on both sides
+# nets that move in every write: their trunks are placed first, where their wire is shortest
+TOGGLE = {n.lower() for n in
+          "CLK wcr da d1 evb ev eu0 eu1 g00 g01 g10 g11 bg0 bg1 tpu tpub colfb colf e1 eqb eq rg "
+          "kx gkl GK gka gkb vg0 vg1 vg2 vg3 vp0 vp1 vp2 vp3 wfs fa fsd fsdb fu0 fu1 fl0 fl1".split()}
+MIRROR_AXIS = ("XS00", "XS11")     # the chain's axis: midway between these two
+MIRRORS = [("tpu", "tpub"), ("g01", "g10"), ("g00", "g11"), ("bg0", "bg1"), ("eu0", "eu1"),
+           ("fu0", "fu1"), ("fl0", "fl1"), ("XU", "xub"), ("XL", "xlb")]
 
 # ---------------------------------------------------------------------------------------
 # geometry (nm). Layers are GDS (layer, datatype) of sky130A.
@@ -133,11 +163,14 @@ LAY = {
 DEV_GAP = 270         # diff to diff of two devices in a row (difftap.3); their implants merge
 DIFF_GAP = 340        # diff to a tap: 340 keeps the
                       # implants of a tap and its neighbour from overlapping (2 x 125)
+WELL_BREAK = 1890     # diff to diff across two well segments of different nets: 0.31 of
+                      # well beyond each diffusion and 1.27 between the wells (nwell.2a)
 RAIL = (-400, -60)    # rail on met1, row-local y (diff bottom at 0): 340 tall
 RAIL_MCON = (-315, -145)
 XPAD = (-830, -540)   # li1 -> met1 transition pad of an S/D pin, below the rail (140 from it)
 XMCON = (-770, -600)
 SD_EDGE = XPAD[0]     # the row's S/D-side extent that a channel starts from
+BRIDGE = (0, 340)     # li1 that joins two neighbours' facing source/drain, row-local y
 STUB_W = 140          # met1 stub width
 V1_PAD_M1 = (130, 160)   # met1 around via1: half-sizes x, y (0.055 / 0.085 enclosure)
 V1_PAD_M2 = (130, 160)   # met2 around via1: 0.085 above and below, so that the pads of
@@ -157,15 +190,16 @@ STUB_CLEAR = 400      # stubs closer than this in x collide (260 of pads + 140)
 M2_SPACE = 140
 WELL_SPACE = 1270     # n-wells of different nets (nwell.2a)
 NWELL_NDIFF = 340     # n-well to n-diffusion
-TAP_EVERY = 12000     # no diffusion further than this from a tap of its row (x)
-CAP_GAP = 1300        # bottom plate to bottom plate (capm.2b: 1.2 um)
-CAP_KEEP = 1200 + TRUNK_W // 2 + 30   # a trunk's centre from a plate (capm.2b_a: 1.2 um)
-CAP_EXIT = 1500       # top-plate exit via stack: its centre above the plate's top edge; its
-                      # met3 pad (0.5 um) starts 1.25 um above the plate
-CAP_TAB = 450         # the bottom plate's met3 tab below the plate, with its via2 0.35 um
-                      # from the capm (capm.8) and the via stack down to met1
-CAP_SD_EDGE = -1700   # a capacitor row's S/D-side extent: a trunk's end in the channel below
-                      # stays 1.2 um from the plate's tab
+TAP_EVERY = 12000     # no diffusion further than this from a tap of its well segment (x)
+# MIM in a row: the plate (met3, capm + 0.2 um) from y = 0; the bottom plate's pin (a met3 tab
+# up from the plate, its via2 0.35 um clear of the capm: capm.8) and the top plate's pin (met4
+# out to a via stack whose met3 pad is 1.25 um beside the plate: capm.2b_a, capm.11) both on
+# the gate side
+CAP_ENC = 200         # met3 beyond the capm
+CAP_PIN_UP = 310      # the bottom plate's via stack: its centre above the plate's top edge
+CAP_EXIT = 1500       # the top plate's via stack: its centre left of the plate's left edge
+CAP_SIDE = 500        # a MIM's slot to its neighbours' diffusion
+CAP_KEEP = 1200 + TRUNK_W // 2 + 30   # another net's trunk centre from a plate (1.2 um)
 
 
 class LayoutError(Exception):
@@ -323,7 +357,11 @@ def boxes_of(cell, layout, layer):
 
 def load_template(main, key, gds):
     """Copies the generated device into `main` as cell `key`, normalised; returns a
-    Template with its terminal geometry."""
+    Template with its terminal geometry. A MOS: diffusion centred on x = 0, its bottom at
+    y = 0, gate contact on top. A MIM: its capm centred on x = 0, the plate's bottom at y = 0;
+    only the capm, the plate around it (met3, CAP_ENC beyond the capm) and the top plate's
+    contact (via3 and met4 over the capm) are kept: the generator's bottom-plate strap is
+    not used (the bottom plate is reached on met3)."""
     src = db.Layout()
     src.read(gds)
     if src.dbu != main.dbu:
@@ -333,23 +371,38 @@ def load_template(main, key, gds):
     cell = main.create_cell(key)
     t = Template()
     t.key = key
-    diff = boxes_of(top, src, "diff")
-    if key.startswith("cap"):
-        m3 = boxes_of(top, src, "met3")
-        ref = m3[0]
-        for b in m3[1:]:
-            ref = ref + b
-        dx, dy = -ref.center().x, -ref.bottom
+    is_cap = key.startswith("cap")
+    if is_cap:
+        capm = boxes_of(top, src, "capm")
+        if len(capm) != 1:
+            fail(f"{key}: expected one capm, found {len(capm)}")
+        c = capm[0]
+        dx, dy = -c.center().x, -(c.bottom - CAP_ENC)
+        keep = c.enlarged(CAP_ENC, CAP_ENC)
+        keep_layers = {LAY["capm"], LAY["met3"], LAY["via3"], LAY["met4"]}
     else:
+        diff = boxes_of(top, src, "diff")
         if len(diff) != 1:
             fail(f"{key}: expected one diffusion, found {len(diff)}")
         dx, dy = -diff[0].center().x, -diff[0].bottom
     tr = db.Trans(dx, dy)
     for li in src.layer_indexes():
         info = src.get_info(li)
+        if is_cap and (info.layer, info.datatype) not in keep_layers:
+            continue
         mi = main.layer(info.layer, info.datatype)
         for s in top.each_shape(li):
             if s.is_text():
+                continue
+            if is_cap:
+                b = s.bbox()
+                if (info.layer, info.datatype) == LAY["met3"]:
+                    b = b & keep           # the plate only, not the strap's landing
+                elif not keep.contains(b.center()):
+                    continue               # the strap's via3 and met4
+                if b.empty():
+                    continue
+                cell.shapes(mi).insert(b.transformed(tr))
                 continue
             cell.shapes(mi).insert(s.polygon.transformed(tr) if s.is_polygon() else
                                    s.box.transformed(tr) if s.is_box() else
@@ -359,25 +412,25 @@ def load_template(main, key, gds):
     def lb(layer):
         return [b.transformed(tr) for b in boxes_of(top, src, layer)]
 
-    if key.startswith("cap"):
+    if is_cap:
         t.kind = "c"
-        m3 = lb("met3")
-        t.m3 = m3[0]
-        for b in m3[1:]:
-            t.m3 += b
-        m4 = sorted(lb("met4"), key=lambda b: b.left)
-        if len(m4) != 2:
-            fail(f"{key}: expected two met4 plates")
-        t.m4_top, t.m4_bot = m4     # left: top plate (capm); right: bottom plate's via3 strap
         t.capm = lb("capm")[0]
+        t.m3 = t.capm.enlarged(CAP_ENC, CAP_ENC)
+        m4 = [b for b in lb("met4") if t.capm.contains(b.center())]
+        if len(m4) != 1:
+            fail(f"{key}: expected one met4 contact on the capm, found {len(m4)}")
+        t.m4_top = m4[0]
         want = sorted(int(v) for v in re.findall(r"_[wl](\d+)", key))
         if sorted((t.capm.width(), t.capm.height())) != want:
             fail(f"{key}: Magic drew a {t.capm.width()} x {t.capm.height()} nm MIM")
-        t.bbox = t.m3
-        t.xl, t.xr = t.m3.left, t.m3.right
-        t.height = t.m3.height()
+        t.xl, t.xr = t.m3.left - CAP_EXIT - 250, t.m3.right
+        t.wtop = t.m3.top
+        t.pin_c = (0, t.m3.top + CAP_PIN_UP)                   # bottom plate
+        t.pin_t = (t.m3.left - CAP_EXIT, t.m3.center().y)      # top plate
+        t.gate_edge = t.pin_c[1] + 250
         return t
     d = lb("diff")[0]
+    t.kind = "m"
     t.xl, t.xr, t.wtop = d.left, d.right, d.top
     poly = lb("poly")
     licon = lb("licon")
@@ -406,8 +459,7 @@ def load_template(main, key, gds):
 # the drawing
 # ---------------------------------------------------------------------------------------
 class Pin:
-    """A net's point of contact in a channel (x, side 'top'/'bottom' of the channel) or on
-    a rail."""
+    """A net's point of contact in a channel (x, row-local y0, kind) or on a rail."""
 
     def __init__(self, net, x, y0, kind, owner):
         self.net, self.x, self.y0, self.kind, self.owner = net, x, y0, kind, owner
@@ -415,6 +467,23 @@ class Pin:
 
 class Row:
     pass
+
+
+def parse_item(row_name, it):
+    """-> dict(what=tap|gap|well|dummy|dev, ...)"""
+    body, _, anchor = it.partition("@")
+    if body == "TAP":
+        return {"what": "tap", "anchor": anchor or None}
+    if body.startswith("GAP:"):
+        return {"what": "gap", "size": nm(body[4:])}
+    if body.startswith("WELL:"):
+        return {"what": "well", "net": body[5:]}
+    if body.startswith("DUMMY:"):
+        return {"what": "dummy", "w": float(body[6:]), "anchor": anchor or None}
+    name, _, opt = body.partition("/")
+    if opt not in ("", "s"):
+        fail(f"row {row_name}: item {it!r}: only /s is known")
+    return {"what": "dev", "name": name, "swap": opt == "s", "anchor": anchor or None}
 
 
 class Gen:
@@ -427,6 +496,7 @@ class Gen:
         self.top = self.ly.create_cell(CELL)
         self.L = {k: self.ly.layer(*v) for k, v in LAY.items()}
         self.probes = []        # (net, layer, point, what) for the connectivity check
+        self.mims = []          # (level, x0, x1, net of the plate, [(x0, x1, net) of pads])
 
     # -- shapes
     def box(self, layer, x0, y0, x1, y1):
@@ -447,44 +517,46 @@ class Gen:
         keys = {}
         self.rows = []
         for (rname, kind, rail, flip, items) in ROWS:
+            if kind not in ("n", "p"):
+                fail(f"row {rname}: kind {kind!r}")
+            if kind == "n" and rail != "VSS":
+                fail(f"row {rname}: an NMOS row's rail is the substrate's net, VSS")
             row = Row()
-            row.name, row.kind, row.rail, row.flip = rname, kind, rail, flip
+            row.name, row.kind, row.flip = rname, kind, flip
             row.items = []
             first_l = None
+            seg = rail
             for it in items:
-                if it == "TAP" or it.startswith("GAP:"):
-                    if it == "TAP" and kind == "c":
-                        fail(f"row {rname}: a capacitor row has no taps")
-                    row.items.append((it, None, False))
-                    continue
-                if it.startswith("DUMMY:"):
-                    if kind == "c":
-                        fail(f"row {rname}: a capacitor row has no dummies")
-                    row.items.append((it, None, False))
-                    continue
-                name, _, opt = it.partition("/")
-                if name not in self.by_name:
-                    fail(f"row {rname}: {name} is not a device of {CELL}")
-                if name in used:
-                    fail(f"row {rname}: {name} placed twice")
-                used.add(name)
-                d = self.by_name[name]
-                if d.kind != kind:
-                    fail(f"row {rname} holds {kind}-devices; {name} is {d.kind}")
-                if kind == "c" and (it == "TAP" or opt):
-                    fail(f"row {rname}: a capacitor row holds only MIMs and GAPs")
-                if first_l is None:
-                    first_l = d.l
-                keys[dev_key(d.model, d.w, d.l)] = (d.model, d.w, d.l)
-                row.items.append((name, d, opt == "s"))
+                p = parse_item(rname, it)
+                if p["what"] == "well":
+                    if kind != "p":
+                        fail(f"row {rname}: WELL in an NMOS row")
+                    seg = p["net"]
+                p["seg_net"] = seg
+                if p["what"] == "dev":
+                    name = p["name"]
+                    if name not in self.by_name:
+                        fail(f"row {rname}: {name} is not a device of {CELL}")
+                    if name in used:
+                        fail(f"row {rname}: {name} placed twice")
+                    used.add(name)
+                    d = self.by_name[name]
+                    if d.kind == "c":
+                        if p["swap"]:
+                            fail(f"row {rname}: {name}: a MIM has no /s")
+                        p["what"] = "cap"
+                    elif d.kind != kind:
+                        fail(f"row {rname} holds {kind}-devices; {name} is {d.kind}")
+                    elif first_l is None:
+                        first_l = d.l
+                    p["d"] = d
+                    keys[dev_key(d.model, d.w, d.l)] = (d.model, d.w, d.l)
+                row.items.append(p)
             row.first_l = first_l or 0.15
-            if (kind == "c") != (rail is None):
-                fail(f"row {rname}: a capacitor row has no rail, and every other row one")
-            for it, d, _ in row.items:
-                if it.startswith("DUMMY:"):
-                    model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
-                    w = float(it.split(":")[1])
-                    keys[dev_key(model, w, row.first_l)] = (model, w, row.first_l)
+            model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
+            for p in row.items:
+                if p["what"] == "dummy":
+                    keys[dev_key(model, p["w"], row.first_l)] = (model, p["w"], row.first_l)
             self.rows.append(row)
         missing = [d.name for d in self.devices if d.name not in used]
         if missing:
@@ -492,124 +564,254 @@ class Gen:
         gds = magic_devices(keys, self.workdir)
         self.tpl = {k: load_template(self.ly, k, p) for k, p in gds.items()}
 
-        # x placement, row-local
+        # slots: each item that takes room, with its extent about its reference x
         for row in self.rows:
-            x = 0              # right edge of the last diffusion, plus any GAP
-            prev = None        # "tap" or "dev"
-            row.placed = []    # dicts
-            for it, d, swap in row.items:
-                if it.startswith("GAP:"):
-                    x += nm(it.split(":")[1])
+            model = "sky130_fd_pr__nfet_01v8" if row.kind == "n" else "sky130_fd_pr__pfet_01v8"
+            row.slots = []
+            pending_gap, pending_well = 0, False
+            for p in row.items:
+                if p["what"] == "gap":
+                    pending_gap += p["size"]
                     continue
-                if it == "TAP":
-                    w = 410
-                    x += DIFF_GAP if prev else 0
-                    cx = x + w // 2
-                    row.placed.append({"what": "tap", "x": cx, "xl": cx - w // 2, "xr": cx + w // 2})
-                    x += w
-                    prev = "tap"
+                if p["what"] == "well":
+                    pending_well = True
                     continue
-                if row.kind == "c":
-                    t = self.tpl[dev_key(d.model, d.w, d.l)]
-                    x += CAP_GAP if prev else 0
-                    cx = x - t.xl
-                    row.placed.append({"what": "cap", "name": d.name, "t": t, "x": cx, "nets": d.nets,
-                                       "xl": cx + t.xl, "xr": cx + t.xr})
-                    x = cx + t.xr
-                    prev = "cap"
-                    continue
-                if it.startswith("DUMMY:"):
-                    model = "sky130_fd_pr__nfet_01v8" if row.kind == "n" else "sky130_fd_pr__pfet_01v8"
-                    t = self.tpl[dev_key(model, float(it.split(":")[1]), row.first_l)]
-                    nets = {"d": row.rail, "g": row.rail, "s": row.rail, "b": row.rail}
-                    name = f"dummy_{row.name}_{len(row.placed)}"
+                s = dict(p)
+                if p["what"] == "tap":
+                    s["xl"], s["xr"] = -205, 205
                 else:
-                    t = self.tpl[dev_key(d.model, d.w, d.l)]
-                    nets = d.nets
-                    name = d.name
-                x += (DIFF_GAP if prev == "tap" else DEV_GAP) if prev else 0
-                cx = x - t.xl
-                left, right = ("s", "d") if swap else ("d", "s")
-                row.placed.append({"what": "dev", "name": name, "t": t, "x": cx, "nets": nets,
-                                   "left": left, "right": right, "xl": cx + t.xl, "xr": cx + t.xr,
-                                   "dummy": d is None})
-                x = cx + t.xr
-                prev = "dev"
-            row.width = x
-            # taps near every diffusion
-            taps = [p["x"] for p in row.placed if p["what"] == "tap"]
-            for p in row.placed:
-                if p["what"] == "dev" and (not taps or min(abs(p["x"] - tx) for tx in taps) > TAP_EVERY):
-                    fail(f"row {row.name}: {p['name']} is more than {TAP_EVERY / 1000} um from a tap")
-            row.sd_edge = SD_EDGE
-            if row.kind == "c":
-                caps = [p for p in row.placed if p["what"] == "cap"]
-                if not caps:
-                    fail(f"row {row.name} is empty")
-                row.wmax = max(p["t"].height for p in caps)
-                row.gate_edge = row.wmax + CAP_EXIT + 250 + 300
-                row.sd_edge = CAP_SD_EDGE
-                continue
-            devs = [p for p in row.placed if p["what"] == "dev"]
-            if not devs:
-                fail(f"row {row.name} holds no device")
-            row.gate_edge = max(p["t"].gate_edge for p in devs)
-            row.wmax = max(p["t"].wtop for p in devs)
-        # centre the rows on one axis
-        width = max(r.width for r in self.rows)
+                    if p["what"] == "dummy":
+                        t = self.tpl[dev_key(model, p["w"], row.first_l)]
+                        s["name"] = f"dummy_{row.name}_{len(row.slots)}"
+                        s["nets"] = {"d": p["seg_net"], "g": p["seg_net"], "s": p["seg_net"],
+                                     "b": p["seg_net"]}
+                        s["swap"] = False
+                        s["what"] = "dev"
+                        s["dummy"] = True
+                    else:
+                        d = p["d"]
+                        t = self.tpl[dev_key(d.model, d.w, d.l)]
+                        s["nets"] = d.nets
+                        s["dummy"] = False
+                    s["t"] = t
+                    s["xl"], s["xr"] = t.xl, t.xr
+                s["gap_before"], s["well_before"] = pending_gap, pending_well
+                pending_gap, pending_well = 0, False
+                row.slots.append(s)
+            if not row.slots:
+                fail(f"row {row.name} is empty")
+            # forward pack: the smallest distance between each slot and the next
+            x = 0
+            prev = None
+            for s in row.slots:
+                if prev is None:
+                    s["pos"] = -s["xl"]
+                else:
+                    if s["well_before"]:
+                        if prev["seg_net"] == s["seg_net"]:
+                            fail(f"row {row.name}: WELL:{s['seg_net']} repeats its neighbour's net")
+                        space = WELL_BREAK
+                    elif "cap" in (prev["what"], s["what"]):
+                        space = CAP_SIDE
+                    elif "tap" in (prev["what"], s["what"]):
+                        space = DIFF_GAP
+                    else:
+                        space = DEV_GAP
+                    s["space"] = space + s["gap_before"]
+                    s["pos"] = prev["pos"] + prev["xr"] + s["space"] - s["xl"]
+                prev = s
+            row.anchored = any(s.get("anchor") for s in row.slots)
+
+        # rows without anchors are centred on the widest of them; anchored rows follow the
+        # devices they name
+        where = {}            # device name -> absolute x
+
+        def fix(row, shift):
+            for s in row.slots:
+                s["x"] = s["pos"] + shift
+                if s["what"] in ("dev", "cap") and not s.get("dummy"):
+                    where[s["name"]] = s["x"]
+        free_rows = [r for r in self.rows if not r.anchored]
+        width = max(r.slots[-1]["pos"] + r.slots[-1]["xr"] for r in free_rows) if free_rows else 0
+        for row in free_rows:
+            w = row.slots[-1]["pos"] + row.slots[-1]["xr"]
+            fix(row, (width - w) // 20 * 10)
         for row in self.rows:
-            row.x0 = (width - row.width) // 2
+            if not row.anchored:
+                continue
+            groups, cur = [], []
+            for s in row.slots:
+                if s.get("anchor") and cur and any(q.get("anchor") for q in cur):
+                    groups.append(cur)
+                    cur = []
+                cur.append(s)
+            groups.append(cur)
+            for g in groups:
+                a = next(q for q in g if q.get("anchor"))
+                if a["anchor"] not in where:
+                    fail(f"row {row.name}: anchor {a['anchor']} is not placed in a row above")
+                shift = where[a["anchor"]] - a["pos"]
+                for s in g:
+                    s["x"] = s["pos"] + shift
+                    if s["what"] in ("dev", "cap") and not s.get("dummy"):
+                        where[s["name"]] = s["x"]
+            for s0, s1 in zip(row.slots, row.slots[1:]):
+                if s1["x"] + s1["xl"] - (s0["x"] + s0["xr"]) < s1["space"]:
+                    fail(f"row {row.name}: {s1.get('name', s1['what'])} (at its anchor) comes "
+                         f"too close to {s0.get('name', s0['what'])}")
+        # placed items, segments, extents
+        for row in self.rows:
+            row.placed = []
+            row.segs = []         # [net, xl, xr] of each well/rail segment
+            for s in row.slots:
+                if not row.segs or s["well_before"]:
+                    row.segs.append([s["seg_net"], None, None])
+                si = len(row.segs) - 1
+                q = {"what": s["what"], "x": s["x"], "xl": s["x"] + s["xl"], "xr": s["x"] + s["xr"],
+                     "seg": si}
+                if s["what"] in ("dev", "cap"):
+                    q.update(name=s["name"], t=s["t"], nets=s["nets"], dummy=s["dummy"])
+                if s["what"] == "dev":
+                    q["left"], q["right"] = ("s", "d") if s["swap"] else ("d", "s")
+                row.placed.append(q)
+                seg = row.segs[si]
+                seg[1] = q["xl"] if seg[1] is None else min(seg[1], q["xl"])
+                seg[2] = q["xr"] if seg[2] is None else max(seg[2], q["xr"])
+            for si, (net, x0, x1) in enumerate(row.segs):
+                taps = [p["x"] for p in row.placed if p["what"] == "tap" and p["seg"] == si]
+                for p in row.placed:
+                    if p["seg"] == si and p["what"] == "dev" and \
+                       (not taps or min(abs(p["x"] - tx) for tx in taps) > TAP_EVERY):
+                        fail(f"row {row.name}: {p['name']} is more than {TAP_EVERY / 1000} um "
+                             f"from a tap of its well ({net})")
+            row.x0 = min(p["xl"] for p in row.placed)
+            row.width = max(p["xr"] for p in row.placed) - row.x0
+            row.sd_edge = SD_EDGE
+            row.gate_edge = max(p["t"].gate_edge for p in row.placed if p["what"] in ("dev", "cap"))
+            row.wmax = max(p["t"].wtop for p in row.placed if p["what"] == "dev")
+        self.xmin = min(r.x0 for r in self.rows)
+        self.xmax = max(r.x0 + r.width for r in self.rows)
+        for n in MIRROR_AXIS:
+            if n not in where:
+                fail(f"the mirror axis names {n}, which is not placed")
+        self.chain_axis = sum(where[n] for n in MIRROR_AXIS) // (10 * len(MIRROR_AXIS)) * 10
+        # a MIM's keep-out, at its row's level: (level, plate x0, x1, plate net,
+        # top plate pad)
+        for ri, row in enumerate(self.rows):
             for p in row.placed:
-                for k in ("x", "xl", "xr"):
-                    p[k] += row.x0
-        self.width = width
+                if p["what"] == "cap":
+                    t = p["t"]
+                    px = p["x"] + t.pin_t[0]
+                    self.mims.append((2 * ri + 1, p["x"] + t.m3.left, p["x"] + t.m3.right,
+                                      p["nets"]["c"], [(px - 250, px + 250, p["nets"]["t"])]))
+
+    def seg_net(self, row, p):
+        return row.segs[p["seg"]][0]
 
     # -- pins
     def collect_pins(self):
         """Row-local pins: gate pins on the gate side, S/D pins on the S/D side (those on
-        the rail's net drop onto the rail)."""
-        self.rail_nets = collections.defaultdict(list)    # net -> rows
+        their segment's rail net drop onto the rail). Neighbours whose facing source/drain
+        are one net are bridged on li1: the pair gives one pin, or none when the net has no
+        other terminal."""
+        count = collections.Counter()
+        for d in self.devices:
+            for k, v in d.nets.items():
+                if k != "b":
+                    count[v] += 1
+        self.rail_nets = collections.defaultdict(list)    # net -> [(row index, segment)]
+        self.bridges = []                                 # (row, left item, right item)
         for ri, row in enumerate(self.rows):
             row.gate_pins, row.sd_pins, row.rail_x = [], [], []
-            if row.kind == "c":
-                for p in row.placed:
-                    t = p["t"]
-                    top_x = p["x"] + t.m4_top.center().x
-                    row.gate_pins.append(Pin(p["nets"]["t"], top_x, t.height + CAP_EXIT, "top", p))
-                    row.sd_pins.append(Pin(p["nets"]["c"], p["x"], -CAP_TAB + 200, "bottom", p))
-                continue
-            self.rail_nets[row.rail].append(ri)
+            for si, seg in enumerate(row.segs):
+                self.rail_nets[seg[0]].append((ri, si))
+            # bridges
+            skip = set()          # (id of item, side) that gives no pin
+            for a, b in zip(row.placed, row.placed[1:]):
+                if a["what"] != "dev" or b["what"] != "dev" or b["xl"] - a["xr"] != DEV_GAP:
+                    continue
+                net = a["nets"][a["right"]]
+                if net != b["nets"][b["left"]] or net == self.seg_net(row, a) or a["seg"] != b["seg"]:
+                    continue
+                # the pair's pin (if the net goes anywhere else) sits midway between the two
+                # devices, so that a bridge of mirror-image devices stays symmetric
+                pin = count[net] > 2 or net in self.ports
+                self.bridges.append((row, a, b, pin))
+                skip.add((id(a), "R"))
+                skip.add((id(b), "L"))
+                if pin:
+                    mid = (a["x"] + a["t"].sd_li[1].center().x + b["x"] + b["t"].sd_li[0].center().x) // 20 * 10
+                    row.sd_pins.append(Pin(net, mid, (XPAD[0] + XPAD[1]) // 2, "sd", None))
             for p in row.placed:
                 if p["what"] == "tap":
                     continue
                 t, nets = p["t"], p["nets"]
+                if p["what"] == "cap":
+                    row.gate_pins.append(Pin(nets["c"], p["x"] + t.pin_c[0], t.pin_c[1], "cap", p))
+                    row.gate_pins.append(Pin(nets["t"], p["x"] + t.pin_t[0], t.pin_t[1], "cap", p))
+                    continue
+                seg = self.seg_net(row, p)
                 if row.kind == "n" and nets["b"] != "VSS":
                     fail(f"{p['name']}: NMOS bulk {nets['b']}: the substrate is VSS")
-                if row.kind == "p" and nets["b"] != row.rail:
-                    fail(f"{p['name']}: PMOS bulk {nets['b']} in row {row.name}, whose n-well is {row.rail}")
+                if row.kind == "p" and nets["b"] != seg:
+                    fail(f"{p['name']}: PMOS bulk {nets['b']} in row {row.name}, on an n-well of {seg}")
                 gx = p["x"] + t.gate_mcon.center().x
-                row.gate_pins.append(Pin(nets["g"], gx, t.gate_pad.center().y, "gate", p))
-                for side, li in zip((p["left"], p["right"]), t.sd_li):
+                if not p["dummy"]:
+                    row.gate_pins.append(Pin(nets["g"], gx, t.gate_pad.center().y, "gate", p))
+                for side, li, tag in zip((p["left"], p["right"]), t.sd_li, ("L", "R")):
                     sx = p["x"] + li.center().x
                     net = nets[side]
-                    if net == row.rail:
+                    if net == seg:
                         row.rail_x.append((sx, p, li))
+                    elif (id(p), tag) in skip:
+                        p.setdefault("nopin", set()).add(tag)
                     else:
                         row.sd_pins.append(Pin(net, sx, (XPAD[0] + XPAD[1]) // 2, "sd", (p, li)))
 
     # -- vertical stack
     def stack(self):
-        """Channels: channel i lies above row i (channel n below the last row). Returns the
-        pins of each channel with their side, before y is known."""
+        """Channels: channel i lies above row i (channel n below the last row)."""
         n = len(self.rows)
         self.channels = [{"top": [], "bottom": [], "i": i} for i in range(n + 1)]
         for ri, row in enumerate(self.rows):
             up, down = (row.sd_pins, row.gate_pins) if row.flip else (row.gate_pins, row.sd_pins)
-            # pins on the row's upper side go to channel ri (they are its bottom side)
             for pin in up:
                 self.channels[ri]["bottom"].append(pin)
             for pin in down:
                 self.channels[ri + 1]["top"].append(pin)
+
+    def localise_supplies(self):
+        """A supply's pins in a channel (gates held on or off, the columns' twin links) are
+        joined on a short track to the rail of a neighbouring row, through a trunk of their
+        own, rather than on a track across the block to the supply's trunks at its ends."""
+        self.pseudo = {}
+        for ch in self.channels:
+            i = ch["i"]
+            by = collections.defaultdict(list)
+            for side in ("top", "bottom"):
+                for pin in ch[side]:
+                    if pin.net in self.rail_nets:
+                        by[pin.net].append(pin)
+            for net, pins in by.items():
+                xs = sorted(p.x for p in pins)
+                mid = xs[len(xs) // 2]
+                best = None
+                for ri in (i - 1, i):
+                    if not 0 <= ri < len(self.rows):
+                        continue
+                    row = self.rows[ri]
+                    # the rail faces this channel when the row's S/D side does
+                    faces = (ri == i - 1) != row.flip
+                    for snet, x0, x1 in row.segs:
+                        if snet == net and x0 - 200 <= mid <= x1 + 200:
+                            cand = (not faces, ri)
+                            best = cand if best is None or cand < best else best
+                if best is None:
+                    continue
+                name = f"{net}@{i}"
+                self.pseudo[name] = (net, best[1])
+                for pin in pins:
+                    pin.net = name
 
     # -- trunks
     def plan_trunks(self):
@@ -620,14 +822,18 @@ class Gen:
         median as the trunks already placed allow."""
         places = collections.defaultdict(set)    # net -> set of ("ch", i) / ("rail", ri) / ("edge", 0)
         xs = collections.defaultdict(list)
+        chx = collections.defaultdict(lambda: collections.defaultdict(list))
         for ch in self.channels:
             for side in ("top", "bottom"):
                 for pin in ch[side]:
                     places[pin.net].add(("ch", ch["i"]))
                     xs[pin.net].append(pin.x)
-        for net, rows in self.rail_nets.items():
-            for ri in rows:
+                    chx[pin.net][ch["i"]].append(pin.x)
+        for net, segs in self.rail_nets.items():
+            for ri, si in segs:
                 places[net].add(("rail", ri))
+        for name, (net, ri) in self.pseudo.items():
+            places[name].add(("rail", ri))
         self.trunk_nets = {net: pl for net, pl in places.items() if len(pl) > 1}
         for net in EDGE_NETS:
             if net not in places:
@@ -641,16 +847,17 @@ class Gen:
         self.span = span
         self.trunk_x = {}
         placed = []
-        matched, mirror = {}, {}
-        for a, b in PAIRS:
+        matched, mirror, paired = {}, {}, {}
+        for a, b in DATA_PAIRS:
             if a in self.trunk_nets and b in self.trunk_nets:
                 matched[a], matched[b] = b, a
+        for a, b in PAIRS:
+            if a in self.trunk_nets and b in self.trunk_nets:
+                paired[a], paired[b] = b, a
         for a, b in MIRRORS:
             if a in self.trunk_nets and b in self.trunk_nets:
                 mirror[a], mirror[b] = b, a
-        # (a capacitor row counts wider: no trunk comes within 1.2 um of a plate)
-        xmin = min(r.x0 - (CAP_KEEP - 600 if r.kind == "c" else 0) for r in self.rows)
-        xmax = max(r.x0 + r.width + (CAP_KEEP - 600 if r.kind == "c" else 0) for r in self.rows)
+        xmin, xmax = self.xmin, self.xmax
         # supplies at both ends, outside the rows
         supplies = [n for n in self.trunk_nets if n in self.rail_nets]
         for k, net in enumerate(sorted(supplies, key=lambda n: (-len(self.rail_nets[n]), n))):
@@ -661,18 +868,28 @@ class Gen:
         for net in self.trunk_nets:
             v = sorted(xs[net]) or [(xmin + xmax) // 2]
             ideal[net] = (v[(len(v) - 1) // 2] + v[len(v) // 2]) // 20 * 10
-
-        plates = [(2 * ri + 1, min(p["xl"] for p in r.placed), max(p["xr"] for p in r.placed))
-                  for ri, r in enumerate(self.rows) if r.kind == "c"]
+        for lv, c0, c1, pnet, pads in self.mims:
+            if pnet in ideal:
+                ideal[pnet] = (c0 + c1) // 20 * 10    # a plate's net: its trunk on the plate
 
         def free(x, net):
             a, b = span[net]
-            for lv, c0, c1 in plates:
-                if a <= lv <= b and c0 - CAP_KEEP < x < c1 + CAP_KEEP:
-                    return False
+            # a MIM's row and the channels on both sides: no other net's met3 within 1.2 um
+            # of the plate (the plate's own net may join it), nor near the top plate's pad
+            for lv, c0, c1, pnet, pads in self.mims:
+                if a <= lv + 1 and lv - 1 <= b:
+                    on_plate = c0 + TRUNK_W // 2 <= x <= c1 - TRUNK_W // 2
+                    if c0 - CAP_KEEP < x < c1 + CAP_KEEP and not (net == pnet and on_plate):
+                        return False
+                    for q0, q1, qnet in pads:
+                        if net != qnet and q0 - 300 - TRUNK_W // 2 < x < q1 + 300 + TRUNK_W // 2:
+                            return False
             for (x2, n2) in placed:
                 a2, b2 = span[n2]
                 keep = PAIR_KEEP if (n2 in matched) != (net in matched) else TRUNK_PITCH
+                lo, hi = max(a, a2), min(b, b2)
+                if lo == hi and lo % 2 == 0:
+                    keep = TRUNK_PITCH    # they meet only in one channel, end to end
                 if not (b < a2 or b2 < a) and abs(x - x2) < keep:
                     return False
             return True
@@ -687,21 +904,29 @@ class Gen:
                     pen += max(0, TRUNK_PREF - abs(x - x2)) * min(min(b, b2) - max(a, a2) + 1, 4)
             return pen // 2
 
+        def extension(x, net):
+            """How much longer the net's tracks get with its trunk at x."""
+            return sum(max(0, min(v) - x, x - max(v)) for v in chx[net].values())
+
         def best(net, target):
             cands = {target}
             for (x2, n2) in placed:
                 for k in (TRUNK_PITCH, PAIR_KEEP, TRUNK_PREF):
                     cands.add(x2 + k)
                     cands.add(x2 - k)
+            for v in chx[net].values():
+                cands.update(range(min(v) // 100 * 100, max(v) + 100, 100))
             ok = [c for c in cands if xmin <= c <= xmax and free(c, net)] or \
                 [c for c in cands if free(c, net)]
-            return min(ok, key=lambda c: (abs(c - target) + crowd(c, net), c))
+            return min(ok, key=lambda c: (extension(c, net) + crowd(c, net) // 2 +
+                                          abs(c - target) // 4, c))
 
         mate = dict(mirror)
-        mate.update(matched)
-        # a net whose pins mirror onto themselves (a gate of devices on both halves, or of a
-        # device on the axis) gets its trunk on the axis, or two mirrored trunks
-        axis = (xmin + xmax) // 20 * 10
+        mate.update(paired)
+        # a net whose pins mirror onto themselves about the chain's axis (a gate of devices on
+        # both halves, or of a device on the axis) gets its trunk on the axis, or two mirrored
+        # trunks
+        axis = self.chain_axis
 
         def self_mirror(net):
             v = sorted(xs[net])
@@ -719,15 +944,22 @@ class Gen:
                     placed += [(axis - d, net), (axis + d, net)]
                     break
         order = sorted((n for n in self.trunk_nets if n not in self.trunk_x),
-                       key=lambda n: (n not in matched, n not in mirror, -(span[n][1] - span[n][0]), n))
+                       key=lambda n: (n not in matched, n not in paired, n not in mirror,
+                                      n.lower() not in TOGGLE, -(span[n][1] - span[n][0]), n))
         for net in order:
             if net in self.trunk_x:
                 continue
             if net in mate:
                 other = mate[net]
-                axis = (ideal[net] + ideal[other]) // 20 * 10
-                half = max(abs(ideal[net] - ideal[other]) // 2, TRUNK_PITCH // 2)
-                sgn = 1 if ideal[net] >= ideal[other] else -1
+                if net in mirror or net in matched:
+                    axis = self.chain_axis
+                    half = (abs(ideal[net] - axis) + abs(ideal[other] - axis)) // 20 * 10
+                    sgn = 1 if ideal[net] >= axis else -1
+                else:
+                    axis = (ideal[net] + ideal[other]) // 20 * 10
+                    half = abs(ideal[net] - ideal[other]) // 2
+                    sgn = 1 if ideal[net] >= ideal[other] else -1
+                half = max(half, TRUNK_PITCH // 2)
                 # the nearest mirror places that are free for both
                 for k in range(0, 2 * (xmax - xmin) // 10 + 400):
                     hit = None
@@ -755,6 +987,8 @@ class Gen:
         pairmate = {}
         for a, b in PAIRS + MIRRORS:
             pairmate[a], pairmate[b] = b, a
+        pair_nets = {n for ab in PAIRS for n in ab}
+        iso = {n for ab in DATA_PAIRS for n in ab}
         for ch in self.channels:
             nets = collections.defaultdict(lambda: {"xs": [], "top": [], "bottom": []})
             for side in ("top", "bottom"):
@@ -784,21 +1018,34 @@ class Gen:
                     below_of[b].add(a)
             tracks = []
             unplaced = set(nets)
+            owed = set()          # the mates of a pair that could not share the last track
             while unplaced:
                 ready = sorted([n for n in unplaced if not (below_of[n] & unplaced)],
-                               key=lambda n: (iv[n][0], n))
+                               key=lambda n: (n not in owed, iv[n][0], n))
                 if not ready:
                     fail(f"channel {ch['i']}: cyclic vertical constraints among "
                          + " ".join(sorted(unplaced)) + " (change the placement)")
                 track = []
+                prev = [o for t in tracks[-ISO_TRACKS:] for o in t]
+
+                def apart(n, o):
+                    return iv[n][0] >= iv[o][1] + M2_SPACE or iv[o][0] >= iv[n][1] + M2_SPACE
+
+                def isolated(n):
+                    # a data line has no other net beside it on the neighbouring tracks
+                    # (its mate aside), so that both lines of a pair see the same neighbours
+                    return not any(not apart(n, o) and o != pairmate.get(n) and (n in iso or o in iso)
+                                   for o in prev)
 
                 def fits(n):
-                    return all(iv[n][0] >= iv[o][1] + M2_SPACE or iv[o][0] >= iv[n][1] + M2_SPACE
-                               for o in track)
+                    return isolated(n) and all(apart(n, o) for o in track)
                 for n in ready:
                     if n in track:
                         continue
                     m = pairmate.get(n)
+                    if m in nets and not (iv[n][0] >= iv[m][1] + M2_SPACE or
+                                          iv[m][0] >= iv[n][1] + M2_SPACE):
+                        m = None          # the two can never share a track
                     if m in nets and (m in unplaced or m in track):
                         # a pair goes in together, or waits; alone only when it cannot wait
                         if m in unplaced and m in ready and m not in track and fits(n):
@@ -810,12 +1057,17 @@ class Gen:
                         continue
                     if fits(n):
                         track.append(n)
+                if not track and prev and not all(isolated(n) for n in ready):
+                    tracks.append([])     # an empty track, until the data lines' neighbours clear
+                    continue
                 if not track:
                     # pairs that could not go in together: place the first alone
                     track.append(ready[0])
                 for n in track:
                     unplaced.discard(n)
                 tracks.append(track)
+                # a line pair that cannot share a track takes two neighbouring ones
+                owed = {pairmate[n] for n in track if n in pair_nets and pairmate[n] in unplaced}
             ch["nets"], ch["iv"], ch["tracks"] = nets, iv, tracks
             ch["ntracks"] = len(tracks)
 
@@ -837,23 +1089,25 @@ class Gen:
             # the row's upper extent sits at the channel's bottom
             up_ext = -row.sd_edge if row.flip else row.gate_edge
             row.y0 = y - up_ext if not row.flip else y + row.sd_edge
-            dn_ext = row.gate_edge if row.flip else -row.sd_edge
-            y = row.y0 - dn_ext if not row.flip else row.y0 - row.gate_edge
+            y = row.y0 - (-row.sd_edge) if not row.flip else row.y0 - row.gate_edge
         self.ybot = y
         for ch in self.channels:
             ch["ys"] = [ch["ytop"] - TRACK_MARGIN - k * TRACK_PITCH for k in range(ch["ntracks"])]
 
-    def well_box(self, row):
-        """Row-local n-well of a PMOS row (covers Magic's own wells of its devices)."""
-        xl = min(p["xl"] for p in row.placed) - 310
-        xr = max(p["xr"] for p in row.placed) + 310
-        return (xl, -310, xr, row.gate_edge + 150)
+    def well_boxes(self, row):
+        """Row-local n-wells of a PMOS row, one a segment: (x0, y0, x1, y1, net)."""
+        out = []
+        for si, (net, x0, x1) in enumerate(row.segs):
+            top = max(p["t"].wtop for p in row.placed if p["seg"] == si and p["what"] == "dev")
+            out.append((x0 - 310, -310, x1 + 310, max(top + 180, row.gate_edge + 150), net))
+        return out
 
     def reach(self, row, side):
         """How far the row's n-well (PMOS) or n-diffusion (NMOS) reaches beyond its metal
         edge on `side` ("gate" or "sd"); negative when it stays inside."""
         if row.kind == "p":
-            x0, lo, x1, hi = self.well_box(row)
+            wb = self.well_boxes(row)
+            lo, hi = min(w[1] for w in wb), max(w[3] for w in wb)
         else:
             lo, hi = 0, row.wmax
         return hi - row.gate_edge if side == "gate" else row.sd_edge - lo
@@ -863,8 +1117,6 @@ class Gen:
         different nets 1.27 um apart and n-diffusion 0.34 um from an n-well."""
         sa = "gate" if a.flip else "sd"       # a's lower side
         sb = "sd" if b.flip else "gate"       # b's upper side
-        if a.kind == "c" or b.kind == "c":
-            return 0
         if a.kind == "p" and b.kind == "p":
             need = WELL_SPACE
         elif a.kind != b.kind:
@@ -876,104 +1128,139 @@ class Gen:
     def gy(self, row, y):
         return row.y0 - y if row.flip else row.y0 + y
 
-    # -- drawing
-    def draw_cap(self, row, p):
-        t = p["t"]
-        self.top.insert(db.CellInstArray(t.cell.cell_index(), db.Trans(0, row.flip, p["x"], row.y0)))
-        # bottom plate: a met3 tab below it, with via2 and via1 stacked in the tab
-        xb, yb = p["x"], -CAP_TAB + 200
-        self.rbox(row, "met3", xb - 250, -CAP_TAB, xb + 250, 10)
-        self.rcbox(row, "via2", xb, yb, 100, 100)
-        self.rcbox(row, "met2", xb, yb, 185, 140)
-        self.rcbox(row, "via", xb, yb, 75, 75)
-        self.rcbox(row, "met1", xb, yb, *V1_PAD_M1)
-        self.probes.append((p["nets"]["c"], "met3", (xb, self.gy(row, yb)), p["name"] + ".c"))
-        # top plate: met4 up and out 1.25 um beyond the plate, via3, then down to met1
-        m4 = t.m4_top.moved(p["x"], 0)
-        xt, yt = m4.center().x, t.height + CAP_EXIT
-        self.rbox(row, "met4", xt - 200, m4.top - 200, xt + 200, yt + 250)
-        self.rcbox(row, "via3", xt, yt, 100, 100)
-        self.rcbox(row, "met3", xt, yt, 250, 250)
-        self.rcbox(row, "via2", xt, yt, 100, 100)
-        self.rcbox(row, "met2", xt, yt, 185, 140)
-        self.rcbox(row, "via", xt, yt, 75, 75)
-        self.rcbox(row, "met1", xt, yt, *V1_PAD_M1)
-        self.probes.append((p["nets"]["t"], "met4", (m4.center().x, self.gy(row, m4.center().y)),
-                            p["name"] + ".t"))
+    def rbox(self, row, layer, x0, y0, x1, y1):
+        self.box(layer, x0, self.gy(row, y0), x1, self.gy(row, y1))
 
     def rcbox(self, row, layer, cx, cy, hx, hy):
         self.rbox(row, layer, cx - hx, cy - hy, cx + hx, cy + hy)
 
+    # -- drawing
+    def draw_cap(self, row, p):
+        """A MIM in a row: the plate from y = 0; the bottom plate's pin at the top of a met3
+        tab, the top plate's pin at a via stack reached on met4, both on the gate side."""
+        t = p["t"]
+        x = p["x"]
+        self.top.insert(db.CellInstArray(t.cell.cell_index(), db.Trans(0, row.flip, x, row.y0)))
+        # bottom plate: met3 tab up from the plate, via2 / via1 to a met1 pad
+        cx, cy = x + t.pin_c[0], t.pin_c[1]
+        self.rbox(row, "met3", cx - 250, t.m3.top - 200, cx + 250, cy + 250)
+        self.via_stack(row, cx, cy, "met3")
+        self.probes.append((p["nets"]["c"], "met3", (cx, self.gy(row, cy)), p["name"] + ".c"))
+        # top plate: met4 from its contact out to a via3 beside the plate, then down to met1
+        m4 = t.m4_top.moved(x, 0)
+        tx, ty = x + t.pin_t[0], t.pin_t[1]
+        self.rbox(row, "met4", tx - 250, ty - 200, m4.right, ty + 200)
+        self.rcbox(row, "via3", tx, ty, 100, 100)
+        self.rcbox(row, "met3", tx, ty, 250, 250)
+        self.via_stack(row, tx, ty, "met3")
+        self.probes.append((p["nets"]["t"], "met4", (m4.center().x, self.gy(row, m4.center().y)),
+                            p["name"] + ".t"))
+
+    def via_stack(self, row, x, y, frm):
+        """via2 (from met3) and via1 down to a met1 pad, row-local."""
+        if frm == "met3":
+            self.rcbox(row, "via2", x, y, 100, 100)
+            self.rcbox(row, "met2", x, y, *V2_PAD_M2)
+        self.rcbox(row, "via", x, y, 75, 75)
+        self.rcbox(row, "met2", x, y, 130, 160)
+        self.rcbox(row, "met1", x, y, 160, 130)
+
     def draw(self):
         for row in self.rows:
-            if row.kind == "c":
-                for p in row.placed:
-                    self.draw_cap(row, p)
-                continue
             for p in row.placed:
-                if p["what"] == "dev":
-                    t = p["t"]
-                    tr = db.Trans(0, row.flip, p["x"], row.y0)
-                    self.top.insert(db.CellInstArray(t.cell.cell_index(), tr))
-                    # gate contact up to met1
-                    m = t.gate_mcon.moved(p["x"], 0)
-                    self.rbox(row, "mcon", m.left, m.bottom, m.right, m.top)
-                    g = t.gate_pad.moved(p["x"], 0)
-                    self.rbox(row, "met1", g.left, g.bottom, g.right, g.top)
-                    self.probes.append((p["nets"]["g"], "li1",
-                                        (m.center().x, self.gy(row, m.center().y)), p["name"] + ".g"))
-                    for side, li in zip((p["left"], p["right"]), t.sd_li):
-                        c = li.center().x + p["x"]
-                        net = p["nets"][side]
-                        self.probes.append((net, "li1", (c, self.gy(row, li.center().y)),
-                                            f"{p['name']}.{side}"))
-                        if net == row.rail:
-                            self.rbox(row, "li1", c - 85, RAIL_MCON[0], c + 85, li.bottom + 10)
-                            self.rbox(row, "mcon", c - 85, RAIL_MCON[0], c + 85, RAIL_MCON[1])
-                        else:
-                            self.rbox(row, "li1", c - 85, XMCON[0], c + 85, li.bottom + 10)
-                            self.rbox(row, "mcon", c - 85, XMCON[0], c + 85, XMCON[1])
-                            self.rbox(row, "met1", c - 115, XPAD[0], c + 115, XPAD[1])
+                if p["what"] == "cap":
+                    self.draw_cap(row, p)
+                elif p["what"] == "dev":
+                    self.draw_dev(row, p)
                 else:
-                    self.draw_tap(row, p["x"])
-            # rail
-            x0 = min(p["xl"] for p in row.placed) - 200
-            x1 = max(p["xr"] for p in row.placed) + 200
-            for net in [row.rail]:
-                for tx in self.trunk_x.get(net, []):
-                    x0 = min(x0, tx - 300)
-                    x1 = max(x1, tx + 300)
-            row.rail_span = (x0, x1)
-            self.rbox(row, "met1", x0, RAIL[0], x1, RAIL[1])
+                    self.draw_tap(row, p)
+            for row_, a, b, pin in self.bridges:
+                if row_ is not row:
+                    continue
+                la = a["t"].sd_li[1].moved(a["x"], 0)
+                lb = b["t"].sd_li[0].moved(b["x"], 0)
+                if not pin:
+                    self.rbox(row, "li1", la.left, BRIDGE[0], lb.right, BRIDGE[1])
+                    continue
+                # one li1 block from both diffusions down to the pin's pad, midway
+                mid = (la.center().x + lb.center().x) // 20 * 10
+                self.rbox(row, "li1", la.left, XMCON[0], lb.right, BRIDGE[1])
+                self.rbox(row, "mcon", mid - 85, XMCON[0], mid + 85, XMCON[1])
+                self.rbox(row, "met1", mid - 115, XPAD[0], mid + 115, XPAD[1])
             # one implant band over each run of devices between taps (Magic's per-device
             # implants would leave gaps under 0.38 um between neighbours)
             run = []
             for p in row.placed + [{"what": "tap"}]:
-                if p["what"] == "dev":
+                if p["what"] == "dev" and (not run or run[-1]["seg"] == p["seg"]):
                     run.append(p)
-                elif run:
+                    continue
+                if run:
                     top = max(q["t"].wtop for q in run) + 125
                     self.rbox(row, "nsdm" if row.kind == "n" else "psdm",
                               run[0]["xl"] - 125, -125, run[-1]["xr"] + 125, top)
-                    run = []
-            # well and implant cover for a PMOS row
+                run = [p] if p["what"] == "dev" else []
             if row.kind == "p":
-                wx0, wy0, wx1, wy1 = self.well_box(row)
-                self.rbox(row, "nwell", wx0, wy0, wx1, wy1)
+                for wx0, wy0, wx1, wy1, net in self.well_boxes(row):
+                    self.rbox(row, "nwell", wx0, wy0, wx1, wy1)
+        self.draw_rails()
         self.draw_channels()
         self.equalise_stubs()
         self.draw_trunks()
 
-    def rbox(self, row, layer, x0, y0, x1, y1):
-        self.box(layer, x0, self.gy(row, y0), x1, self.gy(row, y1))
+    def draw_dev(self, row, p):
+        t = p["t"]
+        tr = db.Trans(0, row.flip, p["x"], row.y0)
+        self.top.insert(db.CellInstArray(t.cell.cell_index(), tr))
+        m = t.gate_mcon.moved(p["x"], 0)
+        if p["dummy"]:
+            # a dummy's gate: on li1 to its left source/drain, which is on the rail
+            s0, gl = t.sd_li[0].moved(p["x"], 0), t.gate_li.moved(p["x"], 0)
+            self.rbox(row, "li1", s0.left, s0.top - 10, s0.right, gl.top)
+            self.rbox(row, "li1", s0.left, gl.bottom, gl.right, gl.top)
+        else:
+            # gate contact up to met1
+            self.rbox(row, "mcon", m.left, m.bottom, m.right, m.top)
+            g = t.gate_pad.moved(p["x"], 0)
+            self.rbox(row, "met1", g.left, g.bottom, g.right, g.top)
+        self.probes.append((p["nets"]["g"], "li1",
+                            (m.center().x, self.gy(row, m.center().y)), p["name"] + ".g"))
+        seg = self.seg_net(row, p)
+        for side, li, tag in zip((p["left"], p["right"]), t.sd_li, ("L", "R")):
+            c = li.center().x + p["x"]
+            net = p["nets"][side]
+            self.probes.append((net, "li1", (c, self.gy(row, li.center().y)), f"{p['name']}.{side}"))
+            if net == seg:
+                self.rbox(row, "li1", c - 85, RAIL_MCON[0], c + 85, li.bottom + 10)
+                self.rbox(row, "mcon", c - 85, RAIL_MCON[0], c + 85, RAIL_MCON[1])
+            elif tag not in p.get("nopin", ()):
+                self.rbox(row, "li1", c - 85, XMCON[0], c + 85, li.bottom + 10)
+                self.rbox(row, "mcon", c - 85, XMCON[0], c + 85, XMCON[1])
+                self.rbox(row, "met1", c - 115, XPAD[0], c + 115, XPAD[1])
 
-    def draw_tap(self, row, x):
+    def draw_tap(self, row, p):
+        x = p["x"]
         self.rbox(row, "tap", x - 205, 0, x + 205, 410)
         self.rbox(row, "licon", x - 85, 120, x + 85, 290)
         self.rbox(row, "li1", x - 85, RAIL_MCON[0], x + 85, 370)
         self.rbox(row, "mcon", x - 85, RAIL_MCON[0], x + 85, RAIL_MCON[1])
         self.rbox(row, "psdm" if row.kind == "n" else "nsdm", x - 330, -125, x + 330, 535)
-        self.probes.append((row.rail, "li1", (x, self.gy(row, 205)), f"tap {row.name}"))
+        self.probes.append((self.seg_net(row, p), "li1", (x, self.gy(row, 205)), f"tap {row.name}"))
+
+    def draw_rails(self):
+        """One met1 rail a segment; the outermost segments reach their net's trunks at the
+        block's ends."""
+        for row in self.rows:
+            row.rail_spans = []
+            last = len(row.segs) - 1
+            for si, (net, x0, x1) in enumerate(row.segs):
+                a, b = x0 - 200, x1 + 200
+                for tx in self.trunk_x.get(net, []):
+                    if si == 0 and tx < a:
+                        a = tx - 300
+                    if si == last and tx > b:
+                        b = tx + 300
+                row.rail_spans.append((net, a, b))
+                self.rbox(row, "met1", a, RAIL[0], b, RAIL[1])
 
     def draw_channels(self):
         self.track_y = {}     # (channel, net) -> y
@@ -1060,34 +1347,51 @@ class Gen:
             self.cbox("via", x, yk, 75, 75)
             self.cbox("met2", x, yk, *V1_PAD_M2)
 
-    def trunk_ys(self, net):
+    def trunk_ys(self, net, mate=True):
         ys = []
         for k, i in self.trunk_nets[net]:
             if k == "ch":
                 ys.append(self.track_y[(i, net)])
             elif k == "edge":
+                # an edge trunk reaches the top edge, and is long enough for met3's area
                 ys.append(self.ytop - TRUNK_END)
+                ys.append(min(self.ytop - 800 + TRUNK_END, ys[-1]))
             else:
                 ys.append(self.gy(self.rows[i], (RAIL[0] + RAIL[1]) // 2))
+        # a line pair's trunks span the same height (the two lines' tracks may differ)
+        other = self.pairmate.get(net)
+        if mate and other in self.trunk_nets and self.span[net] == self.span[other]:
+            ys += self.trunk_ys(other, mate=False)
         return ys
 
     def draw_trunks(self):
         self.ytop = self.channels[0]["ytop"]
+        self.pairmate = {}
+        for a, b in PAIRS:
+            self.pairmate[a], self.pairmate[b] = b, a
         for net in self.trunk_nets:
             ys = self.trunk_ys(net)
+            reached = set()
             for tx in self.trunk_x[net]:
                 for k, i in self.trunk_nets[net]:
                     if k != "rail":
                         continue
                     row = self.rows[i]
                     yr = self.gy(row, (RAIL[0] + RAIL[1]) // 2)
-                    if not (row.rail_span[0] + 200 <= tx <= row.rail_span[1] - 200):
-                        fail(f"trunk of {net} misses the rail of row {row.name}")
-                    self.cbox("via", tx, yr, 75, 75)
-                    self.cbox("met2", tx, yr, 185, 170)
-                    self.cbox("via2", tx, yr, 100, 100)
+                    for si, (snet, a, b) in enumerate(row.rail_spans):
+                        if snet == self.pseudo.get(net, (net,))[0] and a + 200 <= tx <= b - 200:
+                            self.cbox("via", tx, yr, 75, 75)
+                            self.cbox("met2", tx, yr, 185, 170)
+                            self.cbox("via2", tx, yr, 100, 100)
+                            reached.add((i, si))
                 self.box("met3", tx - TRUNK_W // 2, min(ys) - TRUNK_END, tx + TRUNK_W // 2,
                          max(ys) + TRUNK_END)
+            if net in self.pseudo and not reached:
+                fail(f"the local supply trunk {net} misses its rail")
+            for i, si in self.rail_nets.get(net, []):
+                if (i, si) not in reached:
+                    fail(f"no trunk of {net} reaches its rail in row {self.rows[i].name} "
+                         f"(a well segment between others needs its own supply)")
 
     # -- ports
     def label_ports(self):
@@ -1101,8 +1405,9 @@ class Gen:
                     x, y, lay = self.trunk_x[net][0], (min(ys) + max(ys)) // 20 * 10, "met3"
                 self.cbox("met3.pin", x, y, TRUNK_W // 2, 150)
             elif net in self.rail_nets:
-                row = self.rows[self.rail_nets[net][0]]
-                x, y, lay = (row.rail_span[0] + 300), self.gy(row, (RAIL[0] + RAIL[1]) // 2), "met1"
+                ri, si = self.rail_nets[net][0]
+                row = self.rows[ri]
+                x, y, lay = (row.rail_spans[si][1] + 300), self.gy(row, (RAIL[0] + RAIL[1]) // 2), "met1"
                 self.cbox("met1.pin", x, y, 150, 150)
             else:
                 found = [(ch, k) for ch in self.channels for k, tr in enumerate(ch["tracks"]) if net in tr]
@@ -1170,6 +1475,7 @@ class Gen:
         self.place()
         self.collect_pins()
         self.stack()
+        self.localise_supplies()
         self.plan_trunks()
         self.route_channels()
         self.place_y()
@@ -1184,6 +1490,10 @@ class Gen:
                         f"{n}[{ch['iv'][n][0] / 1000:.2f},{ch['iv'][n][1] / 1000:.2f}]" for n in tr))
             for net in sorted(self.trunk_x):
                 print(f"trunk {net}: x " + " ".join(f"{x / 1000:.2f}" for x in self.trunk_x[net]))
+            for row in self.rows:
+                print(f"row {row.name}: " + " ".join(
+                    f"{p.get('name', p['what'])}@{p['x'] / 1000:.1f}" for p in row.placed
+                    if p["what"] != "dev" or not p["dummy"]))
         # one cell: the devices' own cells stay as children (Magic's generated geometry)
         os.makedirs(os.path.dirname(self.out), exist_ok=True)
         self.ly.write(self.out)
