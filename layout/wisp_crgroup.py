@@ -90,14 +90,14 @@ ROWS = [
     # drivers; the steering transmission gates under the chain, mirrored like it. The two rows
     # share one channel for their outputs
     ("pk", "p", "VDDAK", False,
-     ["TAP", "XKSP", "XKXD/s", "XKXC", "XGKR/s", "XRGP", "XCB", "TAP",
-      "WELL:VDDK", "TAP", "XE1P0", "XE1P1/s", "XEQP0/s", "XEQP1", "XEQP2/s", "XEQIP",
-      "XEVBP", "XEVP", "TAP",
+     ["TAP", "XCB", "XKSP", "XKXD/s", "XKXC", "XGKR/s", "XRGP", "TAP",
+      "WELL:VDDK", "TAP", "XEQIP", "XEQP2/s", "XEQP1", "XEQP0/s", "XE1P1", "XE1P0",
+      "XEVP/s", "XEVBP", "TAP",
       "XB0P", "XU0P/s", "GAP:2", "XG01P", "XG00P/s", "XTUP/s", "XTUH@XS00", "XTBH/s", "XTBP",
       "XG11P", "XG10P/s", "GAP:2", "XU1P", "XB1P/s", "XIXUP", "XIXLP", "TAP"]),
     ("nk", "n", "VSS", True,
      ["TAP", "XKSN", "XKXB/s", "XKXA/s", "XGKC", "XGKB", "XGKA", "XRGN/s", "TAP",
-      "XE1N0/s", "XE1N1", "XEQN2/s", "XEQN1/s", "XEQN0/s", "XEQIN", "XEVBN", "XEVN", "TAP",
+      "XEQIN", "XEQN0", "XEQN1", "XEQN2", "XE1N1/s", "XE1N0", "XEVN/s", "XEVBN", "TAP",
       "XB0L/s", "XB0N", "XU0N/s", "XU0L", "XG01L/s", "XG01N", "XG00N/s", "XG00L",
       "XTUN@XS00", "XTBN/s", "XG11L/s", "XG11N", "XG10N/s", "XG10L", "XU1L/s", "XU1N",
       "XB1N/s", "XB1L", "XIXUN", "XIXLN", "TAP"]),
@@ -105,12 +105,12 @@ ROWS = [
     # the window and its delays; the PMOS row's gates sit on their NMOS partners' (one channel)
     ("nw", "n", "VSS", True,
      ["TAP"] + sum([[f"XV{k}A", f"XV{k}B", f"XV{k}E/s", f"XV{k}S"] for k in COLS], [])
-     + ["XCFIN", "XCFN1", "XCFN0/s", "TAP", "XWN0/s", "XWN1", "XWN2/s", "XDAN1", "XDAN2",
-        "XDAN3", "XDBN1", "XDBN2", "XDBN3", "TAP"]),
+     + ["XCFIN", "XCFN0/s", "XCFN1", "TAP", "XDBN1", "XDBN2", "XDBN3", "XDAN1", "XDAN2",
+        "XDAN3", "XWN0/s", "XWN1", "XWN2/s", "TAP"]),
     ("pw", "p", "VDDK", False,
      ["TAP"] + sum([[f"XV{k}C@XV{k}A", f"XV{k}D/s", f"XV{k}F"] for k in COLS], [])
-     + ["XCFIP", "XCFP1", "XCFP0", "TAP", "XWP0/s@XWN0", "XWP1/s", "XWP2/s", "XDAP1", "XDAP2",
-        "XDAP3", "XDBP1", "XDBP2", "XDBP3", "TAP"]),
+     + ["XCFIP@XCFIN", "XCFP0/s", "XCFP1/s", "TAP", "XDBP1", "XDBP2", "XDBP3", "XDAP1",
+        "XDAP2", "XDAP3", "XWP0/s", "XWP1/s", "XWP2/s", "TAP"]),
     # the full-swing write's window, delays and drivers (they move in FSW writes only), and
     # the static complements of the mode and data
     ("nf", "n", "VSS", True,
@@ -1016,35 +1016,39 @@ class Gen:
             for a, bs in above.items():
                 for b in bs:
                     below_of[b].add(a)
-            tracks = []
-            unplaced = set(nets)
-            owed = set()          # the mates of a pair that could not share the last track
-            while unplaced:
-                ready = sorted([n for n in unplaced if not (below_of[n] & unplaced)],
-                               key=lambda n: (n not in owed, iv[n][0], n))
-                if not ready:
-                    fail(f"channel {ch['i']}: cyclic vertical constraints among "
-                         + " ".join(sorted(unplaced)) + " (change the placement)")
+            # which way each net leaves this channel: its pins from above and below, and its
+            # trunk, up or down. Nets that leave upwards take the upper tracks, those that
+            # leave downwards the lower ones, so that stubs stay short: tracks are filled
+            # from both edges of the channel towards its middle.
+            lv = 2 * ch["i"]
+            lean = {}
+            for net, v in nets.items():
+                up, dn = len(v["top"]), len(v["bottom"])
+                for k, i in self.trunk_nets.get(net, ()):
+                    lvl = -1 if k == "edge" else 2 * i if k == "ch" else 2 * i + 1
+                    up += lvl < lv
+                    dn += lvl > lv
+                lean[net] = (up - dn) / max(up + dn, 1)
+
+            def apart(n, o):
+                return iv[n][0] >= iv[o][1] + M2_SPACE or iv[o][0] >= iv[n][1] + M2_SPACE
+
+            def isolated(n, prev):
+                # a data line has no other net beside it on the neighbouring tracks (its
+                # mate aside), so that both lines of a pair see the same neighbours
+                return not any(not apart(n, o) and o != pairmate.get(n) and (n in iso or o in iso)
+                               for o in prev)
+
+            def fill(ready, prev):
                 track = []
-                prev = [o for t in tracks[-ISO_TRACKS:] for o in t]
-
-                def apart(n, o):
-                    return iv[n][0] >= iv[o][1] + M2_SPACE or iv[o][0] >= iv[n][1] + M2_SPACE
-
-                def isolated(n):
-                    # a data line has no other net beside it on the neighbouring tracks
-                    # (its mate aside), so that both lines of a pair see the same neighbours
-                    return not any(not apart(n, o) and o != pairmate.get(n) and (n in iso or o in iso)
-                                   for o in prev)
 
                 def fits(n):
-                    return isolated(n) and all(apart(n, o) for o in track)
+                    return isolated(n, prev) and all(apart(n, o) for o in track)
                 for n in ready:
                     if n in track:
                         continue
                     m = pairmate.get(n)
-                    if m in nets and not (iv[n][0] >= iv[m][1] + M2_SPACE or
-                                          iv[m][0] >= iv[n][1] + M2_SPACE):
+                    if m in nets and not apart(n, m):
                         m = None          # the two can never share a track
                     if m in nets and (m in unplaced or m in track):
                         # a pair goes in together, or waits; alone only when it cannot wait
@@ -1057,17 +1061,51 @@ class Gen:
                         continue
                     if fits(n):
                         track.append(n)
-                if not track and prev and not all(isolated(n) for n in ready):
-                    tracks.append([])     # an empty track, until the data lines' neighbours clear
+                return track
+
+            unplaced = set(nets)
+            stacks = {"top": [], "bottom": []}
+            owed = {"top": set(), "bottom": set()}
+            side = "top"
+            while unplaced:
+                free_top = [n for n in unplaced if not (below_of[n] & unplaced)]
+                free_bot = [n for n in unplaced if not (above[n] & unplaced)]
+                if not free_top and not free_bot:
+                    fail(f"channel {ch['i']}: cyclic vertical constraints among "
+                         + " ".join(sorted(unplaced)) + " (change the placement)")
+                # the side whose best candidate leans hardest its way, the top on a tie
+                bt = max((lean[n] for n in free_top), default=-9)
+                bb = max((-lean[n] for n in free_bot), default=-9)
+                side = "top" if bt >= bb else "bottom"
+                cand = free_top if side == "top" else free_bot
+                sgn = 1 if side == "top" else -1
+                ready = sorted(cand, key=lambda n: (n not in owed[side], -sgn * lean[n],
+                                                    iv[n][0], n))
+                own = stacks[side]
+                prev = [o for t in own[-ISO_TRACKS:] for o in t]
+                track = fill(ready, prev)
+                if not track and prev and not all(isolated(n, prev) for n in ready):
+                    own.append([])        # an empty track, until the data lines' neighbours clear
                     continue
                 if not track:
                     # pairs that could not go in together: place the first alone
                     track.append(ready[0])
                 for n in track:
                     unplaced.discard(n)
-                tracks.append(track)
+                own.append(track)
                 # a line pair that cannot share a track takes two neighbouring ones
-                owed = {pairmate[n] for n in track if n in pair_nets and pairmate[n] in unplaced}
+                owed[side] = {pairmate[n] for n in track if n in pair_nets and pairmate[n] in unplaced}
+            tracks = stacks["top"] + stacks["bottom"][::-1]
+            # where the two stacks meet, a data line keeps its neighbours apart as well
+            k = len(stacks["top"])
+            if 0 < k < len(tracks):
+                lo = [o for t in tracks[max(0, k - ISO_TRACKS):k] for o in t]
+                hi = [o for t in tracks[k:k + ISO_TRACKS] for o in t]
+                gaps = 0
+                while gaps < ISO_TRACKS and not (all(isolated(n, lo) for n in hi)):
+                    gaps += 1
+                    lo = [o for t in tracks[max(0, k - ISO_TRACKS + gaps):k] for o in t]
+                tracks = tracks[:k] + [[] for _ in range(gaps)] + tracks[k:]
             ch["nets"], ch["iv"], ch["tracks"] = nets, iv, tracks
             ch["ntracks"] = len(tracks)
 
