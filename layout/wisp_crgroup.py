@@ -132,6 +132,7 @@ DATA_PAIRS = [("DU", "DUB"), ("DL", "DLB")]
 COLUMN_PAIRS = [(f"{a}{k}", f"{b}{k}") for k in COLS for a, b in (("BU", "BBU"), ("BL", "BBL"))]
 PAIRS = DATA_PAIRS + COLUMN_PAIRS
 PAIR_KEEP = 1400
+DATA_ZONE = 3000      # the data lines' zone reaches this far beyond their outermost pins
 ISO_TRACKS = 2        # tracks on each side of a data line that no other net shares with it
 # nets that leave the block at its top edge on a met3 trunk (to the column mux and array)
 EDGE_NETS = ["DU", "DUB", "DL", "DLB"] + [f"{n}{k}" for k in COLS
@@ -847,6 +848,7 @@ class Gen:
         self.span = span
         self.trunk_x = {}
         placed = []
+        self.axis_nets = set()
         matched, mirror, paired = {}, {}, {}
         for a, b in DATA_PAIRS:
             if a in self.trunk_nets and b in self.trunk_nets:
@@ -872,8 +874,17 @@ class Gen:
             if pnet in ideal:
                 ideal[pnet] = (c0 + c1) // 20 * 10    # a plate's net: its trunk on the plate
 
+        # the data lines' zone: where they run (edge to channel 1), no trunk of a net that is
+        # not mirrored about the chain comes near them, so both halves see the same
+        data_x = [x for n in matched for x in xs[n]]
+        data_lv = max(span[n][1] for n in matched) if matched else -2
+        zone = (min(data_x) - DATA_ZONE, max(data_x) + DATA_ZONE) if data_x else (0, -1)
+
         def free(x, net):
             a, b = span[net]
+            if a <= data_lv and zone[0] < x < zone[1] and net not in matched and \
+               net not in mirror and net not in self.axis_nets:
+                return False
             # a MIM's row and the channels on both sides: no other net's met3 within 1.2 um
             # of the plate (the plate's own net may join it), nor near the top plate's pad
             for lv, c0, c1, pnet, pads in self.mims:
@@ -931,6 +942,7 @@ class Gen:
         def self_mirror(net):
             v = sorted(xs[net])
             return bool(v) and all(abs((a - axis) + (b - axis)) <= 10 for a, b in zip(v, reversed(v)))
+        self.axis_nets = {n for n in self.trunk_nets if n not in mate and self_mirror(n)}
         for net in sorted(self.trunk_nets, key=lambda n: (-(span[n][1] - span[n][0]), n)):
             if net in self.trunk_x or net in mate or not self_mirror(net):
                 continue
