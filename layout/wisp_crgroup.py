@@ -37,7 +37,6 @@ Run: $PYTHON_EXE layout/wisp_crgroup.py [--spice FILE] [--out FILE]  (make layou
 """
 import argparse
 import collections
-import math
 import os
 import re
 import subprocess
@@ -56,7 +55,7 @@ COLS = range(4)
 #   NAME        a device of the schematic, drain on the left
 #   NAME/s      the same, source on the left (mirrors it)
 #   ...@REF     centred on device REF of a row above (the items before it pack against it,
-#               those after it pack after it)
+#               those after it pack after it); ...@REF+X: X um to the right of REF
 #   TAP         a well or substrate tap onto the rail
 #   DUMMY:W     a dummy device of width W (um, L of the row's first device), every terminal on
 #               the rail's net
@@ -78,14 +77,16 @@ ROWS = [
     # chain, mirror-symmetric about its own axis (the mirror swaps DU with DUB and DL with
     # DLB at once). Sources and drains face the top edge, where the lines leave on met3.
     ("nq", "n", "VSS", True,
-     ["TAP", "DUMMY:2"] + slice_n(0) + slice_n(1) + ["TAP"] + slice_n(2) + slice_n(3)
-     + ["DUMMY:2", "TAP", "DUMMY:1", "XFDL", "XSB0", "XFDU", "XS01", "XS00",
+     ["TAP", "DUMMY:2"] + slice_n(0) + slice_n(1) + slice_n(2) + slice_n(3)
+     + ["DUMMY:2", "TAP", "GAP:1", "DUMMY:1", "XFDL", "XSB0", "XFDU", "XS01", "XS00",
         "XS11/s", "XS10/s", "XFDUB/s", "XSB1/s", "XFDLB/s", "DUMMY:1", "TAP"]),
     # upper equalisers under their columns (their lines meet the row above in one channel),
-    # the VDDM switches, the chain's top switches under the chain
+    # the VDDM switches midway between columns (a dummy left of the first), the chain's top
+    # switches under the chain
     ("pq", "p", "VDDA", True,
-     ["TAP", "DUMMY:1.5", "XQU0@XQL0", "XV0P", "XQU1@XQL1", "XV1P", "TAP", "XQU2@XQL2", "XV2P",
-      "XQU3@XQL3", "XV3P", "TAP", "DUMMY:2@XS01", "XSTU@XS00", "XSTB/s@XS11", "DUMMY:2", "TAP"]),
+     ["TAP", "DUMMY:1@XQL0-2.5", "XQU0@XQL0"]
+     + sum([[f"XV{k}P@XQL{k}+2.5", f"XQU{k + 1}@XQL{k + 1}"] for k in range(3)], [])
+     + ["XV3P@XQL3+2.5", "TAP", "DUMMY:2@XS01", "XSTU@XS00", "XSTB/s@XS11", "DUMMY:2", "TAP"]),
     # GK's kick beside the equalisers (bootstrap drivers on VDDAK, the MIM), EQ's gates, EV's
     # drivers; the steering transmission gates under the chain, mirrored like it. The two rows
     # share one channel for their outputs
@@ -132,18 +133,18 @@ DATA_PAIRS = [("DU", "DUB"), ("DL", "DLB")]
 COLUMN_PAIRS = [(f"{a}{k}", f"{b}{k}") for k in COLS for a, b in (("BU", "BBU"), ("BL", "BBL"))]
 PAIRS = DATA_PAIRS + COLUMN_PAIRS
 PAIR_KEEP = 1400
-DATA_ZONE = 3000      # the data lines' zone reaches this far beyond their outermost pins
+DATA_ZONE = 1500      # the data lines' zone reaches this far beyond their outermost pins
 ISO_TRACKS = 2        # tracks on each side of a data line that no other net shares with it
 # nets that leave the block at its top edge on a met3 trunk (to the column mux and array)
 EDGE_NETS = ["DU", "DUB", "DL", "DLB"] + [f"{n}{k}" for k in COLS
                                           for n in ("BU", "BBU", "BL", "BBL", "VSSM", "VDDM")]
-# nets whose wiring mirrors each other about the chain's axis (the gates of mirror-image
-# switches and the steering that drives them): mirrored trunks, and one track index where
-# both share a channel, so that the data lines see the same neighbours on both sides
-# nets that move in every write: their trunks are placed first, where their wire is shortest
+# nets that move in writes: their trunks are placed first, where their wire is shortest
 TOGGLE = {n.lower() for n in
           "CLK wcr da d1 evb ev eu0 eu1 g00 g01 g10 g11 bg0 bg1 tpu tpub colfb colf e1 eqb eq rg "
           "kx gkl GK gka gkb vg0 vg1 vg2 vg3 vp0 vp1 vp2 vp3 wfs fa fsd fsdb fu0 fu1 fl0 fl1".split()}
+# nets whose wiring mirrors each other about the chain's axis (the gates of mirror-image
+# switches and the steering that drives them): mirrored trunks, and one track index where
+# both share a channel, so that the data lines see the same neighbours on both sides
 MIRROR_AXIS = ("XS00", "XS11")     # the chain's axis: midway between these two
 MIRRORS = [("tpu", "tpub"), ("g01", "g10"), ("g00", "g11"), ("bg0", "bg1"), ("eu0", "eu1"),
            ("fu0", "fu1"), ("fl0", "fl1"), ("XU", "xub"), ("XL", "xlb")]
@@ -649,9 +650,10 @@ class Gen:
             groups.append(cur)
             for g in groups:
                 a = next(q for q in g if q.get("anchor"))
-                if a["anchor"] not in where:
+                m = re.fullmatch(r"(\w+)([-+][0-9.]+)?", a["anchor"])
+                if not m or m.group(1) not in where:
                     fail(f"row {row.name}: anchor {a['anchor']} is not placed in a row above")
-                shift = where[a["anchor"]] - a["pos"]
+                shift = where[m.group(1)] + nm(m.group(2) or 0) - a["pos"]
                 for s in g:
                     s["x"] = s["pos"] + shift
                     if s["what"] in ("dev", "cap") and not s.get("dummy"):
@@ -929,7 +931,7 @@ class Gen:
                 cands.update(range(min(v) // 100 * 100, max(v) + 100, 100))
             ok = [c for c in cands if xmin <= c <= xmax and free(c, net)] or \
                 [c for c in cands if free(c, net)]
-            return min(ok, key=lambda c: (extension(c, net) + crowd(c, net) // 2 +
+            return min(ok, key=lambda c: (extension(c, net) + crowd(c, net) +
                                           abs(c - target) // 4, c))
 
         mate = dict(mirror)
@@ -956,8 +958,10 @@ class Gen:
                     placed += [(axis - d, net), (axis + d, net)]
                     break
         order = sorted((n for n in self.trunk_nets if n not in self.trunk_x),
-                       key=lambda n: (n not in matched, n not in paired, n not in mirror,
-                                      n.lower() not in TOGGLE, -(span[n][1] - span[n][0]), n))
+                       key=lambda n: (n not in matched, n not in paired,
+                                      not (n in EDGE_NETS and span[n][1] <= 2),
+                                      n not in mirror, n.lower() not in TOGGLE,
+                                      -(span[n][1] - span[n][0]), n))
         for net in order:
             if net in self.trunk_x:
                 continue
@@ -1320,7 +1324,7 @@ class Gen:
                 for net in track:
                     self.track_y[(ch["i"], net)] = yk
                     lo, hi = ch["iv"][net]
-                    self.box("met2", lo + V1_PAD_M2[0] - 70 if False else lo, yk - TRACK_W // 2,
+                    self.box("met2", lo, yk - TRACK_W // 2,
                              hi, yk + TRACK_W // 2)
                     v = ch["nets"][net]
                     pads = []
