@@ -193,12 +193,15 @@ M2_SPACE = 140
 WELL_SPACE = 1270     # n-wells of different nets (nwell.2a)
 NWELL_NDIFF = 340     # n-well to n-diffusion
 TAP_EVERY = 12000     # no diffusion further than this from a tap of its well segment (x)
-# MIM in a row: the plate (met3, capm + 0.2 um) from y = 0; the bottom plate's pin (a met3 tab
-# up from the plate, its via2 0.35 um clear of the capm: capm.8) and the top plate's pin (met4
-# out to a via stack whose met3 pad is 1.25 um beside the plate: capm.2b_a, capm.11) both on
-# the gate side
+# MIM in a row: the plate (met3, capm + 0.2 um) low in the row, over its rail (met1), so that
+# it makes the row no taller than small devices do; the bottom plate's pin at the end of a
+# met3 tab on its right (the tab's via2 0.41 um clear of the capm: capm.8), the top plate's
+# pin at a via stack on its left, reached on met4, whose met3 pad is 1.25 um from the plate
+# (capm.2b_a, capm.11); both pins' stubs leave on the gate side
 CAP_ENC = 200         # met3 beyond the capm
-CAP_PIN_UP = 310      # the bottom plate's via stack: its centre above the plate's top edge
+CAP_DROP = 830        # the plate's bottom below the diffusions' (row-local y = 0)
+CAP_PIN_Y = 250       # both pins' via stacks: row-local y (their met1 pads clear the rail)
+CAP_PIN_SIDE = 310    # the bottom plate's via stack: its centre right of the plate's edge
 CAP_EXIT = 1500       # the top plate's via stack: its centre left of the plate's left edge
 CAP_SIDE = 500        # a MIM's slot to its neighbours' diffusion
 CAP_KEEP = 1200 + TRUNK_W // 2 + 30   # another net's trunk centre from a plate (1.2 um)
@@ -379,7 +382,7 @@ def load_template(main, key, gds):
         if len(capm) != 1:
             fail(f"{key}: expected one capm, found {len(capm)}")
         c = capm[0]
-        dx, dy = -c.center().x, -(c.bottom - CAP_ENC)
+        dx, dy = -c.center().x, -(c.bottom - CAP_ENC) - CAP_DROP
         keep = c.enlarged(CAP_ENC, CAP_ENC)
         keep_layers = {LAY["capm"], LAY["met3"], LAY["via3"], LAY["met4"]}
     else:
@@ -425,11 +428,11 @@ def load_template(main, key, gds):
         want = sorted(int(v) for v in re.findall(r"_[wl](\d+)", key))
         if sorted((t.capm.width(), t.capm.height())) != want:
             fail(f"{key}: Magic drew a {t.capm.width()} x {t.capm.height()} nm MIM")
-        t.xl, t.xr = t.m3.left - CAP_EXIT - 250, t.m3.right
+        t.pin_c = (t.m3.right + CAP_PIN_SIDE, CAP_PIN_Y)        # bottom plate
+        t.pin_t = (t.m3.left - CAP_EXIT, CAP_PIN_Y)             # top plate
+        t.xl, t.xr = t.pin_t[0] - 250, t.pin_c[0] + 250
         t.wtop = t.m3.top
-        t.pin_c = (0, t.m3.top + CAP_PIN_UP)                   # bottom plate
-        t.pin_t = (t.m3.left - CAP_EXIT, t.m3.center().y)      # top plate
-        t.gate_edge = t.pin_c[1] + 250
+        t.gate_edge = max(t.m3.top, CAP_PIN_Y + 160) + 100
         return t
     d = lb("diff")[0]
     t.kind = "m"
@@ -1190,14 +1193,15 @@ class Gen:
 
     # -- drawing
     def draw_cap(self, row, p):
-        """A MIM in a row: the plate from y = 0; the bottom plate's pin at the top of a met3
-        tab, the top plate's pin at a via stack reached on met4, both on the gate side."""
+        """A MIM in a row: the plate over the row's rail, the bottom plate's pin at the end of
+        a met3 tab on its right, the top plate's pin at a via stack on its left reached on
+        met4; both pins' stubs leave on the gate side."""
         t = p["t"]
         x = p["x"]
         self.top.insert(db.CellInstArray(t.cell.cell_index(), db.Trans(0, row.flip, x, row.y0)))
         # bottom plate: met3 tab up from the plate, via2 / via1 to a met1 pad
         cx, cy = x + t.pin_c[0], t.pin_c[1]
-        self.rbox(row, "met3", cx - 250, t.m3.top - 200, cx + 250, cy + 250)
+        self.rbox(row, "met3", x + t.m3.right - 200, cy - 250, cx + 250, cy + 250)
         self.via_stack(row, cx, cy, "met3")
         self.probes.append((p["nets"]["c"], "met3", (cx, self.gy(row, cy)), p["name"] + ".c"))
         # top plate: met4 from its contact out to a via3 beside the plate, then down to met1

@@ -4,8 +4,9 @@ One entry a failure met while building layout/wisp_crgroup.py and signoff/wisp_c
 what was seen, its cause, its fix, and the run that shows the fix. "DRC" is
 `signoff run signoff/wisp_core.toml --only drc` (the kit's KLayout deck on one thread, and
 Magic's full rules); "LVS" the same command's lvs; capacitances are from
-`make core-caps` (`signoff extract`, then layout/core_caps.py) on the current
-cells/wisp_crgroup.spice (117 MOS).
+`make core-caps` (`signoff extract`, then layout/core_caps.py). The first part was met on
+the first circuit's cells/wisp_crgroup.spice (117 MOS); the second, "Revision 2", on the
+revised one (194 MOS and a MIM, 47 ports).
 
 ### Implant spacing between neighbouring devices
 Seen: DRC, 60 nsdm.1 and 52 psdm.1 errors (0.38 um) on the first drawing.
@@ -91,3 +92,84 @@ cells/wisp_crgroup.spice with XCB1..4 (2x2, 2x2, 1x1, 4x4 um) in a capacitor row
 After these: 121 devices and 29 ports match, no DRC violation (KLayout and Magic), 270.6 fF
 of wiring; with XIXU1 at L = 1 um, XIXU2 at L = 0.5 um and XC0S at W = 4 um as well, still
 clean and matched. The variant was not committed: the current schematic has no MIM.
+
+## Revision 2: the revised CR group (local phases, column devices, bootstrapped GK)
+
+The generator was reworked for it: PMOS rows cut into n-well segments (WELL:NET: logic on
+VDDK, bootstrap drivers on VDDAK, switches and equalisers on VDDA), items centred on a device
+of a row above (@REF, @REF+X), neighbours whose facing source/drain are one net joined on li1
+(a series stack's inner node takes no wire), the MIM drawn inside a MOS row, and supplies held
+on a gate (a starved stage's held-on devices, the links' off twins) tied to a neighbouring
+rail by a trunk of their own instead of a track across the block.
+
+### Cyclic constraints in the steering's channel
+Seen: `make layout` stopped: "channel 3: cyclic vertical constraints among eu0 g00 g01".
+Cause: the steering's PMOS (12) and NMOS (18) share their source/drain channel; the PMOS row
+was packed, so its pins faced NMOS pins of other nets (eu0 over g01 at one place, g01 over eu0
+at the next).
+Fix: the PMOS transmission gates stand on their NMOS partners' places (two gaps of 2 um in
+the PMOS row), so facing pins are one net or clear of each other.
+
+### Cyclic constraints in a shared gate channel
+Seen: "channel 5: cyclic vertical constraints among CLK CS0 CS3 TO VSS colf vg0 vg3".
+Cause: the column-power and window rows share their gate channel but were each centred on
+the block, so the two halves of a gate did not face each other.
+Fix: each PMOS half is centred on its NMOS half (XV0C@XV0A, ...). Next run: routed.
+
+### A trunk of the MIM's own net beside its plate
+Seen: DRC, KLayout capm.2b_a (1) and Magic capm.11 (6) at the MIM.
+Cause: GK's trunk ran 0.5 um from the plate without touching it; to both decks a met3 shape
+that does not touch the bottom plate is unrelated met3, whatever its net.
+Fix: the plate's own net crosses the plate (merged with it) or keeps 1.2 um away, like any
+other net. Next run: DRC clean.
+
+### A data line's trunk below met3's minimum area
+Seen: DRC, m3.6 / met3.6 (0.24 um2) at DL's trunk.
+Cause: DL's only track sat in the top channel, so its trunk to the top edge was 0.49 um long.
+Fix: an edge trunk is at least 0.8 um long. Next run: DRC clean, LVS 195 devices match.
+
+### The data-line pairs on the revised chain
+Seen: DL/DLB 1.59 %, then 3.39 % after the trunks moved; DU/DUB 0.62 % (limit 1 %).
+Cause, found from the extracted couplings of each line (DU to X against DUB to mirror(X)):
+(1) the top switches' sources (VDDAL) are neighbours and were joined on li1 with the pin at
+the left device, so VDDAL's stub sat beside DU only (0.29 against 0.21 fF); (2) DL and DLB
+cannot share a track (their links cross the axis), and DLB's track sat between DL's and
+DU/DUB's, so DLB met DUB closer than DL met DU; (3) the VSSM trunks, pushed out of the
+crowded columns, ran 1.5 um left of DL (0.055 fF on DU and DL only).
+Fix: a joined pair's pin sits midway between the two devices; no other net shares the two
+tracks beside a data line, and a pair that cannot share a track takes two neighbouring ones
+with equal trunk extents; trunks of nets not mirrored about the chain keep 1.5 um beyond the
+data lines' outermost pins. After these and the later moves: DU/DUB 0.065 %, DL/DLB 0.619 %
+(the residue: slice 3's BBU3 beside DL against VSSM2 beside DLB, 0.015 fF).
+
+### The columns' bit-line pairs
+Seen: BU0 2.63 fF against BBU0 3.35 fF of drawn wire, BU3/BBU3 0.61 fF apart.
+Cause: each VDDM switch stood beside its column's equaliser on the BBU side; its drain's
+track ran under BBU's, and its trunk, placed late, next to it.
+Fix: the VDDM switches stand midway between columns (a dummy left of the first), and the
+short edge trunks are placed right after the pairs. Worst pair now 0.394 fF apart (column 0,
+whose BU is beside the block's left edge and supply trunks), under 0.4 % of a 110 fF line.
+
+### The wire a CR write charges
+cr_write_wire_fF (layout/core_caps.py: every net that moves in a CR write, one net of each
+steered or column group) in steps: 181.8 fF on the first routed drawing; 155.4 with each trunk
+placed where its tracks are shortest and the toggling nets placed first; 146.5 with each
+channel filled from both edges by where its nets leave (upward nets on the upper tracks), so
+that stubs do not cross the channel; 135.0 with the kick, EQ, EV and window reordered along
+their signal flow (EQ's inverter beside the kick, EV beside the e1 gate, the delays between
+COLF and the window); 131.6 with the data-line zone and the VDDM changes above.
+Tried and dropped: the full-swing window beside the CR window (CLK 1 fF less, the CR sum
+3 fF less, but the full-swing sum 5 fF more: wire moved from the shared clock into the
+full-swing class); the VSSM switches in the top row (131.3 against 131.5 fF, 3 um wider);
+weights of trunk crowding from 1 to 1/8 (130 to 133 fF, no trend).
+What remains is mostly the style: in two-row CMOS every net crosses a row and a channel (a
+net between two minimum inverters costs about 5 fF here, against about 1 fF in a standard
+cell), and GK, rg and COLF span the four columns (16 um). The lever is the number of nets that
+move, in the schematic.
+
+### The MIM's plate order
+The schematic's comment on XCB says its bottom plate is on kx; the kit's order (and signoff's
+LVS: "a MIM's top plate comes first") puts the capm top plate on the first node, kx, and the
+met3 bottom plate on GK. The drawing follows the netlist as written: GK is the met3 plate,
+whose own capacitance to the substrate then loads GK. Swapping the nodes in the schematic would
+put it on kx, the driven side.
