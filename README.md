@@ -42,8 +42,8 @@ next. What is not met or not built is listed in `signoff/pending`.
 Every figure below comes from the schematic (transistor netlists with estimated wire loads)
 and was made by one `signoff run signoff/wisp.toml` of `make check` on a clean clone (71 and
 76 minutes of simulation in two such runs, six runs at a time), except the line-pair
-mismatch, which is the extracted layout of the drawn core (`signoff run
-signoff/wisp_core.toml`); "model" figures do not exist yet. "(own)" marks the project's own rows; the others are the specification's.
+mismatch and the slice's write-energy ratio, which come from the extracted layout of the drawn
+core (signoff/wisp_core.toml, doc/wisp_crgroup_layout.md); "model" figures do not exist yet. "(own)" marks the project's own rows; the others are the specification's.
 Corners are the lock's (signoff/wisp.limits.toml): tt 27 C 1.8/1.35 V, ss -40 C 1.71/1.30 V,
 ff 85 C 1.89/1.40 V, sf -40 C 1.71/1.30 V, fs 85 C 1.71/1.30 V. What is missed or not built is
 in signoff/pending, with its reason.
@@ -60,8 +60,9 @@ in signoff/pending, with its reason.
 | Data-line differential at SAE, smallest | (R9, printed) | - | ss -40 C / ss 85 C | 119.1 / 212.7 mV | - |
 | Preset level error, worst line | preset_error | at most 25 mV | tt / ff / fs / ss / sf | 13.8 / 3.1 / 12.4 / 80.5 / 99.8 mV | missed at ss, sf (pending) |
 | Write energy ratio, CR against full swing, schematic | write_energy_ratio_schematic (own) | at most 50 % | tt | 66.78 % (CR 1.294 pJ, FSW 1.938 pJ) | missed (pending) |
-| Write energy ratio, extracted core | write_energy_ratio | at most 50 % | tt | not measured: the core is drawn, its write-energy benches not yet | pending |
-| Line-pair wire mismatch, extracted core (signoff/wisp_core.toml) | core_pair_mismatch (own) | at most 1 % | tt | 0.270 % DU/DUB, 0.363 % DL/DLB | met |
+| Write energy ratio, extracted core | write_energy_ratio | at most 50 % | tt | not measured: the macro's benches still simulate the schematic core | pending |
+| Write energy ratio, one-word slice with the extracted core (signoff/wisp_core.toml, core_energy) | core_write_energy_ratio | at most 50 % | tt | 98.1 % (CR 2.126 pJ, FSW 2.167 pJ; 69.16 % with the schematic core), printed as ratio_schematic_pct, which the row does not read | pending |
+| Line-pair wire mismatch, extracted core (signoff/wisp_core.toml) | core_pair_mismatch (own) | at most 1 % | tt | 0.066 % DU/DUB, 0.619 % DL/DLB | met |
 | Power, 50 MHz, bursts of 8 reads and 8 writes | power | at most 250 uW | tt | 173.2 uW (VDD 137.3, VDDA 35.9) | met |
 | Standby leakage at the returned code over grounded source line | standby_leakage_ratio | at most 0.5 | ff 85 C | 0.340 (code 7) | met |
 | Bias loop current in standby | bias_loop_current | at most 2 uA | ff 85 C | 0.936 uA | met |

@@ -147,7 +147,7 @@ Seen: BU0 2.63 fF against BBU0 3.35 fF of drawn wire, BU3/BBU3 0.61 fF apart.
 Cause: each VDDM switch stood beside its column's equaliser on the BBU side; its drain's
 track ran under BBU's, and its trunk, placed late, next to it.
 Fix: the VDDM switches stand midway between columns (a dummy left of the first), and the
-short edge trunks are placed right after the pairs. Worst pair now 0.394 fF apart (column 0,
+short edge trunks are placed right after the pairs. Worst pair now 0.447 fF apart (column 0,
 whose BU is beside the block's left edge and supply trunks), under 0.4 % of a 110 fF line.
 
 ### The wire a CR write charges
@@ -157,15 +157,30 @@ placed where its tracks are shortest and the toggling nets placed first; 146.5 w
 channel filled from both edges by where its nets leave (upward nets on the upper tracks), so
 that stubs do not cross the channel; 135.0 with the kick, EQ, EV and window reordered along
 their signal flow (EQ's inverter beside the kick, EV beside the e1 gate, the delays between
-COLF and the window); 131.6 with the data-line zone and the VDDM changes above.
+COLF and the window); 131.6 with the data-line zone and the VDDM changes above; 128.1 with
+the MIM's plate moved down over its row's rail and its pins beside it (the plate had made the
+kick's row, and every stub and trunk through it, 1.1 um taller).
 Tried and dropped: the full-swing window beside the CR window (CLK 1 fF less, the CR sum
 3 fF less, but the full-swing sum 5 fF more: wire moved from the shared clock into the
 full-swing class); the VSSM switches in the top row (131.3 against 131.5 fF, 3 um wider);
 weights of trunk crowding from 1 to 1/8 (130 to 133 fF, no trend).
 What remains is mostly the style: in two-row CMOS every net crosses a row and a channel (a
 net between two minimum inverters costs about 5 fF here, against about 1 fF in a standard
-cell), and GK, rg and COLF span the four columns (16 um). The lever is the number of nets that
-move, in the schematic.
+cell), and GK, rg and COLF span the four columns (16 um). Rows are as tall as their tallest
+device: the 3 um VSSM switches make their row 3.4 um tall, and every stub and trunk of that
+row pays for it.
+
+### The drawn wire in the write energy
+Seen: core_energy at tt, once on this drawing and once with `--schematic`: CR write 2.126
+against 1.251 pJ a word, full swing 2.167 against 1.808 pJ, ratio 98.1 % against 69.16 %
+(limit 50 %); VDDK alone +0.735 pJ in a CR write.
+Cause: the wire of the nets that move, 128 fF a group in a CR write (113 fF a group from the
+VDDK difference at 1.8 V), on top of their gates; the schematic carries no wire.
+Not fixed: the drawing's reductions above took it from 182 to 128 fF. Two levers are left:
+fewer nets that move in a CR write (the schematic: about 35 a group, each worth 3 to 10 fF of
+wire here), and a denser logic style than two device rows with a routing channel between
+them (gates whose NMOS and PMOS share their poly and their output on li1, as standard cells
+do), which this generator does not draw.
 
 ### The MIM's plate order
 The schematic's comment on XCB says its bottom plate is on kx; the kit's order (and signoff's
