@@ -823,9 +823,11 @@ class Gen:
     def plan_trunks(self):
         """A net whose pins sit in more than one channel, or on rails as well, gets a met3
         trunk; an edge net gets one to the top edge. Supplies (rail nets) get one at each end
-        of the block, so that they load both halves alike. Pairs and mirror nets get trunks
-        mirror-symmetric about the mean of their ideal places; others go as near their pins'
-        median as the trunks already placed allow."""
+        of the block, so that they load both halves alike. The data-line pairs and the
+        mirror nets get trunks mirror-symmetric about the chain's axis, the columns' pairs
+        about their own; then the nets that move, then the rest, each where its tracks get
+        least longer, away from crowded places. No trunk of a net that is not mirrored comes
+        into the data lines' zone, and none but the plate's own comes near a MIM."""
         places = collections.defaultdict(set)    # net -> set of ("ch", i) / ("rail", ri) / ("edge", 0)
         xs = collections.defaultdict(list)
         chx = collections.defaultdict(lambda: collections.defaultdict(list))
