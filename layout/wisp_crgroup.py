@@ -65,7 +65,7 @@ def nm(x):
 #   XNAME/s      the same, source on the left (XNAME/d: drain on the left)
 #   XNAME*K      drawn as K parallel fingers (W/K each)
 #   XNAME~       its gate 0.5 um from its source and drain columns (room for a via beside
-#                each of them), in place of 0.25
+#                each of them), in place of 0.25; XNAME~N: N x 0.25 um
 #   |            a forced diffusion break
 #   FT           (joint columns) a break with an empty column, where wires cross the gap
 #   @X           the next device's first gate at X um from the block's left edge
@@ -76,9 +76,10 @@ def nm(x):
 # PORT_SIDE: the block edge each port leaves at (N E S W); supplies are labelled on a rail.
 # ---------------------------------------------------------------------------------------
 def tower(k):
-    # one column's preset devices, mirror-symmetric about the dump's common source: the
-    # mirror swaps BUk with BBUk and BLk with BBLk (XPMk <-> XPLk, XPDBk <-> XPDk)
-    return [f"XPM{k}/d", f"XPDB{k}", f"XPD{k}", f"XPL{k}"]
+    # one column's link, its held-off twin and the lower equaliser, mirror-symmetric about
+    # the equaliser's gate: BU |VSS| BBL |rg| BL |PL| BBU (the mirror swaps BUk with BBUk
+    # and BLk with BBLk); the dumps sit above it, the upper equaliser above them
+    return [f"XPM{k}/d", f"XQL{k}", f"XPL{k}"]
 
 
 def inv(n, p, out_left=True):
@@ -106,11 +107,12 @@ def tgpair(*cols):
 
 def starved(p, out_left=True):
     # a starved inverter: the input's column shared, its output joined across the gap
-    # beside it; the held-on devices (NMOS gate at VDDK, PMOS gate at VSS) interleaved on
-    # the other side
+    # beside it; on the other side the two held-on NMOS (gates at VDDK), then the two
+    # held-on PMOS (gates at VSS): each pair's gates join on the contact line, and reach
+    # their supply across the other row where it has no contact
     if out_left:
-        return [f"{p}N1/d:{p}P1/d", f"{p}N2:-", f"-:{p}P2", f"{p}N3:-", f"-:{p}P3"]
-    return [f"{p}N3/s:-", f"-:{p}P3/s", f"{p}N2:-", f"-:{p}P2", f"{p}N1:{p}P1"]
+        return [f"{p}N1/d:{p}P1/d", f"{p}N2:-", f"{p}N3:-", f"-:{p}P2", f"-:{p}P3"]
+    return [f"-:{p}P3/s", f"-:{p}P2", f"{p}N3/s:-", f"{p}N2:-", f"{p}N1:{p}P1"]
 
 
 def nor2(a, b, c, d, out_left=True):
@@ -124,23 +126,24 @@ def nor2(a, b, c, d, out_left=True):
 TOWER_PITCH = 1.75      # one column's last gate to the next column's first (um)
 
 STRIPS = [
-    # the columns' equalisers above their preset devices (the bit lines meet them on their
-    # sources and drains, crossing no gate contacts); the kick beside them: GK's restore
-    # and sensing on VDDAK, its pre-discharge stack; the MIM over the kick. Nothing above
-    # the chain: the data lines leave there
+    # the columns' dumps and upper equalisers above their links and lower equalisers (the
+    # bit lines meet them on their sources and drains, crossing no gate contacts; the
+    # upper equaliser's source and drain 0.75 um from its gate, over the link's); the kick
+    # beside them: GK's restore and sensing on VDDAK, its pre-discharge stack; the MIM over
+    # the kick. Nothing above the chain: the data lines leave there
     dict(name="eq", top="p", pnet="VDDA",
-         p=sum([[f"@=XPDB{k}+0.25", f"XQU{k}"] for k in range(4)], [])
+         p=sum([[f"@=XQL{k}", f"XQU{k}~3"] for k in range(4)], [])
          + ["WELL:VDDAK", "@=XKSN", "XKSP", "XKXD", "XKXC", "XGKR"],
-         n=sum([[f"@=XPDB{k}+0.25", f"XQL{k}/s"] for k in range(4)], [])
-         + ["@=XPDB3+2.75", "XKSN", "XKXB", "XKXA", "|", "XGKC", "XGKB", "XGKA"]),
+         n=sum([[f"@=XQL{k}-0.25", f"XPDB{k}/d", f"XPD{k}"] for k in range(4)], [])
+         + ["@=XQL3+3.0", "XKSN", "XKXB", "XKXA", "|", "XGKC", "XGKB", "XGKA"]),
     # the chain on the data lines over the steering's middle (mirror-symmetric about its
     # middle VSS: DU <-> DUB, DL <-> DLB; the lines leave at the top edge), the columns'
     # preset devices (their bit lines leave upwards), the columns' VSSM switches over their
     # column power; under them on VDDA the chain's top switches at its two ends (so that DU
     # and DUB cross the gate contacts outside the chain) and the VDDM switches
     dict(name="lines", top="n", pnet="VDDA",
-         n=["@=XU1L-2.25", "XFDU/d", "XFDL", "XS01", "XS00", "XSB1", "XSB0", "XS11", "XS10",
-            "XFDLB", "XFDUB", "|"]
+         n=["@=XB1L-1.25", "XFDU/d", "XFDL", "XS01", "XS00", "XSB1", "XSB0", "XS11", "XS10",
+            "XFDLB", "XFDUB", "@=XFDUB+3.0"]
          + tower(0) + sum([["|"] + tower(k) for k in range(1, 4)], [])
          + sum([["|", f"@=XV{k}A", f"XV{k}S*2/s"] for k in range(4)], []),
          p=["@=XFDU-1.0", "XSTU*2/s", "|", "@=XFDUB+0.5", "XSTB*2/s"]
@@ -149,10 +152,10 @@ STRIPS = [
     # EQ's gates under the columns, near the kick (VDDAK)
     dict(name="logic", top="n", pnet="VDDK", cols=(
         ["@0.5"]
-        + tgpair("XTUN:XTUH", "-:XTUP", "-:XTBP", "XTBN:XTBH") + ["FT"]
         + tgpair("XG01N:-", "XG01L:XG01P", "XG00L:XG00P", "XG00N:-") + ["FT"]
-        + tgpair("XU1N:-", "XU1L:XU1P", "XU0L:XU0P", "XU0N:-")
+        + tgpair("XU0N:-", "XU0L:XU0P", "XU1L:XU1P", "XU1N:-")
         + tgpair("XB1N:-", "XB1L:XB1P", "XB0L:XB0P", "XB0N:-") + ["FT"]
+        + tgpair("XTUN/s:XTUH/s", "-:XTUP", "-:XTBP", "XTBN/d:XTBH/d") + ["FT"]
         + tgpair("XG11N:-", "XG11L:XG11P", "XG10L:XG10P", "XG10N:-") + ["FT"]
         # e1 = NOR(ev, PS) (e1 on the right), eqb = NAND3(e1, CRW, CLK) (eqb on the
         # right), rg and eq from eqb
@@ -163,7 +166,7 @@ STRIPS = [
     # EV under the steering), COLF beside the NOR, the column power under the VSSM switches
     dict(name="power", top="n", pnet="VDDK", cols=(
         inv("XIXUN", "XIXUP") + inv("XIXLN", "XIXLP", False)
-        + ["@10.0"] + inv("XEVBN", "XEVBP") + inv("XEVN", "XEVP", False)
+        + ["@=XB1L-1.0"] + inv("XEVBN", "XEVBP") + inv("XEVN", "XEVP", False)
         + starved("XDB") + starved("XDA")
         + ["XWN2/d:XWP2/d", "XWN1:XWP1", "XWN0:XWP0"]
         + ["WELL:VDDAK", "XCFN0/d:XCFP0/s", "XCFN1:XCFP1"] + inv("XCFIN", "XCFIP", False)
@@ -174,7 +177,7 @@ STRIPS = [
         ["@3.0"]
         + nor2("XFU0A", "XFU0B", "XFU0C", "XFU0D", False) + nor2("XFU1B", "XFU1A", "XFU1D", "XFU1C")
         + nor2("XFL0A", "XFL0B", "XFL0C", "XFL0D", False) + nor2("XFL1B", "XFL1A", "XFL1D", "XFL1C")
-        + inv("XF3AN", "XF3AP") + starved("XFB") + starved("XFA")
+        + inv("XF3AN", "XF3AP") + starved("XFB") + starved("XFA", False)
         + ["XFWN2/d:XFWP2/d", "XFWN1:XFWP1", "XFWN0:XFWP0"]
         + inv("XICRN", "XICRP") + inv("XIFSN", "XIFSP"))),
 ]
@@ -191,12 +194,24 @@ for _n in [f"{a}{k}" for k in range(4) for a in ("VSSM", "VDDM", "CS")] + ["VSL"
 for _n in ["VDDAL"]:
     PORT_SIDE[_n] = "W"
 SUPPLIES = ["VSS", "VDDK", "VDDAK", "VDDA"]   # labelled on their rails
+# line pairs routed as mirror images of each other about the chain's axis (midway between
+# the gates of the two devices named), so that both lines carry the same wire
+MIRROR_PAIRS = [("DU", "DUB"), ("DL", "DLB")]
+# a pair whose lines must cross the axis (each link joins an upper and a lower line): see
+# Router.crossing
+CROSSING_PAIRS = {"DL": "DLB"}
+MIRROR_RUNTIME = []
+# the data lines' zone: the chain's contacts DATA_ZONE um either side, from its diffusion up
+# to the block's top edge; no other net's wire enters it
+DATA_ZONE = 1.75
+DATA_NETS = {"DU", "DUB", "DL", "DLB"}
+MIRROR_AXIS = ("XSB1", "XSB0")
 # nets that move in every CR write, then in full-swing writes: routed first, their length
 # weighted
 TOGGLE_CR = ("CLK wcr da d1 evb ev eu0 eu1 g00 g01 g10 g11 bg0 bg1 tpu tpub colfb colf e1 "
              "eqb eq rg kx gkl GK gka gkb vg0 vg1 vg2 vg3 vp0 vp1 vp2 vp3").split()
 TOGGLE_FS = "wfs fa fsd fsdb fu0 fu1 fl0 fl1".split()
-TOGGLE_WEIGHT = 3.0
+TOGGLE_WEIGHT = float(os.environ.get("WISP_TW", 3.0))
 
 # ---------------------------------------------------------------------------------------
 # geometry (nm). Layers are GDS (layer, datatype) of sky130A.
@@ -373,7 +388,7 @@ class Contact:
         return min([f.w for f in self.fingers] + self.extra_w)
 
 
-ITEM = re.compile(r"^(X\w+?)(?:\*(\d+))?(?:/([sd]))?(~)?$")
+ITEM = re.compile(r"^(X\w+?)(?:\*(\d+))?(?:/([sd]))?(~\d?)?$")
 
 
 class Side:
@@ -405,7 +420,7 @@ class Side:
         if not m:
             fail(f"{self.strip}: cannot read the item {tok!r}")
         name, k, flip = m.group(1), int(m.group(2) or 1), m.group(3)
-        self.wide = bool(m.group(4))
+        self.wide = 0 if not m.group(4) else int(m.group(4)[1:] or 2)
         dev = self.gen.devices.get(name)
         if dev is None:
             fail(f"{self.strip}: {name} is not a device of the schematic")
@@ -452,8 +467,8 @@ class Side:
         if w < 420 and k == 1 or w < 360:
             fail(f"{dev.name}: finger width {w} nm is too narrow to contact")
         half = max(GRID, snap_up(l / 2 + GATE_LICON))
-        if getattr(self, "wide", False):
-            half = max(half, 2 * GRID)      # room for a via beside the gate's own
+        if getattr(self, "wide", 0):
+            half = max(half, self.wide * GRID)      # room beside the gate's own via
         share = self.open is not None and not brk and self.open == seq[0]
         if share:
             c = self.open_contact
@@ -1130,6 +1145,10 @@ class Gen:
     # -- ports
     def make_port_pins(self):
         self.port_pins = {}
+        fa, fb = (self.finger_of[n][0].x for n in MIRROR_AXIS)
+        ax = (fa + fb) // 2
+        lead = {a: b for a, b in MIRROR_PAIRS}
+        follow = {b: a for a, b in MIRROR_PAIRS}
         for net in self.ports:
             if net in SUPPLIES:
                 if not any(seg[0] == net for r in self.rails for seg in r.segments):
@@ -1139,6 +1158,11 @@ class Gen:
             if side in "NS":
                 y = self.ygrid_top if side == "N" else self.ygrid_bot
                 nodes = [(x, y) for x in range(self.x0 + 2 * GRID, self.x1 - 2 * GRID + 1, GRID)]
+                # a mirror pair's ports: mirror images about the chain's axis
+                if net in lead or net in follow:
+                    inside = [(x, y) for x, y in nodes if ax - 3000 <= x < ax - 2 * GRID
+                              and self.x0 + 2 * GRID <= 2 * ax - x <= self.x1 - 2 * GRID]
+                    nodes = inside if net in lead else [(2 * ax - x, y) for x, y in inside]
             else:
                 x = self.x0 if side == "W" else self.x1
                 nodes = [(x, y) for y in range(self.ygrid_bot + 2 * GRID, self.ygrid_top - 2 * GRID + 1, GRID)]
@@ -1150,9 +1174,26 @@ class Gen:
 
     # -- wiring
     def route(self):
-        r = Router(self)
-        r.run()
-        self.router = r
+        """Routes with each of ROUTE_TRIES' settings in turn until one leaves no conflict
+        (the negotiation's outcome depends on them; the sequence is fixed, so the drawing
+        is reproducible)."""
+        global PIN_PENALTY, COUPLE, COUPLE_T
+        last = None
+        for pinpen, couple, couple_t in ROUTE_TRIES:
+            PIN_PENALTY, COUPLE, COUPLE_T = pinpen, couple, couple_t
+            r = Router(self)
+            try:
+                r.run()
+            except LayoutError as e:
+                last = e
+                if self.verbose:
+                    print(f"routing with {pinpen} {couple} {couple_t}: {str(e)[:120]}")
+                continue
+            self.router = r
+            if self.verbose:
+                print(f"routed with pin penalty {pinpen}, coupling {couple}/{couple_t}")
+            return
+        raise last
 
     def draw_routes(self):
         r = self.router
@@ -1210,6 +1251,10 @@ class Gen:
                 if l == 1 and n in res["edge_pins"]:
                     x, y = r.xy(n)
                     per[net][1].append(db.Box(x - 160, y - 160, x + 160, y + 160))
+        # the rails join their nets' metal 1, so that a wire along a rail merges with it
+        for rail in self.rails:
+            for net, a, b in rail.segments:
+                per[net][0].append(db.Box(a, rail.y - RAIL_M1, b, rail.y + RAIL_M1))
         names = {0: "met1", 1: "met2", 2: "met3"}
         self.net_metal = {}
         for net, layers in per.items():
@@ -1353,8 +1398,12 @@ def dedup_vias(r, vias):
 STEP = {0: (1.0, 2.2), 1: (2.0, 0.9), 2: (0.8, 2.5)}     # (horizontal, vertical)
 VIA_COST = {0: 1.6, 1: 2.5}                                # via1, via2
 PIN_PENALTY = 4.0
-COUPLE = 0.08       # a step beside another net's wire (sidewall coupling), per neighbour node
+COUPLE = 0.08       # a step beside another net's wire (sidewall coupling), per neighbour
+                    # node
 COUPLE_T = 0.25     # the same beside a net that moves in a write, paid by every net
+# (PIN_PENALTY, COUPLE, COUPLE_T) tried in turn
+ROUTE_TRIES = [(4.0, 0.08, 0.25), (1.0, 0.08, 0.25), (8.0, 0.08, 0.25), (2.0, 0.15, 0.4),
+               (1.0, 0.0, 0.0), (6.0, 0.3, 0.6)]
 
 
 class Router:
@@ -1470,10 +1519,14 @@ class Router:
             return TOGGLE_WEIGHT
         return 1.0
 
-    def astar(self, k, w, sources, targets, box, pres):
+    def astar(self, k, w, sources, targets, box, pres, kb=None):
         NX, NY, NP = self.NX, self.NY, self.NP
+        axi = self.axi
         own, cnt, hist, pinnear = self.own, self.cnt, self.hist, self.pinnear
         near, neart = self.near, self.neart
+        zone = self.zone if k not in self.data_ids else None
+        zlow = self.zone_low if k not in self.data_ids else None
+        lowok = k in self.low_ids
         cpl = COUPLE * w
         cplt = COUPLE_T
         tset = set(targets)
@@ -1522,10 +1575,29 @@ class Router:
                 o = own[m]
                 if o != -1 and o != k:
                     continue
+                if zone is not None and zone[m]:
+                    continue
+                if zlow is not None and zlow[m] and not lowok:
+                    continue      # below the chain: only its own gates' and supplies' nets
                 c = base * w * (1.0 + hist[m] + pres * cnt[m]) + cpl * near[m] + cplt * neart[m]
                 pn = pinnear[m]
                 if pn != -1 and pn != k:
                     c += PIN_PENALTY * w
+                if kb is not None:
+                    # the mirror image, for the pair's other line
+                    lm = m // NP
+                    pm = m - lm * NP
+                    mxx = 2 * axi - pm % NX
+                    if not (0 <= mxx < NX) or abs(mxx - pm % NX) <= 2 * HALO[lm]:
+                        continue
+                    mm = m - pm % NX + mxx
+                    o = own[mm]
+                    if o != -1 and o != kb:
+                        continue
+                    c += base * w * (1.0 + hist[mm] + pres * cnt[mm]) + cpl * near[mm] + cplt * neart[mm]
+                    pn = pinnear[mm]
+                    if pn != -1 and pn != kb:
+                        c += PIN_PENALTY * w
                 nd = d + c
                 if nd < dist.get(m, 1e18):
                     dist[m] = nd
@@ -1536,7 +1608,78 @@ class Router:
                     heapq.heappush(heap, (nd + h, nd, m))
         return None
 
-    def route_net(self, net, pres):
+    def mirror_node(self, n):
+        l = n // self.NP
+        p = n - l * self.NP
+        ix = p % self.NX
+        return n - ix + (2 * self.axi - ix)
+
+    def mirror_res(self, res):
+        mn = self.mirror_node
+        return {"nodes": {mn(n) for n in res["nodes"]},
+                "edges": {(l, min(mn(a), mn(b)), max(mn(a), mn(b))) for l, a, b in res["edges"]},
+                "vias": {(l, mn(n)) for l, n in res["vias"]},
+                "mcons": {mn(n) for n in res["mcons"]},
+                "edge_pins": {mn(n) for n in res["edge_pins"]}}
+
+    def crossing(self):
+        """A pair whose lines must cross the axis (every link joins an upper and a lower
+        line): a fixed crossing above the chain, a staircase that climbs one row on the axis
+        (the first line on metal 1, the second, its mirror image, on metal 2 with a via at
+        each end); each line is routed as two parts, one each side of the axis, the second
+        line's parts as mirror images of the first's."""
+        self.fixed = collections.defaultdict(lambda: {"nodes": set(), "edges": set(), "vias": set()})
+        for a, b in CROSSING_PAIRS.items():
+            ia = self.cross_iy
+            ib = ia + 2
+            side = self.gen.finger_of[MIRROR_AXIS[0]][0].side
+            if abs(self.Y0 + ib * GRID - side.rail.y) < 2 * GRID:
+                fail("no room for the data lines' crossing between the chain and its rail")
+            ax = self.axi
+            na = lambda l, ix, iy: self.idx(l, ix, iy)
+            # a: met1 (ax-2, ia) -> (ax, ia) -> (ax, ib) -> (ax+2, ib)
+            pa = [(ax - 2, ia), (ax - 1, ia), (ax, ia), (ax, ia + 1), (ax, ib), (ax + 1, ib), (ax + 2, ib)]
+            fa = self.fixed[a]
+            for (x0, y0), (x1, y1) in zip(pa, pa[1:]):
+                fa["edges"].add((0, min(na(0, x0, y0), na(0, x1, y1)), max(na(0, x0, y0), na(0, x1, y1))))
+            fa["nodes"] |= {na(0, x, y) for x, y in pa}
+            # b: the mirror image on met2, vias to met1 at its ends
+            pb = [(2 * ax - x, y) for x, y in pa]
+            fb = self.fixed[b]
+            for (x0, y0), (x1, y1) in zip(pb, pb[1:]):
+                fb["edges"].add((1, min(na(1, x0, y0), na(1, x1, y1)), max(na(1, x0, y0), na(1, x1, y1))))
+            fb["nodes"] |= {na(1, x, y) for x, y in pb}
+            for x, y in (pb[0], pb[-1]):
+                fb["vias"].add((0, na(0, x, y)))
+                fb["nodes"].add(na(0, x, y))
+            for net, f in ((a, fa), (b, fb)):
+                k = self.nid[net]
+                for n in f["nodes"]:
+                    for m in self.halo(n):
+                        self.set_own(m, k)
+            # each line's pins split at the axis; the parts right of it (left of it for the
+            # image) join the crossing's other end
+            ends_a = (na(0, ax - 2, ia), na(0, ax + 2, ib))
+            ends_b = (na(0, ax + 2, ia), na(0, ax - 2, ib))
+            ar, br = a + "~2", b + "~2"
+            for extra in (ar, br):
+                self.nets.append(extra)
+                self.nid[extra] = len(self.nets) - 1
+            left = [(p, nodes) for p, nodes in self.pin_nodes[a] if self.ixy(nodes[0])[0] < ax]
+            right = [(p, nodes) for p, nodes in self.pin_nodes[a] if self.ixy(nodes[0])[0] > ax]
+            bright = [(p, nodes) for p, nodes in self.pin_nodes[b] if self.ixy(nodes[0])[0] > ax]
+            bleft = [(p, nodes) for p, nodes in self.pin_nodes[b] if self.ixy(nodes[0])[0] < ax]
+            end = lambda net, n: (Pin(net, [self.xy(n)], f"{net}'s crossing", "fixed"), [n])
+            self.pin_nodes[a] = left + [end(a, ends_a[0])]
+            self.pin_nodes[ar] = right + [end(a, ends_a[1])]
+            self.pin_nodes[b] = bright + [end(b, ends_b[0])]
+            self.pin_nodes[br] = bleft + [end(b, ends_b[1])]
+            # the parts' nodes belong to their line
+            for part, net in ((ar, a), (br, b)):
+                self.part_of[part] = net
+            MIRROR_RUNTIME.append((ar, br))
+
+    def route_net(self, net, pres, kb=None):
         k = self.nid[net]
         w = self.weight(net)
         plist = self.pin_nodes[net]
@@ -1566,9 +1709,9 @@ class Router:
             mg = 16
             box = (max(0, min(a for a, b in allxy) - mg), max(0, min(b for a, b in allxy) - mg),
                    min(self.NX - 1, max(a for a, b in allxy) + mg), min(self.NY - 1, max(b for a, b in allxy) + mg))
-            path = self.astar(k, w, src, tnodes, box, pres)
+            path = self.astar(k, w, src, tnodes, box, pres, kb)
             if path is None:
-                path = self.astar(k, w, src, tnodes, (0, 0, self.NX - 1, self.NY - 1), pres)
+                path = self.astar(k, w, src, tnodes, (0, 0, self.NX - 1, self.NY - 1), pres, kb)
             if path is None:
                 fail(f"no route for {net} to {p.what}")
             if not tree:
@@ -1613,29 +1756,106 @@ class Router:
         self.occ[net] = set()
 
     def conflicts(self):
+        par = lambda net: self.part_of.get(net, net)
         where = collections.defaultdict(set)    # node -> nets on it
         for net, nodes in self.occ.items():
             for n in nodes:
+                where[n].add(par(net))
+        for net, f in self.fixed.items():
+            for n in f["nodes"]:
                 where[n].add(net)
         bad = collections.defaultdict(set)
         for net, nodes in self.occ.items():
             for n in nodes:
                 for m in self.halo(n):
                     others = where.get(m)
-                    if others and (len(others) > 1 or net not in others):
+                    if others and others - {par(net)}:
                         bad[net].add(n)
         return bad
 
     def run(self, iterations=int(os.environ.get('WISP_ROUTE_PASSES', 40))):
         self.setup()
+        # mirror pairs: the axis, and each pair's pins mirror images of each other
+        fa, fb = (self.gen.finger_of[n][0].x for n in MIRROR_AXIS)
+        ax = (fa + fb) // 2
+        if (ax - self.X0) % GRID:
+            fail("the mirror axis is off the routing grid")
+        self.axi = (ax - self.X0) // GRID
+        # the crossing sits above the chain's own contacts (1.2 um into its row)
+        side = self.gen.finger_of[MIRROR_AXIS[0]][0].side
+        ycross = side.ge + side.sd * 1200
+        self.cross_iy = -(-(ycross - self.Y0) // GRID) if side.sd > 0 else (ycross - self.Y0) // GRID
+        self.part_of = {}
+        del MIRROR_RUNTIME[:]
+        self.crossing()
+        for part, net in self.part_of.items():
+            self.nid[part] = self.nid[net]
+        # the data lines' zone
+        xs = [c.x for c in side.contacts if c.x >= self.gen.finger_of["XFDU"][0].x - 500
+              and c.x <= self.gen.finger_of["XFDUB"][0].x + 500]
+        zx0, zx1 = min(xs) - nm(DATA_ZONE), max(xs) + nm(DATA_ZONE)
+        zy0 = side.ge + (0 if side.sd > 0 else -10 ** 9)
+        # below the chain, down to its strip's lower rail, only the chain's own gate and
+        # supply nets
+        zy1 = side.ge - side.sd * 10 ** 9
+        low_rail = self.gen.strips[[st.top for st in self.gen.strips].index(side)].bot.rail.y \
+            if side in [st.top for st in self.gen.strips] else None
+        self.zone = [False] * self.N
+        self.zone_low = [False] * self.N
+        for l in range(self.NL):
+            for ix in range(self.NX):
+                x = self.X0 + ix * GRID
+                if not zx0 <= x <= zx1:
+                    continue
+                for iy in range(self.NY):
+                    y = self.Y0 + iy * GRID
+                    if y >= zy0:
+                        self.zone[self.idx(l, ix, iy)] = True
+                    elif low_rail is not None and y > low_rail:
+                        self.zone_low[self.idx(l, ix, iy)] = True
+        self.data_ids = {self.nid[n] for n in DATA_NETS}
+        chain = set()
+        for f in side.fingers:
+            if zx0 <= f.x <= zx1:
+                chain.add(f.net)
+        other = [st.bot for st in self.gen.strips if st.top is side][0]
+        for f in other.fingers:
+            if zx0 <= f.x <= zx1:
+                chain.add(f.net)
+        for c in other.contacts:
+            if zx0 <= c.x <= zx1:
+                chain.add(c.net)
+        self.low_ids = {self.nid[n] for n in chain if n in self.nid}
+        self.pair_of, self.pair_lead = {}, set()
+        for a, b in MIRROR_PAIRS + MIRROR_RUNTIME:
+            pa = sorted(tuple(sorted(nodes)) for p, nodes in self.pin_nodes[a])
+            pb = sorted(tuple(sorted(self.mirror_node(n) for n in nodes))
+                        for p, nodes in self.pin_nodes[b])
+            if pa != pb:
+                fail(f"the pins of {a} and {b} are not mirror images about the chain's axis")
+            self.pair_of[a], self.pair_of[b] = b, a
+            self.pair_lead.add(a)
         toggle = [n for n in self.nets if n in TOGGLE_CR or n in TOGGLE_FS]
         rest = sorted((n for n in self.nets if n not in toggle),
                       key=lambda n: -len(self.pin_nodes[n]))
         order = toggle + rest
         pres = 0.6
         todo = order
+        hist_bad = []
         for it in range(iterations):
             for net in todo:
+                if net in self.pair_of and net not in self.pair_lead:
+                    continue
+                if net in self.pair_lead:
+                    b = self.pair_of[net]
+                    self.rip(net)
+                    self.rip(b)
+                    res = self.route_net(net, pres, self.nid[b])
+                    self.result[net] = res
+                    self.result[b] = self.mirror_res(res)
+                    self.commit(net, res)
+                    self.commit(b, self.result[b])
+                    continue
                 self.rip(net)
                 res = self.route_net(net, pres)
                 self.result[net] = res
@@ -1645,12 +1865,27 @@ class Router:
                 print(f"routing pass {it + 1}: {len(todo)} nets routed, {len(bad)} in conflict, "
                       f"{sum(len(v) for v in bad.values())} nodes")
             if not bad:
+                self.merge_parts()
                 return
             for net, nodes in bad.items():
                 for n in nodes:
                     self.hist[n] += 0.4
             pres *= 1.6
-            todo = [n for n in order if n in bad]
+            todo = [n for n in order if n in bad or self.pair_of.get(n) in bad]
+            hist_bad.append(sum(len(v) for v in bad.values()))
+            if len(hist_bad) >= 4 and hist_bad[-1] >= hist_bad[-4]:
+                # stuck: the nets around the conflicts move too
+                spots = [self.ixy(n) for v in bad.values() for n in v]
+                near = set()
+                for net, nodes in self.occ.items():
+                    for n in nodes:
+                        x, y = self.ixy(n)
+                        if any(abs(x - a) <= 8 and abs(y - b) <= 8 for a, b in spots):
+                            near.add(self.part_of.get(net, net) if net in self.part_of else net)
+                            break
+                todo = [n for n in order if n in bad or n in near or self.pair_of.get(n) in bad
+                        or self.pair_of.get(n) in near]
+                hist_bad.clear()
         where = collections.defaultdict(set)
         for net, nodes in self.occ.items():
             for n in nodes:
@@ -1663,7 +1898,35 @@ class Router:
                 for m in self.halo(n):
                     near |= where.get(m, set()) - {net}
                 msg.append(f"{net}@L{n // self.NP}({x / 1000:.2f},{y / 1000:.2f})~{'/'.join(sorted(near))}")
+        self.conflict_nodes = [(n, net) for net in bad for n in bad[net]]
+        if os.environ.get("WISP_DEBUG_GDS"):
+            self.debug_gds(os.environ["WISP_DEBUG_GDS"])
         fail("routing left conflicts: " + "; ".join(msg))
+
+    def merge_parts(self):
+        """A line routed in parts (a crossing pair): its parts and the fixed crossing join
+        its result."""
+        for part, net in self.part_of.items():
+            r, q = self.result[net], self.result.pop(part)
+            for key in r:
+                r[key] |= q[key]
+        for net, f in self.fixed.items():
+            for key in ("nodes", "edges", "vias"):
+                self.result[net][key] |= f[key]
+
+    def debug_gds(self, path):
+        """Writes what is routed so far, conflicts marked on met4 (a debugging aid)."""
+        g = self.gen
+        g.router = self
+        try:
+            g.draw_routes()
+        except LayoutError:
+            pass
+        for n, net in self.conflict_nodes:
+            x, y = self.xy(n)
+            g.cbox("met4", x, y, 120, 120)
+        write_shapes(g)
+        g.ly.write(path)
 
 
 def write_shapes(gen):
