@@ -105,14 +105,19 @@ def tgpair(*cols):
     return out
 
 
-def starved(p, out_left=True):
+def starved(p, nn=3, np_=3, out_left=True):
     # a starved inverter: the input's column shared, its output joined across the gap
-    # beside it; on the other side the two held-on NMOS (gates at VDDK), then the two
-    # held-on PMOS (gates at VSS): each pair's gates join on the contact line, and reach
-    # their supply across the other row where it has no contact
+    # beside it; on the other side the held-on NMOS (gates at VDDK), then the held-on PMOS
+    # (gates at VSS): each group's gates join on the contact line, and reach their supply
+    # across the other row where it has no contact
+    c = ([f"{p}N1/d:{p}P1/d"] + [f"{p}N{i}:-" for i in range(2, nn + 1)]
+         + [f"-:{p}P{i}" for i in range(2, np_ + 1)])
     if out_left:
-        return [f"{p}N1/d:{p}P1/d", f"{p}N2:-", f"{p}N3:-", f"-:{p}P2", f"-:{p}P3"]
-    return [f"-:{p}P3/s", f"-:{p}P2", f"{p}N3/s:-", f"{p}N2:-", f"{p}N1:{p}P1"]
+        return c
+    c = c[::-1]
+    c[-1] = f"{p}N1:{p}P1"
+    c[0] = c[0] + "/s" if c[0].startswith("-") else c[0].replace(":-", "/s:-")
+    return c
 
 
 def nor2(a, b, c, d, out_left=True):
@@ -149,7 +154,7 @@ STRIPS = [
          p=["@=XFDU-1.0", "XSTU*2/s", "|", "@=XFDUB+0.5", "XSTB*2/s"]
          + sum([["|", f"@=XV{k}E", f"XV{k}P~"] for k in range(4)], [])),
     # the steering under the chain (VDDK), the chain's gates from its middle outwards;
-    # EQ's gates under the columns, near the kick (VDDAK)
+    # EQ's gates under the columns, near the kick (VDDK; rg's inverter on VDDAK)
     dict(name="logic", top="n", pnet="VDDK", cols=(
         ["@0.5"]
         + tgpair("XG01N:-", "XG01L:XG01P", "XG00L:XG00P", "XG00N:-") + ["FT"]
@@ -158,26 +163,25 @@ STRIPS = [
         + tgpair("XTUN/s:XTUH/s", "-:XTUP", "-:XTBP", "XTBN/d:XTBH/d") + ["FT"]
         + tgpair("XG11N:-", "XG11L:XG11P", "XG10L:XG10P", "XG10N:-") + ["FT"]
         # e1 = NOR(ev, PS) (e1 on the right), eqb = NAND3(e1, CRW, CLK) (eqb on the
-        # right), rg and eq from eqb
-        + ["WELL:VDDAK", "XE1N0/d:XE1P0/s", "XE1N1:XE1P1",
-           "XEQN2/s:XEQP2/s", "XEQN1:XEQP1", "XEQN0:XEQP0"]
-        + inv("XRGN", "XRGP") + inv("XEQIN", "XEQIP", False))),
+        # right), eq from eqb (VDDK); rg from eqb (VDDAK)
+        + ["XE1N0/d:XE1P0/s", "XE1N1:XE1P1", "XEQN2/s:XEQP2/s", "XEQN1:XEQP1", "XEQN0:XEQP0"]
+        + inv("XEQIN", "XEQIP") + ["WELL:VDDAK"] + inv("XRGN", "XRGP", False))),
     # the static complements; the CR window flowing to the left (its NOR under EQ's NAND,
     # EV under the steering), COLF beside the NOR, the column power under the VSSM switches
     dict(name="power", top="n", pnet="VDDK", cols=(
         inv("XIXUN", "XIXUP") + inv("XIXLN", "XIXLP", False)
         + ["@=XB1L-1.0"] + inv("XEVBN", "XEVBP") + inv("XEVN", "XEVP", False)
-        + starved("XDB") + starved("XDA")
+        + starved("XDB", 6, 2) + starved("XDA", 2, 6)
         + ["XWN2/d:XWP2/d", "XWN1:XWP1", "XWN0:XWP0"]
         + ["WELL:VDDAK", "XCFN0/d:XCFP0/s", "XCFN1:XCFP1"] + inv("XCFIN", "XCFIP", False)
-        + ["@26.5"] + colpow(0) + colpow(1) + colpow(2) + colpow(3))),
+        + colpow(0) + colpow(1) + colpow(2) + colpow(3))),
     # the full-swing write: its drivers' gates under the chain, the delays, its window
     # under the CR window (CLK), the mode complements
     dict(name="fs", top="n", pnet="VDDK", cols=(
         ["@3.0"]
         + nor2("XFU0A", "XFU0B", "XFU0C", "XFU0D", False) + nor2("XFU1B", "XFU1A", "XFU1D", "XFU1C")
         + nor2("XFL0A", "XFL0B", "XFL0C", "XFL0D", False) + nor2("XFL1B", "XFL1A", "XFL1D", "XFL1C")
-        + inv("XF3AN", "XF3AP") + starved("XFB") + starved("XFA", False)
+        + inv("XF3AN", "XF3AP") + starved("XFB") + starved("XFA", out_left=False)
         + ["XFWN2/d:XFWP2/d", "XFWN1:XFWP1", "XFWN0:XFWP0"]
         + inv("XICRN", "XICRP") + inv("XIFSN", "XIFSP"))),
 ]
@@ -211,7 +215,7 @@ MIRROR_AXIS = ("XSB1", "XSB0")
 TOGGLE_CR = ("CLK wcr da d1 evb ev eu0 eu1 g00 g01 g10 g11 bg0 bg1 tpu tpub colfb colf e1 "
              "eqb eq rg kx gkl GK gka gkb vg0 vg1 vg2 vg3 vp0 vp1 vp2 vp3").split()
 TOGGLE_FS = "wfs fa fsd fsdb fu0 fu1 fl0 fl1".split()
-TOGGLE_WEIGHT = float(os.environ.get("WISP_TW", 3.0))
+TOGGLE_WEIGHT = 3.0
 
 # ---------------------------------------------------------------------------------------
 # geometry (nm). Layers are GDS (layer, datatype) of sky130A.
@@ -1179,9 +1183,10 @@ class Gen:
         is reproducible)."""
         global PIN_PENALTY, COUPLE, COUPLE_T
         last = None
-        for pinpen, couple, couple_t in ROUTE_TRIES:
+        for pinpen, couple, couple_t, seed in ROUTE_TRIES:
             PIN_PENALTY, COUPLE, COUPLE_T = pinpen, couple, couple_t
             r = Router(self)
+            r.seed = seed
             try:
                 r.run()
             except LayoutError as e:
@@ -1401,9 +1406,13 @@ PIN_PENALTY = 4.0
 COUPLE = 0.08       # a step beside another net's wire (sidewall coupling), per neighbour
                     # node
 COUPLE_T = 0.25     # the same beside a net that moves in a write, paid by every net
+RAIL_NEAR = 2       # a step beside a rail counts as beside this many wires
 # (PIN_PENALTY, COUPLE, COUPLE_T) tried in turn
-ROUTE_TRIES = [(4.0, 0.08, 0.25), (1.0, 0.08, 0.25), (8.0, 0.08, 0.25), (2.0, 0.15, 0.4),
-               (1.0, 0.0, 0.0), (6.0, 0.3, 0.6)]
+# (PIN_PENALTY, COUPLE, COUPLE_T, seed of the order of the nets that do not move in writes)
+ROUTE_TRIES = [(4.0, 0.08, 0.25, 0), (1.0, 0.08, 0.25, 0), (8.0, 0.08, 0.25, 0),
+               (2.0, 0.15, 0.4, 0), (4.0, 0.08, 0.25, 1), (1.0, 0.08, 0.25, 2),
+               (8.0, 0.08, 0.25, 3), (2.0, 0.15, 0.4, 4), (1.0, 0.0, 0.0, 0), (6.0, 0.3, 0.6, 5),
+               (4.0, 0.08, 0.25, 6), (1.0, 0.15, 0.4, 7)]
 
 
 class Router:
@@ -1466,7 +1475,8 @@ class Router:
 
     def setup(self):
         g = self.gen
-        # rails: their metal 1 and one grid step around it belong to their net
+        # rails: their metal 1 and one grid step around it belong to their net; the next
+        # rows count as beside another wire (coupling)
         for rail in g.rails:
             for net, a, b in rail.segments:
                 k = self.nid.get(net)
@@ -1475,6 +1485,9 @@ class Router:
                     for dy in (-1, 0, 1):
                         if 0 <= iy + dy < self.NY:
                             self.set_own(self.idx(0, ix, iy + dy), -2 if k is None else k)
+                    for dy in (-2, 2):
+                        if 0 <= iy + dy < self.NY:
+                            self.near[self.idx(0, ix, iy + dy)] += RAIL_NEAR
         # the MIM's keep-outs
         for l, x0, y0, x1, y1, allowed in getattr(g, "mim_blocks", []):
             for ix in range(max(0, (x0 - self.X0) // GRID), min(self.NX, (x1 - self.X0) // GRID + 1)):
@@ -1838,6 +1851,9 @@ class Router:
         toggle = [n for n in self.nets if n in TOGGLE_CR or n in TOGGLE_FS]
         rest = sorted((n for n in self.nets if n not in toggle),
                       key=lambda n: -len(self.pin_nodes[n]))
+        if getattr(self, "seed", 0):
+            import random
+            random.Random(self.seed).shuffle(rest)
         order = toggle + rest
         pres = 0.6
         todo = order
