@@ -12,27 +12,30 @@ Style (standard-cell-like, placed by connectivity):
     both; neighbours share diffusion wherever their facing source/drain is one net (a series
     stack's inner node takes no contact at all); supply rails (li1 and metal 1, with their
     substrate or n-well taps under them) on the outer sides, shared by facing strips;
+  - an output whose NMOS and PMOS contacts fall in one column is joined across the gap on
+    li1 (a "through" column; the gates beside it keep 0.5 um from it);
   - a row may be cut into n-well segments of different nets (WELL:NET), 1.27 um apart;
   - sources and drains are strapped on li1; a supply terminal's strap runs to its rail;
   - every other connection is a path on a 0.25 um grid over the strips: metal 1 (mostly
     horizontal), metal 2 (mostly vertical), metal 3 (rarely), computed here by a maze search
     with negotiated congestion (no router tool); the nets that move in a write are routed
-    with a higher weight on their length;
-  - the data lines DU/DUB and DL/DLB are drawn mirror-symmetric about the chain's axis by a
-    listed geometry of their own (DATA_LINES), before anything else is routed;
-  - the MIM sits in metal 3/4 over the devices it serves, with no other net's metal 2/3
-    under or near its plates.
-Every port is labelled on metal in the top cell, at the block's edge. The script fails
-(exit 1) on a device of the schematic that it does not place, on a device it places twice,
-on a net it cannot wire, and on a short; after drawing, it extracts the connectivity of the
-drawn li1 and metal and checks it against the schematic.
+    first, with a higher weight on their length, and every net pays for running beside them;
+  - the data lines DU/DUB and DL/DLB are routed as mirror images of each other about the
+    chain's axis; DL and DLB, which must cross it, meet at a fixed staircase crossing (DL on
+    metal 1, DLB on metal 2); no other net enters their zone (DATA_ZONE);
+  - the MIM sits in metal 3/4 over the kick, no other net's metal 3 within 1.2 um of its
+    bottom plate; the schematic's first MIM node goes on the top plate (capm, via3, metal 4),
+    the second on the bottom plate (metal 3), as in the kit's order.
+Every port is labelled on metal in the top cell, at the block's edge (supplies on their
+rails). The script fails (exit 1) on a device of the schematic that it does not place, on a
+device it places twice, on a net it cannot wire, and on a short; after drawing, it extracts
+the connectivity of the drawn li1 and metal and checks it against the schematic.
 
 Run: $PYTHON_EXE layout/wisp_crgroup.py [--spice FILE] [--out FILE]  (make layout)
 """
 import argparse
 import collections
 import heapq
-import math
 import os
 import re
 import sys
@@ -245,7 +248,6 @@ NPC_ENC = 100
 LINE_DIFF = {"n": 275, "p": 320}   # a contact line's centre from the diffusion: 0.19 (licon.14)
                       # or 0.235 to P diffusion (licon.9 with psdm.5a), plus half a licon
 LINE_LINE = 750       # two contact lines of one gap
-LINE_RAIL = 500
 RAIL_DIFF = 445       # a rail's centre to a diffusion edge: half the tap, then 0.27
 RAIL_NP = 750         # an NMOS row's rail to a PMOS row's rail
 RAIL_WELLS = 2000     # two n-well rails of different nets (1.27 between the wells)
@@ -254,7 +256,6 @@ RAIL_M1 = 160         # half the met1 rail
 RAIL_LI = 85
 IMP_ENC = 125
 WELL_ENC = 180
-WELL_SPACE = 1270
 BREAK = 750           # contact to contact across a diffusion break
 WELL_BREAK = 2000     # contact to contact across a well break (0.18 + 1.27 + 0.18 + ends)
 RAIL_EXT = 300        # rails beyond the outermost diffusion
@@ -262,10 +263,8 @@ THROUGH_HALF = 500    # a gate to a contact column joined across the gap on li1
 SUPPLY_NETS = {"VSS", "VDDK", "VDDAK", "VDDA", "VDDAL", "VSL"}
 STRAP_W = 170
 # router pads: half-sizes (short, long)
-M1_PAD = (130, 160)       # met1 around an mcon and a via
-M2_PAD_V1 = (130, 160)
-M2_PAD_V2 = (140, 185)
-M3_PAD = (185, 185)
+M3_PAD = (185, 185)       # met3 around a via2: half-sizes (met1 and met2 pads are 0.32 um
+                          # squares, 0.37 um on metal 2 at a via2)
 WIRE = {0: 140, 1: 140, 2: 300}
 CLOSE = {0: 70, 1: 70, 2: 150}
 HALO = {0: 1, 1: 1, 2: 2}     # nodes of another net closer than this (Chebyshev) collide
@@ -547,19 +546,6 @@ class Side:
         self.gen.finger_of[dev.name] = fingers
 
 
-def pl_left_min(sides, plans):
-    """The leftmost place for a new contact column on both rows (each after its break)."""
-    xs = []
-    for kind, pl in plans.items():
-        side = sides[kind]
-        if side.open is None:
-            xs.append(side.cursor)
-        else:
-            xs.append(side.open_contact.x + (WELL_BREAK if getattr(side, "well_break", False)
-                                             else BREAK + getattr(side, "feed", 0)))
-    return snap_up(max(xs))
-
-
 def place_rows(gen, strip, sides, cols):
     """Places a strip's rows. cols: for separate rows, {kind: [items]}; for joint columns,
     a list of items "XN:XP" (either may be "-"), which put both devices' first gates at one
@@ -771,16 +757,6 @@ class Strip:
         else:
             for x in self.shared:
                 tf[x].line = bf[x].line = "t"
-
-    def elements(self):
-        """The strip's vertical elements, top to bottom."""
-        els = [("R", self.top), ("D", self.top)]
-        if self.double:
-            els += [("L", "t"), ("L", "b")]
-        else:
-            els += [("L", "t")]
-        els += [("D", self.bot), ("R", self.bot)]
-        return els
 
 
 class Rail:

@@ -188,3 +188,112 @@ LVS: "a MIM's top plate comes first") puts the capm top plate on the first node,
 met3 bottom plate on GK. The drawing follows the netlist as written: GK is the met3 plate,
 whose own capacitance to the substrate then loads GK. Swapping the nodes in the schematic would
 put it on kx, the driven side.
+
+## Revision 2, drawn again: strips by connectivity, a grid router
+
+The rows-and-channels drawing charged 128 fF of wire a group to the nets that move in a CR
+write. layout/wisp_crgroup.py was rewritten: every device is drawn here with klayout.db in
+strips (an NMOS row and a PMOS row facing one gap, shared gate columns, shared diffusion,
+rails and taps outside), and every connection is a path on a 0.25 um grid over the strips
+(metal 1 to 3), found by a maze search with negotiated congestion, the nets that move in a
+write routed first and weighted. Figures are `make core-caps` (cr_write_wire_fF) unless said.
+
+### A strip's gap is a wall
+Seen: the first routed drawing never converged: 10 to 30 nets in conflict after 40 passes,
+always around the gap of the logic strips and of the columns' preset devices.
+Cause: gate contacts sit every 0.5 um on the contact line, and every source/drain column lies
+0.25 um from two of them: a wire that crosses the gap beside a gate contact (an output
+joining its NMOS and PMOS drains, a bit line going down to its equaliser) leaves that gate no
+way out on metal 1 or 2.
+Fix, in steps: (1) an output whose NMOS and PMOS contacts fall in one column is joined across
+the gap on li1, its gates kept 0.5 um from it (through columns; cells written so that their
+output lands there: inv, nor2, the NAND3, the steering pairs); (2) the bit lines leave the
+columns' devices on the sources' and drains' side only (the dumps and the upper equaliser
+above the link, the lower equaliser in the link's row); (3) the steering pairs' input
+columns 0.5 um from their gates (their input crosses the gap beside them) and feedthrough
+columns (FT) between pairs; (4) the starved delays' held-on gates grouped, so that each
+group joins on the contact line and reaches its supply across the other row where it has no
+contact. Then 91.5 fF, and every later drawing converged.
+
+### Two gates at one x
+Seen: the CR window strip came out with a double gap (1.3 um) where a single one was planned.
+Cause: joint columns "XN:-" then "-:XP" each took the earliest place of their own row, so the
+NMOS-only and the PMOS-only gate landed at one x and their pads collided.
+Fix: each column's gate at least 0.5 um right of the last one.
+
+### Through columns missed
+Seen: ev's and evb's inverters, right after an anchor, had separate NMOS and PMOS pins.
+Cause: the first pass looked for joined outputs only between two columns that share a
+contact; a cell that starts after a break (or an anchor) has both rows' diffusions start
+there.
+Fix: each column boundary is classed (one contact each row, or both rows broken); the ends
+of a break count as through columns too. The tp pair's first transmission gate chose its
+drain side by its next device, three columns later: its orientation is given in the spec.
+
+### DRC of the drawn devices
+- Magic licon.9 + psdm.5a (249 places): a poly contact 0.19 um from P diffusion; 0.235 um
+  is needed there. The contact line now sits 0.32 um from P diffusion (0.275 from N).
+- Magic licon.5a / licon.1 (3): a contact in a long shared region whose left neighbour is
+  narrower took the wider device's licons. A contact's licons now fit the narrowest diffusion
+  that reaches it.
+- nwell.2a (1): a well break right after a through column was spaced by the ordinary break.
+- met1.1 (2): two pads of one net diagonally adjacent met in a 0.07 um neck. A 0.15 um square
+  on their midpoint widens it; the first fix (the pads' whole bounding box) reached another
+  net's pad (the script's own overlap check stopped it).
+- met1.2 / m1.7 (8): a wire running along its own rail 0.02 um from it. The rails now join
+  their net's metal before the per-net closing.
+- capm.2b_a (2): the router's metal 3 pad 1.175 um from the MIM's plate; the keep-out now
+  counts the pad.
+
+### A net in two pieces
+Seen: the script's connectivity check: eq in two pieces.
+Cause: two vias of eq 0.25 um apart; one was dropped for the cut spacing, and its pads with
+it, which had joined the two metal-1 pieces.
+Fix: every via keeps its pads; only the cut goes.
+
+### Routing that stops converging
+Seen: after a change of the spec, two nets stayed in conflict for 80 passes (fa and wfs,
+XU and xub, ev and XL, in turn).
+Cause: the negotiation rerouted only the two, around pins that left them no room.
+Fix: when the conflicts stop shrinking, the nets within 2 um of them are rerouted too; and
+the router is run over a fixed list of settings (pin penalty, coupling weights, order of the
+nets that do not move in writes) until one converges, so the drawing stays reproducible.
+
+### The data lines
+Seen: DU/DUB 10.3 % and 12.5 %, DL/DLB 5.9 % (core_pair_mismatch) with the lines routed like
+any net; DUB picked up 0.4 fF from the bit lines of the first column, beside the chain.
+Cause: nothing made the two lines of a pair alike.
+Fix: (1) the lines are routed as mirror images of each other about the chain's axis (the
+search prices each step and its image together); (2) DL and DLB must cross the axis (every
+link joins an upper and a lower line): a crossing in the window round the axis, the image
+on the other metal, failed (the image's via landed on the line's own metal 1 at the
+window's edge); a fixed staircase crossing does it: DL climbs one row on the axis on
+metal 1, DLB (its image) on metal 2, each line routed as two parts, one each side; (3) no
+other net's wire enters the lines' zone (1.75 um either side of the chain, up to the top
+edge), and only the chain's own nets pass under it; the first column's preset devices stand
+3 um from the chain. DU/DUB 0.497 %, DL/DLB 0.185 % (signoff sim core_caps).
+
+### What the wire of a CR write came to
+cr_write_wire_fF (one net of each steered or column group): 91.5 fF on the first converged
+strip drawing (45 um wide, the steering at the wide pitch everywhere); 80.0 with the
+steering pairs' wide pitch on their input columns only; 75.5 with the column power under
+the VSSM switches and the CR window under the steering; 65.7 with the steering ordered by
+the chain's gates and the chain over its middle; 66.3 on the merged schematic (its longer
+starved stacks, EQ's gates on VDDK, GK on the MIM's top plate: GK reaches the plate through
+metal 4 and a via stack 1.2 um beside it). Tried and dropped: the EQ block before the rg
+inverter (70.7, ev longer), no feedthroughs in the steering (66.4, and DU/DUB 2.8 %),
+toggling weight 2 / 8 (66.2 / 65.4 fF but DU/DUB 1.7 / 2.3 %).
+Not met: the target of 25 fF. A net between two neighbouring gates costs about 1 fF here
+(its li1 strap across the gap, the next gate's poly and pad, a metal-1 hop: e1 1.06, colfb
+1.04 fF), so 23 nets are about 25 fF at best; the rest is span: ev (7.0 fF) reaches the
+steering and e1 across 14 um, rg (6.6) the four lower equalisers and the GK restore three
+strips up, GK (5.7) four equalisers at the columns' pitch, colf (4.3) four NANDs. The block
+is 41 x 23 um, five strips; a floorplan that folds the steering into two strips and puts
+the kick among the equalisers would be the next step.
+
+### The MIM's plates
+The kit's order (the model's c0 c1, Magic's extraction, signoff's LVS) puts the top plate
+(capm, reached through via3 from metal 4) first and the bottom plate (metal 3) second. The
+schematic now has XCB GK kx: GK on the top plate, the driven node kx on the metal-3 plate.
+The generator puts the first node on the top plate, so it followed the swap unchanged (LVS
+matches).
