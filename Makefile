@@ -1,8 +1,9 @@
 # wisp: build, tests and sign-off. Run from the project's root.
 #   make            build everything from source: the control logic (Yosys onto
 #                   sky130_fd_sc_hd, then SPICE) and the generated netlists and stimuli
-#   make test       the project's own tests: measurements (pytest), the control logic's
-#                   benches in Icarus, the SPICE converter, and generated files up to date
+#   make test       the project's own tests: measurements and the core's capacitance reader
+#                   (unittest, tests/test_*.py), the control logic's benches in Icarus, the
+#                   SPICE converter (tests/rtl), and generated files up to date
 #   make signoff    signoff run on every configuration in signoff/ (an hour or more; -j as
 #                   many runs as cores and memory allow)
 #   make check      all of the above, then the open items (signoff/pending): what CI runs
@@ -59,8 +60,10 @@ regen-check:
 	$(PYTHON) benches/bias_load.py
 	git diff --exit-code -- netlist benches/stim
 
+# tests/test_*.py only: discover does not enter tests/rtl (no __init__.py), which
+# rtl-converter-test runs on its own
 test: all regen-check rtl-test
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_core_caps.py
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 signoff: all
 	mkdir -p build

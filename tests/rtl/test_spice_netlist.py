@@ -1,7 +1,7 @@
 """Tests of rtl/spice_netlist.py: small netlists with a known answer, each fault it must
 refuse, and the port line of the generated wisp_ctrl subcircuit.
 
-    python3 -m pytest tests/rtl/test_spice_netlist.py   (or: python3 -m unittest discover -s tests/rtl)
+    python3 -m unittest discover -s tests/rtl -p 'test_*.py'   (make -f rtl/rules.mk rtl-converter-test)
 
 Needs PDK_ROOT (the kit's standard-cell SPICE) and, for the last test, build/rtl/wisp_ctrl.spice
 (make -f rtl/rules.mk rtl); without them the tests fail.

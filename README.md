@@ -91,8 +91,8 @@ generated netlists and stimuli; `make test` runs the project's own tests without
   configuration in `signoff/` and fails on SIGNOFF FAIL or ERROR. Its last line is the
   verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that everything that
   failed is on the pending list (`signoff/pending`), which is not a sign-off.
-- ngspice 45, Yosys (with read_slang), Icarus Verilog, Verilator, Python 3 with numpy and
-  pytest, GNU make, and the sky130A kit under `$PDK_ROOT` (sky130_fd_pr, sky130_fd_sc_hd).
+- ngspice 45, Yosys (with read_slang), Icarus Verilog, Verilator, Python 3 with numpy (the
+  tests use the standard library's unittest), GNU make, and the sky130A kit under `$PDK_ROOT` (sky130_fd_pr, sky130_fd_sc_hd).
 
 ## Files
 
