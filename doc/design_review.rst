@@ -1,37 +1,371 @@
-=====================================
-wisp: second review of the plan
-=====================================
+===========================
+wisp: design review table
+===========================
+
+One row per review case: R1-R29, the three rounds of the architecture's design review (the
+plan, the first circuit, revision 2 of the plan), and C1-C4, the cases of the project's own
+review of the plan (described in full below the table). Each row gives the fault in one line,
+the fix as it is built in this tree (``cells/``, ``netlist/make_netlists.py``, ``benches/``,
+``rtl/``, ``layout/``), the run that shows it and its figure.
+
+How to read the cells:
+
+- Runs: ``sim B --corner C`` is ``signoff sim signoff/wisp.toml B --corner C``;
+  ``sim-core B --corner C`` is ``signoff sim signoff/wisp_core.toml B --corner C``; "every
+  corner" is the lock's tt, ss, ff, sf, fs (``signoff/wisp.limits.toml``: sf is the kit's sf
+  at 85 C, fs the kit's fs at -40 C). ``make T`` is a target of the Makefile.
+- Figures name their run and say whether they come from the schematic (transistor netlists
+  with estimated wire) or the extracted layout. "dev run" is a run recorded in
+  ``doc/design-notes.md`` or ``doc/notes-*.md`` while the block was built, not a sign-off run
+  of this tree. No figure here comes from the model: it is not built.
+- ``FIGURE?``: no figure of the circuit as built is recorded yet. Figures of the first circuit
+  (before revision 2) are kept in the second table; they do not stand for the circuit as built.
+- "open": nothing is built for the case, or for the part named, with the reason.
+
+.. list-table:: Review cases, the fix as built, the run and its figure
+   :header-rows: 1
+   :widths: 5 21 32 22 20
+
+   * - Case
+     - Fault
+     - Fix as built
+     - Run
+     - Figure
+   * - C1
+     - A clock stopped low after a write leaves WLEN, EV and COLF on.
+     - wisp_phases: self-timed limit TO (two 0.42/8 um PMOS charge a 3.2 x 3.2 um MIM, about
+       40 ns at tt) ends the write window and the CR groups' windows; the written lower
+       column's VDDM floats too.
+     - ``sim clock_stop --corner`` tt, ss, sf (rows clock_stop, clock_stop_words)
+     - FIGURE?
+   * - C2
+     - The trim search's hold is tied to nothing: a short hold reads good data at every code.
+     - open: wisp_trim is not built (``signoff/pending``). ``benches/standby.py`` already
+       holds the settling allowance plus a failing cell's decay and wakes 1 us before the
+       check.
+     - ``sim standby --corner ff``; the search's own bench: open
+     - \-
+   * - C3
+     - The 50 % write-energy row binds the extracted core; the plan had no drawn core.
+     - wisp_crgroup drawn (``layout/wisp_crgroup.py``) and judged extracted in
+       ``signoff/wisp_core.toml``. Open: the macro's benches still simulate the schematic
+       core, and the post script prints ratio_schematic_pct, not the locked ratio_pct.
+     - ``sim-core core_energy --corner tt``
+     - 98.1 % extracted (CR 2.126, FSW 2.167 pJ), rows-and-channels drawing; 69.16 %
+       schematic (``doc/wisp_crgroup_layout.md``). Current strip drawing: FIGURE?
+   * - C4
+     - The next address reaches the word drivers before the write's wordline is off.
+     - wisp_ctrl: every output the array sees passes one of 14 hold latches, held by HOLD
+       (W or W delayed, from wisp_phases), which falls after the wordline, EV and COLF.
+     - ``sim rw_pattern``, every corner (row same_row_write_read); ``sim phase_gaps``
+       (gap_wl_hold_ns)
+     - FIGURE?
+   * - R1
+     - Half-selected cells flip under a whole-row wordline in a CR write.
+     - Divided wordline: wisp_wldrv LWL = RS and WLC for each word; wisp_rowdec forms
+       WLC = WLEN and CSEL.
+     - ``sim rw_pattern``, every corner (rows function_tt, function, function_words)
+     - FIGURE?
+   * - R2
+     - The chained write runs past 20 ns at ss: EV into the next EQ, COLF into the next
+       decode.
+     - Phases from both clock edges: window W = !CLK, write, !TO (wisp_phases); EQ, EV, COLF
+       from CLK in each CR group (R27); starved delays only for sub-ns gaps. The 8 ns
+       CLK-high/low limit is not yet stated in the README.
+     - ``sim phase_gaps``, every corner (row phase_gaps, at least 0.05 ns); ``sim rw_pattern``
+       and ``sim preset``
+     - Wordline-off to EV-off gap 0.071 ns tt, 0.151 ns ss (phase_gaps, schematic, dev
+       run); min_gap_ns at every corner FIGURE?
+   * - R3
+     - No block precharges the bit lines after CR writes.
+     - wisp_colmux: 3 um PMOS precharge and 1.5 um equaliser a line; PCH = !WSEL and
+       !(HOLD and CRW), or the preset's restore; ACC turns off only the selected column's.
+     - ``sim rw_pattern``, every corner (reads across column addresses after each burst)
+     - FIGURE?
+   * - R4
+     - Floating rails spanning 128 rows are too heavy to assist or to be cheap.
+     - Rails split per column over the 16 rows (5 fF wire each, ``make_netlists.py``); the
+       rest of the column loads BL/BLB only (wisp_colload). The rail swing is not printed.
+     - ``sim write_energy --corner tt`` (cr_vdda_pj)
+     - FIGURE?
+   * - R5
+     - The preset set one line of each pair.
+     - Dump, link and EQ act on both lines of every column (wisp_crgroup); the string's taps
+       join D and DB of every pair (wisp_preset).
+     - ``sim preset``, every corner (row preset_error, at most 25 mV)
+     - Worst line 7.6 mV tt, 19.8 mV ss (preset, schematic, dev runs); ff, sf, fs FIGURE?
+   * - R6
+     - The upper-level cell may not write cold with a weak access device (now fs -40 C).
+     - Written upper column's VSSM floats (COLF and CS); light rails (R4); cell pull-up
+       L 0.5 um. Open: the boosted upper wordline (needs separate upper and lower word lines).
+     - ``sim cell_write``, every corner (rows upper_write_differential, cell_write_held);
+       ``sim rw_pattern --corner`` fs, ss
+     - dv_upper 183 mV ss, 64 mV fs: fs misses 150 mV (cell_write, schematic, dev runs)
+   * - R7
+     - Switches near 3VDDA/4 are nearly off at -40 C.
+     - Switches chosen from the sweep: top PMOS, links and bottom NMOS, TG mux; the upper
+       equalisers' gate GK bootstrapped below VSS (R19, R28); preset devices on the columns'
+       own lines.
+     - ``benches/switch_sweep.sp`` at ss, VDDA 1.30 and 1.40 (no bench entry in
+       ``signoff/wisp.toml``); ``sim preset --corner ss``
+     - TG 128 kohm um at 0.975 V, ss (switch_sweep, kit devices, design notes); preset
+       19.8 mV ss (schematic, dev run)
+   * - R8
+     - Parked levels droop and no preset follows.
+     - One RC age timer (R26), wired in the macro; a stopped clock closes the window (C1).
+       Open: the macro droop deck asked here (100 writes, then another column; 2 us stop).
+     - ``make droop-rate``; ``make age``
+     - Fastest parked line 100 mV in 12.59 us at ff 85 C; T_age 417 ns ff (schematic,
+       ``doc/datasheet-age.md``)
+   * - R9
+     - The read signal budget left out the data-line load.
+     - Signal time of four L 0.8 um stages (about 1.1 ns at tt) after the row decoder's
+       wait; SA input pair 6/0.4, tail 1 um (6 sigma offset within 35 mV).
+     - ``sim read_access --corner ss`` at -40 and 85 C (sae_dv_mv); ``sim sa_offset --corner
+       tt --samples 30`` (row sa_offset_sigma)
+     - sae_dv_mv FIGURE?; SA offset sigma 3.37 mV (CI run, schematic; wisp_sa and its bench
+       unchanged since)
+   * - R10
+     - The OTA's input pair loses headroom at the top codes.
+     - wisp_bias: NMOS pair and a 0.56-1.05 V code range, from the headroom inequality
+       written beside the devices. Open: the ss standby transient (standby runs at ff).
+     - ``sim stability``, every corner, codes 0 and 7 (out and tail headroom, row
+       bias_loop_stability)
+     - FIGURE?
+   * - R11
+     - The bleed does not hold the loop's poles.
+     - Miller capacitor 0.4 pF (MIM) with a 350 kohm nulling resistor; the bench has the
+       16 x 16 array and column loads on VSL. Open: the TRIM step transient (with wisp_trim).
+     - ``sim stability``, every corner, codes 0 and 7
+     - FIGURE?
+   * - R12
+     - The write energy budget counted only the ideal term.
+     - wisp_core's supplies split by class (VDDP, VDDW, VDDG, VDDK, VDDAK, VDDA, VDDAL, VDDAP,
+       VDDAR); ``write_energy.py`` prints each supply in each mode and S, K, F.
+     - ``sim write_energy --corner tt``
+     - 65.0 % (CR 1.237, FSW 1.904 pJ; schematic, KLU dev run); row
+       write_energy_ratio_schematic (50 %) missed
+   * - R13
+     - The mismatch run alone would take most of CI.
+     - rw_mismatch on the one-word slice (``netlist/wisp_slice.spice``: column address 0
+       built, the others idle columns).
+     - ``sim rw_mismatch --corner tt --samples 20`` (rows function_mismatch,
+       function_mismatch_words)
+     - FIGURE?
+   * - R14
+     - The model's parameters carried only the bit-line energy.
+     - open: the real-number model and its per-class fit are not built (``signoff/pending``:
+       wisp_model, model_agreement).
+     - \-
+     - \-
+   * - R15
+     - CI time was a guess.
+     - Cycle timed on the whole macro; the stop held clock-stopped (clock_stop); ``make
+       signoff`` runs as many at once as memory holds (3.8 GB a run).
+     - ``signoff run signoff/wisp.toml`` (``make signoff``): minutes from each run folder
+     - 1.3 s a simulated ns at tt, spec check 71 min (CI run, first circuit, schematic); this
+       tree FIGURE?
+   * - R16
+     - Shared control energy is most of both writes; every write moved the column mux.
+     - Row = ADDR[3:0], column = ADDR[5:4] (``rtl/wisp_ctrl.sv``): a burst keeps its mux;
+       ``write_energy.py`` prints S, K, F and ratio_x_pct (column changing every write).
+     - ``sim write_energy --corner tt``
+     - 65.0 % one column, 65.7 % column changing (schematic, KLU dev run); S, K, F FIGURE?
+   * - R17
+     - Broadcast nets carry no wire, and the delays are long inverters.
+     - Length x 0.13 fF/um on every broadcast net (``WIRE_UM`` in ``make_netlists.py``, the
+       ledger); starved stages of minimum devices; HOLD only on the 14 latches of what
+       reaches the array; the drawn core's wire from extraction.
+     - ``sim write_energy --corner tt``; ``make core-caps`` (cr_write_wire_fF)
+     - 66.3 fF a group of CR-write wire (make core-caps, extracted, strip drawing,
+       ``doc/notes-layout.md``); energy with wire: R12
+   * - R18
+     - Preset and restore outweigh the saving of short bursts.
+     - Preset by charge (dump, link, EQ on the columns' lines); the string (35 kohm, on only
+       with PW) trims. Per-column state not built (R24). Open: the own row on the 8-write
+       burst is not in ``signoff/wisp.toml``.
+     - ``sim write_energy --corner tt`` (break_even_writes, burst8_cr_over_fsw_pct)
+     - 8-write burst 96.6 % of full swing, break-even 7.2 writes (schematic, KLU dev run);
+       106 writes extracted (core_energy, rows-and-channels drawing)
+   * - R19
+     - The CR equaliser stalls at 3VDDA/4 through three transmission gates.
+     - Every column's pair shorted on its own bit lines (wisp_crgroup): upper 1 um PMOS with
+       gate GK kicked below VSS by a 1 x 1 um MIM, lower 0.42 um NMOS; no mux in the path.
+     - ``sim cell_write --corner`` ss, fs (eq_residual_mv, eq_residual_lo_mv); ``sim
+       rw_pattern --corner`` ss, fs
+     - GK -0.18 to -0.3 V tt, -0.36 V ss (schematic, dev runs); eq_residual_mv FIGURE?
+   * - R20
+     - The slice passes where the macro fails.
+     - The slices give the other column addresses idle 128-row columns (wisp_colidle) and
+       rail wire; cell_write is a same-column alternating burst; phase_gaps judges at LWL,
+       each net at half its own supply. Open: rw_mismatch at ss as a make target.
+     - ``sim cell_write`` and ``sim phase_gaps``, every corner
+     - See R6 (cell_write) and R2 (phase_gaps)
+   * - R21
+     - Parked levels age with no preset after idle cycles.
+     - Replaced by R26: one RC timer (wisp_age), no per-column counters; AGED makes the next
+       CR write a preset (wisp_ctrl). Open: the macro droop deck (2 us idle, 2 us stop).
+     - ``make droop-rate``; ``make age``
+     - See R8 and R26
+   * - R22
+     - The corner set missed the kit's skew, and the crossings were never run.
+     - The lock's sf is the kit's sf at 85 C (retention), fs the kit's fs at -40 C
+       (writeability). Open: the crossings are not run.
+     - ``signoff run signoff/wisp.toml`` (every row at the new corners)
+     - FIGURE?
+   * - R23
+     - CI takes 66 minutes and 3.4 GB a run.
+     - ``make signoff`` runs min(cores, free memory / 3.8 GB) at once; function benches on
+       Gear with a 0.2 ns maximum step. Open: the options table (``doc/options.md``, named in
+       the design notes, is not in the tree).
+     - ``signoff run signoff/wisp.toml`` (``make signoff``)
+     - FIGURE?
+   * - R24
+     - The shared data lines belong to no column's state.
+     - No state per column: every column and the data lines preset together (ALL) and
+       restore together on the first read (PCH on every slice).
+     - ``sim rw_pattern --corner`` ss, fs (turn_bit_errors: CR write, read elsewhere, CR
+       write back)
+     - FIGURE?
+   * - R25
+     - A per-column restore would wait for the hold latch.
+     - The first read after writes restores every line; WSEL and FIRSTR leave wisp_ctrl at
+       clock-to-Q, without the hold latch.
+     - ``sim read_access --corner ss`` at -40 and 85 C (row read_access, at most 6 ns)
+     - t_access FIGURE?; control alone: TQ 1.151 ns, CSEL3 1.571 ns after CLK at ss -40 C
+       (``make rtl-timing``, kit transistors)
+   * - R26
+     - Age counted in cycles misses slow clocks.
+     - wisp_age: 2.1 Mohm res_high_po into a 0.63 pF MIM and a latch, reset by PW (each
+       preset); the preset restores every line to VDDA first. Open: the macro deck with
+       50 MHz and 5 MHz bursts and a 2 us stop.
+     - ``make age``; ``make droop-rate``
+     - T_age 417 ns ff, 632 ns tt, 955 ns ss; bound 6.3 us at ff (schematic,
+       ``doc/datasheet-age.md``)
+   * - R27
+     - CR-only phases were booked as shared, and travel the macro.
+     - EQ, EV, COLF made in each wisp_crgroup from CLK, the held mode and column; only CLK
+       and static nets cross; supplies booked S (VDDP, VDDW, VDDG, VDDA), K and F.
+     - ``sim write_energy --corner tt``; ``sim-core core_energy --corner tt``
+     - Macro 65.0 % (schematic, KLU dev run); core slice 69.16 % schematic, 98.1 % extracted
+       (rows-and-channels drawing); strip drawing FIGURE?
+   * - R28
+     - The preset's steps overrun its window at ss.
+     - GK bootstrapped for the preset's EQ too; dump and link on each column's lines (2 um
+       NMOS, about 0.6 ns a step at tt); ``preset.py`` prints each step's time.
+     - ``sim preset``, every corner (err_mv; t_restore_ns, t_dump_ns, t_link_ns, t_eq_ns
+       at ss)
+     - 7.6 mV tt, 19.8 mV ss (schematic, dev runs); step times FIGURE?
+   * - R29
+     - A 20 ps maximum step stops the whole macro with 'timestep too small'.
+     - open: the node or loop that collapses the step is not found; no deck or make target
+       runs rw_pattern with a 20 ps step.
+     - \-
+     - \-
+
+Open or partly open, in short: C2, R14 and R29 have nothing built; C3, R6, R8, R10, R11,
+R18, R20, R21, R22, R23 and R26 have the part named in their row open. "KLU dev run" figures
+come from ngspice's KLU solver, which gave a wrong operating point on the first circuit
+(design notes); they stand until a run with the default solver replaces them.
+
+Figures of the first circuit
+============================
+
+CI's ``signoff run signoff/wisp.toml`` of the first circuit (schematic, before revision 2),
+R1-R15. They show what the first circuit did; most blocks have changed since, so they do not
+stand in the table above unless it says so.
+
+.. list-table:: First circuit, CI's signoff run (schematic)
+   :header-rows: 1
+   :widths: 6 34 60
+
+   * - Case
+     - Run
+     - Figure and status then
+   * - R1
+     - rw_pattern, every corner
+     - 0 bits wrong of 34 words at tt, ff, sf, fs; 10 upper-level bits at ss (R6)
+   * - R2
+     - phase_gaps, every corner
+     - Smallest write gap 0.153 ns tt, 0.182 ss, 0.136 ff, 0.154 sf, 0.182 fs
+   * - R3
+     - rw_pattern (reads across columns after each burst); write_energy
+     - 0 bits wrong at tt, ff, sf, fs; first-read restore 2.94 pJ at tt
+   * - R4
+     - write_energy, tt
+     - VSSM rose 607 mV, VDDM fell 548 mV in a write; array supply 0.081 pJ a word
+   * - R5
+     - preset, every corner
+     - Lower level within 6.4 mV; upper 13.8 mV tt, 3.1 ff, 12.4 fs, 80.5 ss, 99.8 sf
+       (limit 25): ss and sf open under R7
+   * - R6
+     - cell_write, every corner; rw_pattern at ss, sf
+     - Upper differential 670 mV tt, 194 ss, 390 sf, 684 ff, 595 fs; rw_pattern 10 upper
+       bits wrong at ss
+   * - R7
+     - switch_sweep at ss (VDDA 1.30, 1.40) and sf; preset at ss
+     - TG 128 kohm um at 0.975 V ss, 132 kohm um sf; preset 80.5 mV at ss
+   * - R8
+     - none
+     - open then: no age timer, no droop deck
+   * - R9
+     - read_access at ss -40 and 85 C; sa_offset, 30 samples, tt
+     - Differential at SAE 119.1 mV (-40 C), 212.7 mV (85 C); access 5.196 / 5.551 ns; SA
+       offset sigma 3.4 mV
+   * - R10
+     - stability, codes 0 and 7, every corner
+     - Phase margin 65.6 deg tt, 69.5 ss, 70.9 ff, 67.6 sf, 73.5 fs (worse code); code 7 in
+       regulation
+   * - R11
+     - stability with the array on VSL
+     - 65.6-73.5 deg, worst at tt code 0 (least sink current)
+   * - R12
+     - write_energy, tt, supplies split
+     - CR 1.294 pJ (phase 0.646, gates 0.318, wordline 0.129, array 0.081, lines 0.120),
+       FSW 1.938 pJ: 66.8 %
+   * - R13
+     - rw_mismatch, 20 samples, tt
+     - At most 3.6 min and 2.3 GB a sample; 0 bits wrong in 20 of 20; differential at SAE
+       142.9-253.9 mV
+   * - R14
+     - none
+     - open then: no model
+   * - R15
+     - CI's signoff run, bench x corner minutes (design notes)
+     - 1.3 s a simulated ns at tt (26 s a 20 ns cycle); spec check 71 minutes
+
+The project's own cases (C1-C4)
+===============================
 
 Cases found by reading the plan and the specification, then checked on the circuit with the
 shortest run that shows each. Each case that held for the plan is kept as a row of the
 project's own configuration (``signoff/wisp.toml``) or, for a part not built yet, on the
-pending list (``signoff/pending``). Figures are the schematic's; the run that made each is
-named.
+pending list (``signoff/pending``).
 
-1. A stopped or slow clock after a write
-----------------------------------------
+C1. A stopped or slow clock after a write
+-----------------------------------------
 
 Case (held for the plan): the write window (WLEN, EV, COLF) ran from CLK falling to the next
 CLK rising with no upper bound. A clock parked low after a write would leave the written
 column's rails floating and its lower cell feeding the stack's middle level through an open
 access device, and the R8 age timer only acts before a later write.
 
-Fix: ``wisp_phases`` closes the window by itself when CLK stays low: a 20 fF node charged
-through two long PMOS in series (about 0.8 uA at tt) sets a limit of about 40 ns at tt, and
-the nested chain then ends WLEN, EV and COLF in that order, as a rising edge does. The
-lower level's rail also floats now (VDDM), so a flipped lower cell no longer feeds the stack
-while its wordline is on.
+Fix: ``wisp_phases`` closes the window by itself when CLK stays low: a node on a 3.2 x 3.2 um
+MIM charged through two long PMOS in series (about 0.8 uA at tt) raises TO about 40 ns after
+CLK falls at tt, which ends the shared write window (W) and, in each CR group, the CR window
+that makes EV and COLF, as a rising edge does. The lower level's rail also floats (VDDM), so a
+flipped lower cell no longer feeds the stack while its wordline is on.
 
 Row: ``clock_stop`` (bench ``benches/clock_stop.sp``): a column written, one more write, CLK
 held low for 400 ns, then every word of the column read back; bits read wrong, at tt, at ss
-(the limit is slowest there) and at fs (hot, slow PMOS: the rails drift fastest). ff and sf
-are not run for this row: the whole-macro runs already fill CI's time.
-Result (CI's signoff run, schematic): 0 bits wrong of 16 words at tt and fs; at ss 2 bits
-wrong (bit 2 of two words written in the burst before the stop, the same upper-level
-failure as the pattern at ss), listed on the pending list.
+(the limit is slowest there) and at sf (the lock's hot retention corner: floating rails and
+parked lines drift fastest). ff and fs are left out for CI time.
+Result on the first circuit (CI's signoff run, schematic, then at tt, ss and fs): 0 bits
+wrong of 16 words at tt and fs; at ss 2 bits wrong (bit 2 of two words written in the burst
+before the stop, the same upper-level failure as the pattern at ss). This circuit: FIGURE?
 
-2. The trim search's hold time
-------------------------------
+C2. The trim search's hold time
+-------------------------------
 
 Case (held for the plan): nothing ties the search's hold to VSL's settling and to the decay
 of a failing cell; a short hold reads back good data at every code.
@@ -40,34 +374,39 @@ Status: the trim search logic (``wisp_trim``) is not built yet. Its description 
 pending list carries the rule: a hold of at least the worst-corner VSL settling plus a
 marginal cell's decay, and a wake time before the read-back, both also in the model. The
 transistor standby bench (``benches/standby.py``) already holds 15 us of settling allowance
-(VSL settles in 3.3 us at ff there) plus the measured decay time of a failing cell, and
-wakes for 1 us before it checks the cells.
+(VSL settled in 3.3 us at ff there on the first circuit) plus the measured decay time of a
+failing cell, and wakes for 1 us before it checks the cells.
 
-3. The main energy row judged on a schematic
---------------------------------------------
+C3. The main energy row judged on a schematic
+---------------------------------------------
 
 Case (held for the plan): the specification binds the 50 % write-energy limit on the
 extracted core, while the plan had only a configuration of kind models and no drawn core.
 
-Status: the core is not drawn yet. ``benches/write_energy.py`` prints the schematic's ratio
-as ``ratio_schematic_pct`` (held to 50 % by the project's row
-``write_energy_ratio_schematic``) and does not print the locked row's ``ratio_pct``, which is
-the extracted core's: the locked rows ``write_energy_ratio`` and its stretch stay on the
-pending list until the drawn core, its configuration of kind analog (DRC, LVS, extraction)
-and the extracted write-energy run exist.
+Status: the core is drawn (``layout/wisp_crgroup.py``, ``make layout``) and judged in
+``signoff/wisp_core.toml`` (kind analog: DRC, LVS, extraction, the core_energy bench on the
+one-word slice with both CR groups extracted). ``benches/write_energy.py`` prints the ratio as
+``ratio_schematic_pct`` (held to 50 % by the project's row ``write_energy_ratio_schematic``)
+and does not print the locked rows' ``ratio_pct``: the macro's benches still simulate the
+schematic core, so ``write_energy_ratio`` and ``core_write_energy_ratio`` stay on the pending
+list. On the rows-and-channels drawing the extracted core slice gave 98.1 % at tt against
+69.16 % on the schematic (``doc/wisp_crgroup_layout.md``); the strip drawing that replaced
+it has no core_energy figure yet.
 
-4. The next address reaching the array during a write's end
------------------------------------------------------------
+C4. The next address reaching the array during a write's end
+------------------------------------------------------------
 
 Case (held for the plan): at the rising edge that ends a write, a new column address could
 reach the word drivers before WLEN had fallen, opening another word of the same row with the
 old data driven.
 
-Fix: every output of ``wisp_ctrl`` that the array sees passes a latch held by HOLD, which
-``wisp_phases`` keeps high from the start of the write window until WLEN, EV and COLF are
-off; the new address and data reach the array only then (``benches/phase_gaps.sp`` prints
-the WLEN-to-HOLD gap at every corner). The read timing starts from a bit that passes the same
-register, latch and buffer, so the hold is counted in read access.
+Fix: every output of ``wisp_ctrl`` that the array sees (row, column, data, mode, PRESET, TQ)
+passes a latch held by HOLD, which ``wisp_phases`` keeps high from the start of the write
+window until the wordline, EV and COLF are off; the new address and data reach the array only
+then (``benches/phase_gaps.sp`` prints the LWL-to-HOLD gap at every corner). The read starts
+from TQ, which passes the same register and latch as the row address, so the hold is counted
+in read access.
 
 Row: ``same_row_write_read`` (``benches/rw_pattern.sp``): write (r, c), then read (r, c')
-holding the opposite data, twice; bits read wrong, at every corner.
+holding the opposite data, twice; bits read wrong, at every corner. First circuit (CI's
+signoff run, schematic): 0 at every corner. This circuit: FIGURE?

@@ -102,5 +102,7 @@ plot_layout.py, doc/wisp_crgroup_layout.png), netlist/ (the levels above, genera
 make_netlists.py), rtl/ (wisp_ctrl.sv, synthesis, SPICE writer), benches/ (decks, post
 scripts, the stimulus generator), wisp/ (measurements), tests/ (cases/, rtl/, faults/),
 signoff/ (wisp.toml, the locked wisp.limits.toml, wisp_core.toml for the drawn core with
-its locked wisp_core.limits.toml, pending), docs/ (design notes, review
-table), doc/ (second review of the plan; the drawn core: wisp_crgroup_layout.md, notes-layout.md), Makefile, .ci/run.
+its locked wisp_core.limits.toml, pending), doc/ (design notes: design-notes.md, notes-ctrl.md,
+notes-age.md, notes-layout.md; the review table of every review case: design_review.rst; the
+drawn core: wisp_crgroup_layout.md; the droop and age timer: datasheet-age.md), Makefile,
+.ci/run.

@@ -176,14 +176,14 @@ the layout).
 - **Precharge by column.** wisp_colmux's precharge is on while PCH (= !WSEL: outside CR mode)
   and turns off only in the selected column during an access window (ACC), so reads toggle
   the precharge gates of four columns, not sixteen.
-- **Control outputs held through the write window (second review, case 4).** wisp_ctrl's
-  outputs pass through latches that hold while HOLD (from wisp_phases: the write window and its
-  restore) is high, so no new address, data or mode reaches the array until the last write's
-  wordline, EV and column rails are off.
-- **A self-timed end of the write window (second review, case 1).** wisp_phases closes the
-  write window (WLEN, then EV, then COLF) if CLK stays low for about 45 ns at tt (a 20 fF
-  node charged through a long PMOS stack), so a stopped clock leaves no wordline or floating
-  rail on.
+- **Control outputs held through the write window (review case C4, doc/design_review.rst).**
+  wisp_ctrl's outputs pass through latches that hold while HOLD (from wisp_phases: the write
+  window and its restore) is high, so no new address, data or mode reaches the array until the
+  last write's wordline, EV and column rails are off.
+- **A self-timed end of the write window (review case C1, doc/design_review.rst).**
+  wisp_phases closes the write window (WLEN, then EV, then COLF) if CLK stays low for about
+  45 ns at tt (a 20 fF node charged through a long PMOS stack), so a stopped clock leaves no
+  wordline or floating rail on.
 
 ## Failures
 
