@@ -43,6 +43,7 @@ CHECK_AFTER_US = 1.0        # cells checked this long after SLEEP falls (wake)
 SETTLE_TOL_MV = 5.0         # VSL is settled once within this of its final value for good
 CODE_STEP_MV = 70.0         # one code step at tt (cells/wisp_bias.spice)
 MAXSTEP_NS = 200.0          # coarse steps during holds
+DC_TOP_V = 1.3              # top of the lone cells' source-line sweep (VDDA 1.30-1.40 V)
 
 
 def fail(msg):
@@ -201,18 +202,30 @@ x1 vdda vdda 0 vdda vsl vdda 0 wisp_cell
 .control
 set num_threads=1
 save v(vsl) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(vdda)
-dc vsl 0 1.3 0.005
+dc vsl 0 {DC_TOP_V} 0.005
 * a cell holds while its differential is over half the rail-to-rail voltage
 let m0 = (v(x0.qb) - v(x0.q)) - 0.5 * (v(vdda) - v(vsl))
 let m1 = (v(x1.q) - v(x1.qb)) - 0.5 * (v(vdda) - v(vsl))
 let mm = m0
 let mm = (m0 lt m1) * m0 + (m0 ge m1) * m1
-meas dc vfail when mm = 0 fall = 1
-echo "vfail = $&vfail"
+let mm_min = vecmin(mm)
+echo "mm_min = $&mm_min"
+if mm_min < 0
+  meas dc vfail when mm = 0 fall = 1
+  echo "vfail = $&vfail"
+end
 .endc
 .end
 """
-    out = run_deck("decay_dc", text)
+    out = run_deck("decay_dc", text.replace("{DC_TOP_V}", f"{DC_TOP_V}"))
+    if figure(out, "mm_min") >= 0:
+        # no lone cell fails in the sweep: hot and fast, the low node leaks to the substrate
+        # below VSL and the pair keeps a differential over half its rail up to VSL = 1.3 V
+        # (ff/85 C: 0.22 V across a 0.10 V rail). No code of the loop (VREF(7) about 1 V)
+        # reaches a DC failure, so no decay term is added to the hold.
+        print(f"decay: no DC failure of a lone cell up to VSL = {DC_TOP_V} V "
+              f"(least margin {figure(out, 'mm_min') * 1000:.1f} mV); no decay term")
+        return None, 0.0
     vfail = figure(out, "vfail")
     vstep = vfail + 0.5 * CODE_STEP_MV / 1000.0
     text = COMMON.replace("{title}", "standby: decay time of a lone cell past its limit") + f"""
@@ -331,10 +344,11 @@ wrdata {os.path.join(WORK, 'grounded.dat')} v(vsl) i(vddm) i(vbl) i(vblx) i(vddb
 
 def main():
     vfail, decay_us = decay()
-    if decay_us <= 0:
+    if vfail is not None and decay_us <= 0:
         fail(f"decay time {decay_us} us is not positive")
     hold_us = SETTLE_BUDGET_US + decay_us
-    print(f"vfail_mv = {vfail * 1000:.1f}")
+    if vfail is not None:
+        print(f"vfail_mv = {vfail * 1000:.1f}")
     print(f"decay_us = {decay_us:.3f}")
     print(f"hold_us = {hold_us:.3f}")
     found = None

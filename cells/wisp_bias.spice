@@ -17,7 +17,7 @@
 * VREF(code) = 2 x IBIAS x (8 + code) x Ru, Ru = 175 kOhm: 0.56 V + 70 mV x code at tt.
 *   res_high_po moves it with corner and temperature; simulated VSL at codes 0 and 7:
 *   tt 0.557/1.046 V, ff/85 C 0.509/0.955, fs/85 C 0.577/1.079, ss/-40 C 0.596/1.116,
-*   sf/-40 C 0.541/1.015.
+*   sf/85 C 0.575/1.071 (stability bench).
 * Code range (simulated on wisp_cell alone, source bias on VSSM, bit lines at VDDA):
 *   - the cell's leakage is set by its off pull-up (W 0.42 L 0.15, 2.2 nA at ff/85 C, about
 *     200 x the NMOS), which a source bias reduces only through drain-induced barrier
@@ -55,7 +55,7 @@
 *   keeps the sink at 240 nA or more, so gm(sink) >= 3 uS (tt) even where the array leaks
 *   picoamps; array leakage (ff, fs at 85 C) only raises gm(sink) and the second pole, so the
 *   least margin is at the least sink current (tt and sf/ss, code 0), not at ff. Simulated
-*   phase margin (Tian probe, array on VSL, codes 0 and 7): 65.6 deg or more at every corner.
+*   phase margin (Tian probe, array on VSL, codes 0 and 7): 50.2 deg (ff) to 59.0 deg (ss) with the sink at L 8.
 * Junction areas: W x 0.29 um for a contacted single finger; the active switch is 10 fingers
 *   of 2 um with shared diffusions.
 .subckt wisp_bias IBIAS TRIM0 TRIM1 TRIM2 SLEEP VSL VSLS VDD VDDA VSS
@@ -113,10 +113,14 @@ XM4 OUT D1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 XNPO OUT SLB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- sink: from VSL to VSS, carries bleed plus array leakage (0.24-1 uA).
-* W 0.42 L 4: narrow and long so that its VGS at the 240 nA bleed stays above the OTA's lowest
-* output (headroom (b): 0.75 V at ss/-40 C), and its gm at the largest current stays moderate;
-* at 1 uA and fs/85 C it needs 0.88 V of the 1.71 V supply.
-XMS VSL OUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* W 0.42 L 8: narrow and long so that its VGS at the 240 nA bleed stays above the OTA's lowest
+* output (headroom (b)), and its gm at the largest current stays moderate. L 4 was short at
+* sf/85 C (fast NMOS, hot): with the OTA's output at its lowest (0.61 V, the tail) the sink
+* still carried more than bleed and leakage, and VSL sat 58 mV under VREF at code 7
+* (stability bench, op_ok7 = 0). L 8 raises its VGS at a given current by about
+* n Ut ln 2 = 30 mV: sf code 7 within 10 mV of VREF; phase margin 50-59 deg at the five
+* corners (stability bench, schematic). L 12 cost margin at ff (43.7 deg, limit 45).
+XMS VSL OUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- compensation: Miller capacitor OUT to VSL, with a series resistor (nulling zero).
 * UGF = gm1 / Cc; the second pole is gm(sink) / C(VSL), C(VSL) about 0.8 pF (array, wire,
