@@ -235,12 +235,14 @@ XKXC kx eq VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 p
 XKXD kx gkl VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * GK: restore PMOS from VDDAK (on while EQ is off: GK = VDDA keeps the equalisers off with lines
 * at VDDA); pre-discharge: three series NMOS (EQ, kx, kx) pull GK to 0 at the start of EQ
-* (0.84 um: about 5 kohm in series, tau 60 ps on GK); once kx is low the two kx-gated devices,
-* L 0.3 um, share the 0.45 V that GK sits below VSS, so neither leaks GK back up
+* (1.68 um each; once kx is low the two kx-gated devices, L 0.3 um, share the 0.45 V that GK sits
+* below VSS, so neither leaks GK back up). At 0.84 um, on the extracted group (GK about 15 fF with
+* its wire), GK took 1.25 ns from EQ rising to the kick at ss -40 C and the upper pairs started
+* equalising late: preset_error 30.2 mV at ss; at 1.68 um 24.2 mV (preset bench, extracted)
 XGKR GK rg VDDAK VDDAK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGKA gka eq VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XGKB gkb kx gka VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XGKC GK kx gkb VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGKA gka eq VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XGKB gkb kx gka VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.3 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XGKC GK kx gkb VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.3 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * bootstrap: 1 x 1 um MIM (2.6 fF; 2.0 fF at cap low, 3.5 fF at cap high) onto GK's about 9 fF:
 * kx falling by VDDA kicks GK from 0 to about -0.3 V (-0.25 V at ff, -0.36 V at ss, where the
 * switch is weakest); GK to the equalisers' n-well and to the restore PMOS's gate is then at most

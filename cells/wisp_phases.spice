@@ -222,9 +222,15 @@ XIPSP pst pstn VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 p
 * ALL = pst: every mux column on the data lines (4 mux slices' select NORs, about 8 fF)
 XIALLN ALL pstn VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIALLP ALL pstn VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* step delays: t1 (restore) an inverter pair of L 1.8 um, t2 (dump) and t3 (link) pairs of L 1.5 um,
-* each after the last (about 1.0, 0.65 and 0.65 ns at tt,
-* 1.2 ns at ss -40 C); tNg is tN two minimum inverters later (the gap between steps)
+* step delays: t1 (restore) an inverter pair of L 1.8 um; t2 (dump) and t3 (link) one inverter of
+* L 1.5 um each (t2a, t3a), loaded by the gates of an L 1.5 um NMOS/PMOS pair (XIT2L, XIT3L: the
+* load that a second L 1.5 um inverter gave it, which sets the step's width, about 0.35 ns at tt
+* and 0.85 ns at ss -40 C), then three minimum inverters (t2, t2c, t2g; t3, t3c, t3g) before the
+* next step starts: the gap between steps, only a non-overlap margin (the next step's gate is
+* as deep as the last one's). With the second L 1.5 um inverter in the chain (the first
+* drawing), the gaps took 1.6 ns of the CLK-high half at ss and left the equalise 2.3 ns:
+* preset_error 73 mV at ss on the extracted CR group; with the load left out, the dump step
+* shrank to 0.3 ns at ss and did not reach VSS (design notes).
 XIT1AN t1a pst VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT1AP t1a pst VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIT1BN t1 t1a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -235,16 +241,20 @@ XIT1DN t1g t1c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 p
 XIT1DP t1g t1c VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT2AN t2a t1g VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT2AP t2a t1g VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT2BN t2 t2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2BP t2 t2a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT2LN VSS t2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT2LP VDD t2a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT2BN t2 t2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT2BP t2 t2a VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT2CN t2c t2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT2CP t2c t2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT2DN t2g t2c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT2DP t2g t2c VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT3AN t3a t2g VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT3AP t3a t2g VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT3BN t3 t3a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT3BP t3 t3a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT3LN VSS t3a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT3LP VDD t3a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT3BN t3 t3a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT3BP t3 t3a VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT3CN t3c t3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT3CP t3c t3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT3DN t3g t3c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
