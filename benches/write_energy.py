@@ -17,8 +17,9 @@ A pass's window runs from the rising edge of its write 1 to the edge after its w
 writes' phases and eight restore tails (the first of them write 0's). Per word:
   E = sum over counted supplies / 8;  ratio = E_cr / E_fsw = (S_cr + K) / (S_fsw + F).
 Printed (pJ a word unless named): cr_pj, fsw_pj, s_cr_pj, s_fsw_pj, k_pj, f_pj, each supply in
-each mode (cr_vddk_pj ...), ratio_schematic_pct (the burst in one column; the locked row's
-ratio_pct is the extracted core's and is printed by the run that simulates it), ratio_x_pct
+each mode (cr_vddk_pj ...), ratio_pct (the burst in one column: the locked rows' figure, on the
+extracted CR group wherever the configuration gives its layout, on the schematic with
+--schematic), ratio_x_pct
 (the burst whose column address changes every write), preset_pj (the preset write's cycle,
 counted supplies and string, less one CR write), restore_pj (precharge supply in the first read
 after the burst, less a steady read's), break_even_writes ((preset + restore) / (E_fsw - E_cr)),
@@ -88,7 +89,7 @@ def main(name):
     k = sum(per["cr"][s] for s in MODE) * 1e12
     f = sum(per["fsw"][s] for s in MODE) * 1e12
     out.update(s_cr_pj=s_cr, s_fsw_pj=s_fsw, k_pj=k, f_pj=f)
-    out["ratio_schematic_pct"] = measure.write_ratio_pct(s_cr, k, s_fsw, f)
+    out["ratio_pct"] = measure.write_ratio_pct(s_cr, k, s_fsw, f)
     if "crx" in per and "fswx" in per:
         out["ratio_x_pct"] = 100.0 * out["crx_pj"] / out["fswx_pj"]
     # preset: the preset write's cycle, counted supplies and the string, less one CR write

@@ -127,6 +127,40 @@ remedy in the plan's order is a bootstrapped upper-level word line, which needs 
 upper and lower cells on separate word lines (a lower cell's access device would see more than
 1.8 V): not built.
 
+### The preset on the extracted CR group: steps' gaps and a slow pre-discharge
+Seen: preset, ss, with the drawn CR group extracted: 73.1 mV (schematic 19.8 mV); fs 68.0 mV,
+tt 14.2 mV, sf 12.2 mV, ff inside 3 mV. At ss the pairs were still 90 mV (upper) and 50 mV
+(lower) apart when CLK fell: the equalise had 2.3 ns.
+Cause: (1) each step delay of wisp_phases was a pair of L 1.5 um inverters, and only the first
+set the step's width; the second, with two minimum inverters, was gap: 0.8 ns twice at ss. (2)
+GK's pre-discharge (three series NMOS of 0.84 um, two of them L 0.3 um) took 1.25 ns at ss from
+EQ rising to the kick on the drawn GK (about 15 fF with its wire, against 9 fF on the
+schematic), so the upper pairs started late.
+Fix: (1) one L 1.5 um inverter a step, loaded by the gates of an L 1.5 um pair so that its delay
+stays the step's width, then three minimum inverters as the gap (first tried without the load:
+the dump step shrank to 0.3 ns at ss and did not reach VSS, 30-60 mV worse); ss 30.2 mV, fs
+17.2 mV, ff 2.8 mV. (2) the pre-discharge devices 1.68 um: ss 24.2 mV (preset bench,
+extracted; the aim of 15 mV is still missed at ss). The rest at ss is the charge steps'
+common mode (the link leaves 0.63 V, not VDDA/2) and the slow string (tau about 16 ns).
+
+### The bias loop off target at sf, 85 C
+Seen: stability, sf (now 85 C, the lock's retention corner): at code 7 VSL sat 57.7 mV under
+VREF, the OTA's output at its floor (0.61 V, the tail), so pm_deg was not printed.
+Cause: hot and with fast NMOS the sink (W 0.42 L 4) carried more than the 240 nA bleed with its
+gate at the OTA's lowest output (headroom (b) of cells/wisp_bias.spice).
+Fix: sink L 8 um (its VGS at a given current about 30 mV higher): VSL within 10 mV of VREF at
+sf code 7; phase margin 50.2 deg (ff) to 59.0 deg (ss) at the five corners. L 12 um took ff
+to 43.7 deg (limit 45).
+
+### No lone cell fails at ff, 85 C
+Seen: standby, ff: the bench stopped: its dc sweep of a lone cell's source line (0 to 1.3 V)
+found no point where the cell's differential falls under half its rail.
+Cause: hot, the low node leaks to the substrate below VSL (1.17 V at VSL 1.3 V), so the pair
+keeps 0.22 V across a 0.10 V rail: no code of the loop reaches a DC failure there.
+Fix: the bench says so and adds no decay term to the hold (15 us of settling budget);
+standby at ff then finds code 7: leakage ratio 0.249, loop 0.936 uA (standby bench, ff,
+schematic).
+
 ## Write energy, attempt 2 (R16, R17, R27)
 
 Measured on core_energy (the one-word slice without its control, both CR groups; schematic, tt)
