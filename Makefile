@@ -12,6 +12,7 @@
 #   make droop-rate outside CI: how fast parked bit lines move (one array quarter), at every
 #                   corner; figures in build/droop-rate/CORNER.log (recorded in doc/)
 #   make age        outside CI: the age timer wisp_age alone, at every corner
+#   make mismatch-corners  outside CI: rw_mismatch, 20 samples, at ss and fs (doc/mismatch.md)
 #   make layout     the drawn core: build/gds/wisp_crgroup.gds from layout/wisp_crgroup.py
 #   make core-caps  extract the drawn core and print its line capacitance, the pairs'
 #                   mismatch (limit 1 %) and the wire of every net
@@ -99,6 +100,16 @@ age:
 	  log=build/age/$$c.log; \
 	  signoff sim signoff/wisp.toml age --corner $$c -j 1 --out build/age/sim-$$c \
 	    > $$log 2>&1 || { cat $$log; exit 1; }; cat $$log; \
+	done
+
+# rw_mismatch (the row function_mismatch's bench, 20 fixed-seed samples) at the slow and the
+# writeability corners, outside CI: its results are recorded in doc/mismatch.md
+mismatch-corners: all
+	mkdir -p build/mismatch
+	@set -e; for c in ss fs; do \
+	  log=build/mismatch/$$c.log; \
+	  signoff sim signoff/wisp.toml rw_mismatch --corner $$c --samples 20 -j $(JOBS) \
+	    --out build/mismatch/sim-$$c > $$log 2>&1 || { cat $$log; exit 1; }; cat $$log; \
 	done
 
 clean:

@@ -170,6 +170,29 @@ Fix: the bench says so and adds no decay term to the hold (15 us of settling bud
 standby at ff then finds code 7: leakage ratio 0.249, loop 0.936 uA (standby bench, ff,
 schematic).
 
+### The upper write at fs on the extracted CR group
+Seen: cell_write at fs with the drawn group extracted: -346 mV (the cells did not flip in the
+window), held 8 of 16; the schematic had given 64 mV.
+Tried (cell_write at fs, extracted): the cell's pull-up L 0.8 um (-329 mV) and L 1.2 um
+(-318 mV): the pull-up is not the lever here, the access device is (its source at the middle
+line, about 0.1 V of overdrive); EV earlier by widening d1's pull-up pair (for the phase gap at
+sf, above): 47.5 mV, held 12 of 16, rw_pattern at fs 0 bits wrong; EV a further 35 ps earlier
+(d1's pull-down pair 0.84 um, which also moved the drawing's routing): -24.6 mV, dropped. The
+figure swings by hundreds of mV with tens of ps and with the drawing: the write ends at the
+cell's trip point. Open: upper_write_differential and cell_write_held at fs stay in
+signoff/pending with 47.5 mV and 12 of 16; the cells finish their flip after the word line
+falls and every pattern read is right at the five corners (rw_pattern). The remedy left is the
+bootstrapped upper word line on split word lines (above).
+
+### The first read after a CR write, upper bits, ss -40 C (open)
+Seen: read_access at ss, -40 C, extracted group: in the three reads that follow a CR write to
+the same word, the upper bits' data-line differential at SAE was 9 to 12 mV (one of them of
+the wrong sign) against 105-115 mV for the lower bits and 80-93 mV in steady reads; the reads
+were right (bit_errors 0) and access 5.675 ns (limit 6). At 85 C the smallest was 178 mV.
+Cause: not separated. A debugging rerun of the deck with the CR group's inner nets saved
+stopped on a model check of the age timer's PMOS at -40 C (Pclm negative in one bin) and was
+not repeated. No row judges this differential; it is the R9 figure, printed by read_access.
+
 ## Write energy, attempt 2 (R16, R17, R27)
 
 Measured on core_energy (the one-word slice without its control, both CR groups; schematic, tt)
@@ -194,6 +217,23 @@ group's window and delay 43 fJ, EV and its steering 66, column rails 56, EQ logi
 Against a full-swing write the CR write saves 0.75 pJ of line charge (0.88 against 0.14) and
 pays about 0.3 pJ more in gates. The drawn core adds the wire of every toggling net (entry on
 the layout).
+
+## Write energy, attempt 3: the drawn core (R16, R27)
+Run: write_energy at tt on the macro with the drawn CR group extracted (signoff sim
+signoff/wisp.toml write_energy --corner tt): CR 1.720 pJ a word, full swing 1.925 pJ, ratio
+89.35 %; burst of eight with preset and restore 121.4 % of eight full-swing writes. On the
+one-word slice (signoff sim signoff/wisp_core.toml core_energy): CR 1.606 pJ, full swing
+1.850 pJ, 86.79 %; S_cr 0.509, K 1.097, S_fsw 0.652, F 1.198 pJ; preset 2.29 pJ, restore
+2.60 pJ, break-even 20 writes.
+The drawing was redrawn once for this (doc/notes-layout.md: strips by connectivity and a grid
+router, the wire of the nets that move in a CR write from 128 to 66 fF a group). What stays is
+VDDK, the CR group's own logic: 0.653 pJ of the CR write against 0.361 pJ in the full-swing
+write, and the kick and equalisers on VDDAK (0.25 pJ). Analysis: 23 nets move in a group in a
+CR write; at about 1 fF of wire each between neighbouring gates (the least in this style) and
+their gates, K cannot come under the S_fsw + F - S_cr that 50 % needs (0.74 pJ) while the
+phases are made in every group. The three attempts (66.8 % first circuit, 65.0 % revision 2,
+89.4 % drawn) are recorded; write_energy_ratio, burst8_cr_over_fsw_pct and
+core_write_energy_ratio stay in signoff/pending with these figures.
 
 # First cut (revision 1)
 
