@@ -228,10 +228,12 @@ one-word slice (signoff sim signoff/wisp_core.toml core_energy): CR 1.606 pJ, fu
 The drawing was redrawn once for this (doc/notes-layout.md: strips by connectivity and a grid
 router, the wire of the nets that move in a CR write from 128 to 66 fF a group). What stays is
 VDDK, the CR group's own logic: 0.653 pJ of the CR write against 0.361 pJ in the full-swing
-write, and the kick and equalisers on VDDAK (0.25 pJ). Analysis: 23 nets move in a group in a
-CR write; at about 1 fF of wire each between neighbouring gates (the least in this style) and
-their gates, K cannot come under the S_fsw + F - S_cr that 50 % needs (0.74 pJ) while the
-phases are made in every group. The three attempts (66.8 % first circuit, 65.0 % revision 2,
+write, and the kick and equalisers on VDDAK (0.25 pJ). Analysis: 50 % needs
+K <= 0.5 (S_fsw + F) - S_cr = 0.925 - 0.509 = 0.42 pJ a word. The schematic alone, with no wire
+in the group, gave CR 1.063 pJ (core_energy --schematic, 61.4 %), that is K about 0.55 pJ of
+gates; 23 nets move in a group in a CR write, and at about 1 fF of wire each between
+neighbouring gates (the least in this drawing style) they add 0.1-0.2 pJ more. With the phases
+made in every group, the row is out of reach by this circuit's structure, not by its sizing. The three attempts (66.8 % first circuit, 65.0 % revision 2,
 89.4 % drawn) are recorded; write_energy_ratio, burst8_cr_over_fsw_pct and
 core_write_energy_ratio stay in signoff/pending with these figures.
 
