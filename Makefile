@@ -13,6 +13,7 @@
 #                   corner; figures in build/droop-rate/CORNER.log (recorded in doc/)
 #   make age        outside CI: the age timer wisp_age alone, at every corner
 #   make mismatch-corners  outside CI: rw_mismatch, 20 samples, at ss and fs (doc/mismatch.md)
+#   make crossings  outside CI: each block's shortest bench at the crossings (doc/crossings.md)
 #   make layout     the drawn core: build/gds/wisp_crgroup.gds from layout/wisp_crgroup.py
 #   make core-caps  extract the drawn core and print its line capacitance, the pairs'
 #                   mismatch (limit 1 %) and the wire of every net
@@ -110,6 +111,18 @@ mismatch-corners: all
 	  log=build/mismatch/$$c.log; \
 	  signoff sim signoff/wisp.toml rw_mismatch --corner $$c --samples 20 -j $(JOBS) \
 	    --out build/mismatch/sim-$$c > $$log 2>&1 || { cat $$log; exit 1; }; cat $$log; \
+	done
+
+# each block's shortest bench once at the crossings of the specification's ranges (corners in
+# benches/crossings/crossings.toml), outside CI; results recorded in doc/crossings.md
+CROSS_CORNERS := ss_hi,ff_lo,ss_rclo,ff_rchi
+CROSS_BENCHES := sa stability preset phase_gaps cell_write
+crossings: all
+	mkdir -p build/crossings
+	@for b in $(CROSS_BENCHES); do \
+	  log=build/crossings/$$b.log; \
+	  signoff sim benches/crossings/crossings.toml $$b --corner $(CROSS_CORNERS) -j $(JOBS) \
+	    --out build/crossings/sim-$$b > $$log 2>&1; cat $$log; \
 	done
 
 clean:
