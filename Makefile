@@ -11,6 +11,9 @@
 #   make droop-rate outside CI: how fast parked bit lines move (one array quarter), at every
 #                   corner; figures in build/droop-rate/CORNER.log (recorded in doc/)
 #   make age        outside CI: the age timer wisp_age alone, at every corner
+#   make options-table  outside CI: CPU time and figures of the whole-macro benches under
+#                   candidate ngspice option sets, against the decks as committed; runs in
+#                   build/options/, table in doc/options.md (hours: three runs at a time)
 .DEFAULT_GOAL := all
 PYTHON ?= python3
 # signoff's parallel runs: one a core, but no more than memory holds. A whole-macro deck
@@ -22,7 +25,7 @@ JOBS     ?= $(shell echo $$(( $(CORES) < $(MEM_JOBS) ? $(CORES) : $(MEM_JOBS) ))
 
 include rtl/rules.mk
 
-.PHONY: all netlists stimuli test regen-check signoff check pattern droop-rate age clean
+.PHONY: all netlists stimuli test regen-check signoff check pattern droop-rate age options-table clean
 
 all: rtl netlists stimuli
 
@@ -79,6 +82,11 @@ age:
 	  signoff sim signoff/wisp.toml age --corner $$c -j 1 --out build/age/sim-$$c \
 	    > $$log 2>&1 || { cat $$log; exit 1; }; cat $$log; \
 	done
+
+# whole-macro runs, at most three at once and only while 8 GB stay free (the script waits);
+# a run with a result in build/options/ is not run again
+options-table: all
+	$(PYTHON) benches/options_table.py --jobs 3
 
 clean:
 	rm -rf build

@@ -1,0 +1,447 @@
+#!/usr/bin/env python3
+"""The ngspice options table: CPU time of the whole-macro benches under candidate [spice]
+option sets, and whether every figure equals the base run's (R23, R29).
+
+For each candidate set the script writes a copy of signoff/wisp.toml into build/options/SET/
+with the set in [spice] options (for a maximum-step set, the decks' tran maximum step changed
+in copies of the decks under build/options/SET/; the committed decks are never touched), runs
+
+    signoff sim build/options/SET/wisp.toml BENCH --corner C -j 1 --out build/options/SET/BENCH.C
+
+from the project's root, and keeps what the run printed (every post.log figure) with the
+ngspice process's CPU time (user + sys, read from /proc/PID/stat once a second while it runs,
+so the last second may be lost) and its peak memory, in build/options/SET/BENCH.C.json. It
+then writes doc/options.md from every result present.
+
+The base is the decks as committed with no [spice] options. A run equals the base when every
+count (bits, words) is the same, every other figure (energies in pJ, ratios in %, the
+differential at SAE in mV) is within 0.5 % of the base's, and every access time is within
+10 ps. The copies differ from signoff/wisp.toml only in [spice] options, the deck path of a
+maximum-step set, and the benches' `minutes` (the time-out, raised so that a slow set on a
+shared machine is not cut short; it changes no figure).
+
+Runs go in the order of RUNS (the most useful first), at most --jobs at once, and one starts
+only while MemAvailable stays above 8 GB with a whole-macro run (4.3 GB) added for it and for
+each run of ours still growing. A run whose result file exists is not run again (--force
+reruns it).
+
+    python3 benches/options_table.py [--jobs 3] [--only SET[/BENCH[/CORNER]] ...] [--force]
+    python3 benches/options_table.py --table      # doc/options.md from the results present
+"""
+import argparse
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "options"
+DOC = ROOT / "doc" / "options.md"
+CONFIG = ROOT / "signoff" / "wisp.toml"
+
+# name: (ngspice options or None, tran maximum step in ns or None, what it is)
+SETS = {
+    "base": (None, None, "decks as committed, no [spice] options"),
+    "klu": ("klu", None, "KLU sparse solver"),
+    "klu_trtol20": ("klu trtol=20", None, "KLU, truncation-error tolerance 20 (default 7)"),
+    "klu_reltol3m": ("klu reltol=3e-3", None, "KLU, reltol 3e-3 (default 1e-3)"),
+    "klu_trtol20_loose": ("klu trtol=20 vntol=1e-5 abstol=1e-11", None,
+                          "KLU, trtol 20, vntol 10 uV and abstol 10 pA (defaults 1 uV, 1 pA)"),
+    "klu_step0p5": ("klu", 0.5, "KLU, every deck's tran maximum step 0.5 ns"),
+    "klu_step20p": ("klu", 0.02, "KLU, tran maximum step 20 ps (R29)"),
+}
+
+# (set, bench, corner) in the order they are run: the pattern at tt under each set first,
+# then the 20 ps run, the energies at tt, then ss; read_access at ss for the chosen set
+RUNS = [
+    ("base", "rw_pattern", "tt"), ("klu", "rw_pattern", "tt"), ("klu_step20p", "rw_pattern", "tt"),
+    ("klu_trtol20", "rw_pattern", "tt"), ("base", "write_energy", "tt"),
+    ("klu", "write_energy", "tt"), ("klu_trtol20", "write_energy", "tt"),
+    ("klu_reltol3m", "rw_pattern", "tt"), ("klu_trtol20_loose", "rw_pattern", "tt"),
+    ("klu_step0p5", "rw_pattern", "tt"),
+    ("base", "rw_pattern", "ss"), ("klu", "rw_pattern", "ss"), ("klu_trtol20", "rw_pattern", "ss"),
+    ("klu_reltol3m", "write_energy", "tt"), ("klu_trtol20_loose", "write_energy", "tt"),
+    ("klu_step0p5", "write_energy", "tt"),
+    ("base", "write_energy", "ss"), ("klu", "write_energy", "ss"),
+    ("klu_trtol20", "write_energy", "ss"),
+    ("klu_reltol3m", "rw_pattern", "ss"), ("klu_trtol20_loose", "rw_pattern", "ss"),
+    ("klu_step0p5", "rw_pattern", "ss"),
+    ("klu_reltol3m", "write_energy", "ss"), ("klu_trtol20_loose", "write_energy", "ss"),
+    ("klu_step0p5", "write_energy", "ss"),
+    ("base", "read_access", "ss"), ("klu_trtol20", "read_access", "ss"),
+]
+
+BENCHES = ["rw_pattern", "write_energy", "read_access"]
+MINUTES = {"rw_pattern": 600, "write_energy": 600, "read_access": 600}
+MINUTES_FINE = 1440          # the 20 ps set: about ten times the steps
+RUN_GB = 4.3                 # a whole-macro ngspice run at its largest
+FREE_GB = 8.0                # left free for the machine's other users
+TICK = os.sysconf("SC_CLK_TCK")
+ACCESS_PS = 10.0             # access times equal within this
+REL = 0.005                  # other analog figures equal within this fraction
+
+
+def git(*args):
+    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
+
+def circuit_commit():
+    """The last commit that changed what the benches simulate, and whether the tree differs."""
+    paths = ["cells", "netlist", "rtl", "benches/stim", "signoff/wisp.toml"] + \
+            [f"benches/{b}.sp" for b in BENCHES]
+    commit = git("log", "-1", "--format=%h", "--", *paths)
+    dirty = git("status", "--porcelain", "--", *paths)
+    return commit + ("+modified" if dirty else "")
+
+
+def with_step(deck, step_ns):
+    """The deck's text with its tran line's maximum step set to step_ns."""
+    lines = deck.splitlines()
+    n = 0
+    for i, line in enumerate(lines):
+        f = line.split()
+        if f and f[0].lower() == "tran":
+            if len(f) < 3:
+                raise SystemExit(f"tran line without a stop time: {line}")
+            f = f[:3] + [f[3] if len(f) > 3 else "0", f"{step_ns:g}n"]
+            lines[i] = " ".join(f)
+            n += 1
+    if n != 1:
+        raise SystemExit(f"expected one tran line, found {n}")
+    return "\n".join(lines) + "\n"
+
+
+def prepare(name):
+    """build/options/SET/wisp.toml (and deck copies for a maximum-step set)."""
+    options, step, _ = SETS[name]
+    d = OUT / name
+    d.mkdir(parents=True, exist_ok=True)
+    text = CONFIG.read_text()
+    init = 'init = ["set num_threads=1"]'
+    if text.count(init) != 1:
+        raise SystemExit("signoff/wisp.toml: [spice] init is not the expected single line")
+    if options:
+        text = text.replace(init, f'{init}\noptions = "{options}"')
+    for bench in BENCHES:
+        m = re.search(r'\[\[bench\]\]\nname = "%s"\n(.*?)(?=\n\n|\Z)' % bench, text, re.S)
+        if not m:
+            raise SystemExit(f"signoff/wisp.toml: no bench {bench}")
+        block = m.group(0)
+        new = re.sub(r"minutes = \d+", f"minutes = {MINUTES_FINE if step and step < 0.1 else MINUTES[bench]}", block)
+        if step:
+            src = ROOT / "benches" / f"{bench}.sp"
+            copy = d / f"{bench}.sp"
+            copy.write_text(with_step(src.read_text(), step))
+            new = new.replace(f'deck = "benches/{bench}.sp"',
+                              f'deck = "{copy.relative_to(ROOT).as_posix()}"')
+        text = text.replace(block, new)
+    (d / "wisp.toml").write_text(text)
+    return d / "wisp.toml"
+
+
+def meminfo_gb(key="MemAvailable"):
+    for line in open("/proc/meminfo"):
+        if line.startswith(key + ":"):
+            return int(line.split()[1]) / 1e6
+    return 0.0
+
+
+def children():
+    """Map of pid to its parent, over every process."""
+    par = {}
+    for p in os.listdir("/proc"):
+        if p.isdigit():
+            try:
+                s = open(f"/proc/{p}/stat").read()
+                par[int(p)] = int(s[s.rindex(")") + 2:].split()[1])
+            except (OSError, ValueError, IndexError):
+                pass
+    return par
+
+
+def ngspice_of(root_pid, par):
+    """ngspice processes below root_pid."""
+    out = []
+    for pid in par:
+        q, hops = pid, 0
+        while q in par and q != root_pid and hops < 20:
+            q, hops = par[q], hops + 1
+        if q == root_pid and pid != root_pid:
+            try:
+                if open(f"/proc/{pid}/comm").read().strip() == "ngspice":
+                    out.append(pid)
+            except OSError:
+                pass
+    return out
+
+
+def cpu_and_rss(pid):
+    s = open(f"/proc/{pid}/stat").read()
+    f = s[s.rindex(")") + 2:].split()
+    cpu = (int(f[11]) + int(f[12])) / TICK
+    rss = 0.0
+    for line in open(f"/proc/{pid}/status"):
+        if line.startswith("VmHWM:"):
+            rss = int(line.split()[1]) / 1e6
+    return cpu, rss
+
+
+class Run:
+    def __init__(self, name, bench, corner):
+        self.name, self.bench, self.corner = name, bench, corner
+        self.key = f"{name}/{bench}/{corner}"
+        self.dir = OUT / name
+        self.out = self.dir / f"{bench}.{corner}"
+        self.result = self.dir / f"{bench}.{corner}.json"
+        self.log = self.dir / f"{bench}.{corner}.log"
+        self.cpu = {}
+        self.rss = {}
+        self.proc = None
+
+    def start(self):
+        config = prepare(self.name)
+        cmd = ["signoff", "sim", str(config.relative_to(ROOT)), self.bench, "--corner", self.corner,
+               "-j", "1", "--out", str(self.out.relative_to(ROOT))]
+        self.cmd = " ".join(cmd)
+        self.commit = circuit_commit()
+        self.head = git("rev-parse", "--short", "HEAD")
+        self.t0 = time.time()
+        self.logf = open(self.log, "w")
+        self.proc = subprocess.Popen(cmd, cwd=ROOT, stdout=self.logf, stderr=subprocess.STDOUT)
+        print(f"[{time.strftime('%H:%M')}] start {self.key} (circuit {self.commit})", flush=True)
+
+    def poll(self, par):
+        for pid in ngspice_of(self.proc.pid, par):
+            try:
+                self.cpu[pid], self.rss[pid] = cpu_and_rss(pid)
+            except (OSError, ValueError, IndexError):
+                pass
+
+    def growing_gb(self):
+        """Memory this run may still take: a whole run less what its ngspice holds."""
+        held = max(self.rss.values(), default=0.0)
+        return max(0.0, RUN_GB - held) if self.proc.poll() is None else 0.0
+
+    def finish(self):
+        rc = self.proc.returncode
+        self.logf.close()
+        figures, notes = {}, []
+        for post in sorted(self.out.glob(f"spec/{self.bench}/*/post.log")):
+            where = post.parent.name
+            for line in post.read_text().splitlines():
+                m = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", line)
+                if m:
+                    try:
+                        figures[f"{where}:{m.group(1)}"] = float(m.group(2))
+                    except ValueError:
+                        pass
+        for log in sorted(self.out.glob(f"spec/{self.bench}/*/run.log")):
+            text = log.read_text(errors="replace")
+            for line in text.splitlines():
+                if re.search(r"timestep too small|trouble with|singular matrix|aborted|"
+                             r"Transient solution failed|last waveform time point", line, re.I):
+                    notes.append(f"{log.parent.name}: {line.strip()}")
+        res = dict(set=self.name, options=SETS[self.name][0], max_step_ns=SETS[self.name][1],
+                   bench=self.bench, corner=self.corner, command=self.cmd, exit=rc,
+                   circuit_commit=self.commit, head=self.head,
+                   cpu_s=round(sum(self.cpu.values()), 1), ngspice_runs=len(self.cpu),
+                   peak_rss_gb=round(max(self.rss.values(), default=0.0), 2),
+                   wall_s=round(time.time() - self.t0, 1), figures=figures, notes=notes[:40],
+                   date=time.strftime("%Y-%m-%d %H:%M"))
+        self.result.write_text(json.dumps(res, indent=1) + "\n")
+        print(f"[{time.strftime('%H:%M')}] done {self.key}: exit {rc}, "
+              f"{res['cpu_s'] / 60:.1f} CPU min, {len(figures)} figures", flush=True)
+
+
+def schedule(runs, jobs):
+    running = []
+    todo = list(runs)
+    while todo or running:
+        par = children()
+        for r in running:
+            r.poll(par)
+        for r in [r for r in running if r.proc.poll() is not None]:
+            r.finish()
+            running.remove(r)
+            write_table()
+        if todo and len(running) < jobs:
+            growing = sum(r.growing_gb() for r in running)
+            if meminfo_gb() - growing - RUN_GB >= FREE_GB:
+                r = todo.pop(0)
+                r.start()
+                running.append(r)
+                time.sleep(20)    # let its ngspice start before the next look at memory
+                continue
+        time.sleep(1)
+
+
+# ---- the table
+
+def load():
+    res = {}
+    for f in sorted(OUT.glob("*/*.json")):
+        r = json.loads(f.read_text())
+        res[(r["set"], r["bench"], r["corner"])] = r
+    return res
+
+
+def compare(run, base):
+    """(equal, differences) of run's figures against base's."""
+    diffs = []
+    fr, fb = run["figures"], base["figures"]
+    for k in sorted(set(fr) | set(fb)):
+        if k not in fr or k not in fb:
+            diffs.append(f"{k} only in {'base' if k in fb else 'this run'}")
+            continue
+        a, b = fr[k], fb[k]
+        name = k.split(":", 1)[1]
+        if name.endswith(("bit_errors", "words_read")):
+            if a != b:
+                diffs.append(f"{name} {a:g} (base {b:g})")
+        elif name.startswith("t_") and name.endswith("_ns"):
+            if abs(a - b) * 1e3 > ACCESS_PS:
+                diffs.append(f"{name} {a:g} (base {b:g})")
+        else:
+            if abs(a - b) > REL * abs(b):
+                diffs.append(f"{name} {a:.4g} (base {b:.4g}, {100 * (a - b) / b:+.2f} %)")
+    return not diffs, diffs
+
+
+def worst_rel(run, base):
+    """The largest relative change of an analog figure (not a count), with its name."""
+    w = (0.0, "")
+    for k, b in base["figures"].items():
+        name = k.split(":", 1)[1]
+        if k in run["figures"] and b and not name.endswith(("bit_errors", "words_read")):
+            d = abs(run["figures"][k] - b) / abs(b)
+            if d > w[0]:
+                w = (d, name)
+    return w
+
+
+def fmt_min(r):
+    return f"{r['cpu_s'] / 60:.1f}"
+
+
+def write_table():
+    res = load()
+    lines = [
+        "# ngspice options: CPU time and figures of the whole-macro benches",
+        "",
+        "Written by `make options-table` (benches/options_table.py) from the runs in "
+        "build/options/. Each run is `signoff sim build/options/SET/wisp.toml BENCH --corner C` "
+        "with the set in [spice] options; a maximum-step set runs copies of the decks with the "
+        "tran maximum step changed. CPU is the ngspice process's user + sys time. A run equals the "
+        "base when every count (bits, words) is the same, every other figure is within 0.5 % "
+        "(energies, ratios, the differential at SAE) and every access time is within 10 ps. "
+        "Runs shared the machine's 8 cores with up to five other ngspice runs.",
+        "",
+        "| set | [spice] options | max step | bench | corner | CPU min | speed-up | peak GB | "
+        "figures | equal to base | largest change | circuit |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    order = {s: i for i, s in enumerate(SETS)}
+    keys = sorted(res, key=lambda k: (BENCHES.index(k[1]), ["tt", "ss"].index(k[2])
+                                      if k[2] in ("tt", "ss") else 9, order.get(k[0], 99)))
+    for k in keys:
+        r = res[k]
+        base = res.get(("base", k[1], k[2]))
+        step = SETS.get(r["set"], (None, None))[1]
+        if step is None:
+            step_txt = {"rw_pattern": "0.2 ns", "write_energy": "1 ns", "read_access": "0.1 ns"}[k[1]]
+        else:
+            step_txt = f"{step * 1e3:g} ps" if step < 0.1 else f"{step:g} ns"
+        if r["exit"] != 0 or not r["figures"]:
+            what = "stopped" + (f": {r['notes'][0]}" if r["notes"] else f" (exit {r['exit']})")
+            eq, speed, worst = "no", "-", what
+        elif r["set"] == "base":
+            eq, speed, worst = "(base)", "1.00", "-"
+        elif base is None or base["exit"] != 0:
+            eq, speed, worst = "no base yet", "-", "-"
+        else:
+            ok, diffs = compare(r, base)
+            eq = "yes" if ok else "no"
+            speed = f"{base['cpu_s'] / r['cpu_s']:.2f}"
+            wr = worst_rel(r, base)
+            worst = "; ".join(diffs[:4]) if diffs else (f"{wr[1]} {100 * wr[0]:.2f} %" if wr[1] else "none")
+        figs = figure_summary(r)
+        lines.append(f"| {r['set']} | {r['options'] or '-'} | {step_txt} | {k[1]} | {k[2]} | "
+                     f"{fmt_min(r)} | {speed} | {r['peak_rss_gb']:.2f} | {figs} | {eq} | {worst} | "
+                     f"{r['circuit_commit']} |")
+    lines += ["", "## Totals by set", "",
+              "CPU minutes over the (bench, corner) pairs that every set listed has run, against "
+              "the base's over the same pairs.", "",
+              "| set | runs | CPU min | base CPU min | speed-up | all equal |", "|---|---|---|---|---|---|"]
+    for s in SETS:
+        mine = {k: v for k, v in res.items() if k[0] == s}
+        pairs = [k for k in mine if ("base", k[1], k[2]) in res]
+        if not pairs:
+            continue
+        cpu = sum(mine[k]["cpu_s"] for k in pairs) / 60
+        bcpu = sum(res[("base", k[1], k[2])]["cpu_s"] for k in pairs) / 60
+        alleq = all(mine[k]["exit"] == 0 and (s == "base" or compare(mine[k], res[("base", k[1], k[2])])[0])
+                    for k in pairs)
+        lines.append(f"| {s} | {len(pairs)} | {cpu:.1f} | {bcpu:.1f} | {bcpu / cpu:.2f} | "
+                     f"{'yes' if alleq else 'no'} |")
+    notes = [(k, r) for k, r in res.items() if r["notes"]]
+    if notes:
+        lines += ["", "## What ngspice said in stopped or troubled runs", ""]
+        for k, r in notes:
+            lines.append(f"- {'/'.join(k)}: " + " | ".join(r["notes"][:3]))
+    DOC.write_text("\n".join(lines) + "\n")
+
+
+def figure_summary(r):
+    f = {k.split(":", 1)[1]: v for k, v in r["figures"].items()}
+    if r["bench"] == "rw_pattern" and "bit_errors" in f:
+        return (f"{f['bit_errors']:g} bits wrong / {f['words_read']:g} words; same row "
+                f"{f.get('same_row_bit_errors', float('nan')):g}/{f.get('same_row_words_read', float('nan')):g}; "
+                f"turn {f.get('turn_bit_errors', float('nan')):g}/{f.get('turn_words_read', float('nan')):g}")
+    if r["bench"] == "write_energy" and "cr_pj" in f:
+        return (f"CR {f['cr_pj']:.4g} pJ, FSW {f['fsw_pj']:.4g} pJ, ratio {f['ratio_schematic_pct']:.4g} %, "
+                f"preset {f['preset_pj']:.4g} pJ, check {f['check_bit_errors']:g}/{f['check_words_read']:g}")
+    if r["bench"] == "read_access":
+        parts = []
+        for k, v in sorted(r["figures"].items()):
+            where, name = k.split(":", 1)
+            if name == "t_access_ns":
+                parts.append(f"{where} {v:.4g} ns")
+            if name == "bit_errors":
+                parts.append(f"{where} {v:g} bits wrong")
+        return ", ".join(parts) or "-"
+    return "-"
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--only", nargs="*", default=[], help="SET, SET/BENCH or SET/BENCH/CORNER")
+    ap.add_argument("--force", action="store_true", help="rerun runs that have a result")
+    ap.add_argument("--table", action="store_true", help="only write doc/options.md")
+    a = ap.parse_args()
+    os.chdir(ROOT)
+    if a.table:
+        write_table()
+        return
+    runs = []
+    for name, bench, corner in RUNS:
+        key = f"{name}/{bench}/{corner}"
+        if a.only and not any(key == o or key.startswith(o.rstrip("/") + "/") for o in a.only):
+            continue
+        r = Run(name, bench, corner)
+        if r.result.exists() and not a.force:
+            continue
+        runs.append(r)
+    print(f"{len(runs)} runs, at most {a.jobs} at once", flush=True)
+    schedule(runs, a.jobs)
+    write_table()
+    res = load()
+    failed = [k for k, r in res.items() if r["exit"] != 0 and k[0] != "klu_step20p"]
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
