@@ -106,7 +106,7 @@ def main(name):
         if op[0] in ("W", "F"):
             mem[(op[1], op[2])] = op[3]
         if op[0] == "R" and (label(op) or "").startswith("check"):
-            ts = (e[kk + 1] + stimulus.SAMPLE) * NS
+            ts = (e[kk] + stimulus.T + stimulus.SAMPLE) * NS
             got = [measure.sample(t, w[f"v(f{b})"], [ts], vdd / 2, margin=0.3)[0] for b in range(4)]
             errors += measure.bit_errors([(mem[(op[1], op[2])] >> b) & 1 for b in range(4)], got)
             words += 1
