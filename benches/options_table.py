@@ -200,6 +200,43 @@ class Run:
         self.cpu = {}
         self.rss = {}
         self.proc = None
+        self.pid = None
+
+    def live_pid(self):
+        """A signoff process already running this run (left by an earlier scheduler), or None."""
+        want = ["--out", str(self.out.relative_to(ROOT))]
+        for p in os.listdir("/proc"):
+            if not p.isdigit():
+                continue
+            try:
+                args = open(f"/proc/{p}/cmdline").read().split("\0")
+            except OSError:
+                continue
+            if "sim" in args and any(args[i:i + 2] == want for i in range(len(args))):
+                return int(p)
+        return None
+
+    def adopt(self, pid):
+        """Follow a run started by an earlier scheduler to its end (its CPU is read from /proc
+        as for our own; its exit status is judged from its figures and log)."""
+        self.pid = pid
+        self.cmd = " ".join(open(f"/proc/{pid}/cmdline").read().split("\0")).strip()
+        self.commit = circuit_commit()
+        self.head = git("rev-parse", "--short", "HEAD")
+        s = open(f"/proc/{pid}/stat").read()
+        start = int(s[s.rindex(")") + 2:].split()[19]) / TICK
+        self.t0 = time.time() - (float(open("/proc/uptime").read().split()[0]) - start)
+        self.logf = None
+        print(f"[{time.strftime('%H:%M')}] follow {self.key} (pid {pid})", flush=True)
+
+    def running(self):
+        if self.proc is not None:
+            return self.proc.poll() is None
+        try:
+            s = open(f"/proc/{self.pid}/stat").read()
+            return s[s.rindex(")") + 2] != "Z"
+        except OSError:
+            return False
 
     def start(self):
         config = prepare(self.name)
@@ -211,10 +248,11 @@ class Run:
         self.t0 = time.time()
         self.logf = open(self.log, "w")
         self.proc = subprocess.Popen(cmd, cwd=ROOT, stdout=self.logf, stderr=subprocess.STDOUT)
+        self.pid = self.proc.pid
         print(f"[{time.strftime('%H:%M')}] start {self.key} (circuit {self.commit})", flush=True)
 
     def poll(self, par):
-        for pid in ngspice_of(self.proc.pid, par):
+        for pid in ngspice_of(self.pid, par):
             try:
                 self.cpu[pid], self.rss[pid] = cpu_and_rss(pid)
             except (OSError, ValueError, IndexError):
@@ -223,27 +261,15 @@ class Run:
     def growing_gb(self):
         """Memory this run may still take: a whole run less what its ngspice holds."""
         held = max(self.rss.values(), default=0.0)
-        return max(0.0, RUN_GB - held) if self.proc.poll() is None else 0.0
+        return max(0.0, RUN_GB - held) if self.running() else 0.0
 
     def finish(self):
-        rc = self.proc.returncode
-        self.logf.close()
-        figures, notes = {}, []
-        for post in sorted(self.out.glob(f"spec/{self.bench}/*/post.log")):
-            where = post.parent.name
-            for line in post.read_text().splitlines():
-                m = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", line)
-                if m:
-                    try:
-                        figures[f"{where}:{m.group(1)}"] = float(m.group(2))
-                    except ValueError:
-                        pass
-        for log in sorted(self.out.glob(f"spec/{self.bench}/*/run.log")):
-            text = log.read_text(errors="replace")
-            for line in text.splitlines():
-                if re.search(r"timestep too small|trouble with|singular matrix|aborted|"
-                             r"Transient solution failed|last waveform time point", line, re.I):
-                    notes.append(f"{log.parent.name}: {line.strip()}")
+        rc = self.proc.returncode if self.proc is not None else None
+        if self.logf:
+            self.logf.close()
+        figures, notes = collect(self.out, self.bench)
+        if rc is None:
+            rc = 0 if figures and not notes else 1
         res = dict(set=self.name, options=SETS[self.name][0], max_step_ns=SETS[self.name][1],
                    bench=self.bench, corner=self.corner, command=self.cmd, exit=rc,
                    circuit_commit=self.commit, head=self.head,
@@ -256,18 +282,96 @@ class Run:
               f"{res['cpu_s'] / 60:.1f} CPU min, {len(figures)} figures", flush=True)
 
 
+def collect(out, bench):
+    """Every figure of a run's post logs (as WHERE:NAME, WHERE the corner folder) and the
+    lines of its ngspice logs that say why a simulation stopped."""
+    figures, notes = {}, []
+    for post in sorted(out.glob(f"spec/{bench}/*/post.log")):
+        where = post.parent.name
+        for line in post.read_text().splitlines():
+            m = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", line)
+            if m:
+                try:
+                    figures[f"{where}:{m.group(1)}"] = float(m.group(2))
+                except ValueError:
+                    pass
+    for log in sorted(out.glob(f"spec/{bench}/*/run.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            if re.search(r"timestep too small|trouble with|singular matrix|aborted|"
+                         r"Transient solution failed|last waveform time point", line, re.I):
+                notes.append(f"{log.parent.name}: {line.strip()}")
+    return figures, notes
+
+
+def post_command(bench):
+    m = re.search(r'\[\[bench\]\]\nname = "%s"\n(.*?)(?=\n\n|\Z)' % bench, CONFIG.read_text(), re.S)
+    p = re.search(r'^post = "(.*)"$', m.group(0), re.M) if m else None
+    if not p:
+        raise SystemExit(f"signoff/wisp.toml: bench {bench} has no post")
+    return p.group(1)
+
+
+def repost(key):
+    """Run the bench's post script again on a finished run's waveforms (as signoff runs it:
+    from the project's root with SIGNOFF_DIR set to the run's folder), for a run whose
+    simulation ended but whose post script failed; the figures and the post's exit status
+    go into its result file."""
+    name, bench, corner = key.split("/")
+    res_file = OUT / name / f"{bench}.{corner}.json"
+    res = json.loads(res_file.read_text())
+    out = OUT / name / f"{bench}.{corner}"
+    cmd = post_command(bench)
+    rcs = []
+    for d in sorted(out.glob(f"spec/{bench}/*/")):
+        if not list(d.glob("*.raw")):
+            continue
+        env = dict(os.environ, SIGNOFF_DIR=str(d))
+        with open(d / "post.log", "w") as f:
+            rcs.append(subprocess.run(["bash", "-e", "-o", "pipefail", "-c", cmd], cwd=ROOT, env=env,
+                                      stdout=f, stderr=subprocess.STDOUT).returncode)
+    if not rcs:
+        raise SystemExit(f"{key}: no waveforms to post")
+    res["figures"], res["notes"] = collect(out, bench)
+    res["post_rerun"] = dict(command=cmd, exit=max(rcs), head=git("rev-parse", "--short", "HEAD"),
+                             date=time.strftime("%Y-%m-%d %H:%M"))
+    res_file.write_text(json.dumps(res, indent=1) + "\n")
+    print(f"{key}: post {cmd!r} exit {max(rcs)}, {len(res['figures'])} figures")
+
+
+def ok(r):
+    """The run simulated to its end and its figures were printed."""
+    post = r.get("post_rerun")
+    return bool(r["figures"]) and not r["notes"] and (r["exit"] == 0 or (post and post["exit"] == 0))
+
+
+def jobs_now(jobs):
+    """--jobs, or the number in build/options/jobs while that file exists (to free a slot for
+    other work without stopping the table)."""
+    try:
+        return int((OUT / "jobs").read_text().split()[0])
+    except (OSError, ValueError, IndexError):
+        return jobs
+
+
 def schedule(runs, jobs):
     running = []
-    todo = list(runs)
+    todo = []
+    for r in runs:
+        pid = r.live_pid()
+        if pid:
+            r.adopt(pid)
+            running.append(r)
+        else:
+            todo.append(r)
     while todo or running:
         par = children()
         for r in running:
             r.poll(par)
-        for r in [r for r in running if r.proc.poll() is not None]:
+        for r in [r for r in running if not r.running()]:
             r.finish()
             running.remove(r)
             write_table()
-        if todo and len(running) < jobs:
+        if todo and len(running) < jobs_now(jobs):
             growing = sum(r.growing_gb() for r in running)
             if meminfo_gb() - growing - RUN_GB >= FREE_GB:
                 r = todo.pop(0)
@@ -354,16 +458,16 @@ def write_table():
             step_txt = {"rw_pattern": "0.2 ns", "write_energy": "1 ns", "read_access": "0.1 ns"}[k[1]]
         else:
             step_txt = f"{step * 1e3:g} ps" if step < 0.1 else f"{step:g} ns"
-        if r["exit"] != 0 or not r["figures"]:
+        if not ok(r):
             what = "stopped" + (f": {r['notes'][0]}" if r["notes"] else f" (exit {r['exit']})")
             eq, speed, worst = "no", "-", what
         elif r["set"] == "base":
             eq, speed, worst = "(base)", "1.00", "-"
-        elif base is None or base["exit"] != 0:
+        elif base is None or not ok(base):
             eq, speed, worst = "no base yet", "-", "-"
         else:
-            ok, diffs = compare(r, base)
-            eq = "yes" if ok else "no"
+            same, diffs = compare(r, base)
+            eq = "yes" if same else "no"
             speed = f"{base['cpu_s'] / r['cpu_s']:.2f}"
             wr = worst_rel(r, base)
             worst = "; ".join(diffs[:4]) if diffs else (f"{wr[1]} {100 * wr[0]:.2f} %" if wr[1] else "none")
@@ -382,7 +486,7 @@ def write_table():
             continue
         cpu = sum(mine[k]["cpu_s"] for k in pairs) / 60
         bcpu = sum(res[("base", k[1], k[2])]["cpu_s"] for k in pairs) / 60
-        alleq = all(mine[k]["exit"] == 0 and (s == "base" or compare(mine[k], res[("base", k[1], k[2])])[0])
+        alleq = all(ok(mine[k]) and (s == "base" or compare(mine[k], res[("base", k[1], k[2])])[0])
                     for k in pairs)
         lines.append(f"| {s} | {len(pairs)} | {cpu:.1f} | {bcpu:.1f} | {bcpu / cpu:.2f} | "
                      f"{'yes' if alleq else 'no'} |")
@@ -421,9 +525,13 @@ def main():
     ap.add_argument("--only", nargs="*", default=[], help="SET, SET/BENCH or SET/BENCH/CORNER")
     ap.add_argument("--force", action="store_true", help="rerun runs that have a result")
     ap.add_argument("--table", action="store_true", help="only write doc/options.md")
+    ap.add_argument("--repost", nargs="*", default=[], metavar="SET/BENCH/CORNER",
+                    help="run the post script again on these finished runs' waveforms")
     a = ap.parse_args()
     os.chdir(ROOT)
-    if a.table:
+    if a.table or a.repost:
+        for key in a.repost:
+            repost(key)
         write_table()
         return
     runs = []
@@ -439,7 +547,7 @@ def main():
     schedule(runs, a.jobs)
     write_table()
     res = load()
-    failed = [k for k, r in res.items() if r["exit"] != 0 and k[0] != "klu_step20p"]
+    failed = [k for k, r in res.items() if not ok(r) and k[0] != "klu_step20p"]
     sys.exit(1 if failed else 0)
 
 
