@@ -2,30 +2,34 @@
 """The ngspice options table: CPU time of the whole-macro benches under candidate [spice]
 option sets, and whether every figure equals the base run's (R23, R29).
 
-For each candidate set the script writes a copy of signoff/wisp.toml into build/options/SET/
-with the set in [spice] options (for a maximum-step set, the decks' tran maximum step changed
-in copies of the decks under build/options/SET/; the committed decks are never touched), runs
+Runs are kept by circuit: CIRCUIT is the last commit that changed what the benches simulate
+(cells, netlists, RTL, layout, stimuli, decks, signoff/wisp.toml). For each candidate set the
+script writes a copy of signoff/wisp.toml into build/options/CIRCUIT/SET/ with the set in
+[spice] options, in place of the config's own (for a maximum-step set, the decks' tran maximum
+step changed in copies of the decks beside it; the committed decks are never touched), runs
 
-    signoff sim build/options/SET/wisp.toml BENCH --corner C -j 1 --out build/options/SET/BENCH.C
+    signoff sim build/options/CIRCUIT/SET/wisp.toml BENCH --corner C -j 1
+        --out build/options/CIRCUIT/SET/BENCH.C
 
 from the project's root, and keeps what the run printed (every post.log figure) with the
 ngspice process's CPU time (user + sys, read from /proc/PID/stat once a second while it runs,
-so the last second may be lost) and its peak memory, in build/options/SET/BENCH.C.json. It
-then writes doc/options.md from every result present.
+so the last second may be lost) and its peak memory, in build/options/CIRCUIT/SET/BENCH.C.json.
+It then writes doc/options.md from every result present, of every circuit.
 
-The base is the decks as committed with no [spice] options. A run equals the base when every
-count (bits, words) is the same, every other figure (energies in pJ, ratios in %, the
-differential at SAE in mV) is within 0.5 % of the base's, and every access time is within
-10 ps. The copies differ from signoff/wisp.toml only in [spice] options, the deck path of a
-maximum-step set, and the benches' `minutes` (the time-out, raised so that a slow set on a
-shared machine is not cut short; it changes no figure).
+The base is the decks as committed with no [spice] options (the default solver). A run equals
+the base of the same circuit when every count (bits, words) is the same, every other figure
+(energies in pJ, ratios in %, the differential at SAE in mV) is within 0.5 % of the base's,
+and every access time is within 10 ps; runs of different circuits are never compared. The
+copies differ from signoff/wisp.toml only in [spice] options, the deck path of a maximum-step
+set, and the benches' `minutes` (the time-out, raised so that a slow set on a shared machine
+is not cut short; it changes no figure).
 
 Runs go in the order of RUNS (the most useful first), at most --jobs at once, and one starts
-only while MemAvailable stays above 8 GB with a whole-macro run (4.3 GB) added for it and for
-each run of ours still growing. A run whose result file exists is not run again (--force
-reruns it).
+only while MemAvailable stays above FREE_GB with a whole-macro run (RUN_GB) added for it and
+for each run of ours still growing: the machine is shared, and other work may start its own
+runs at any time. A run whose result file exists is not run again (--force reruns it).
 
-    python3 benches/options_table.py [--jobs 3] [--only SET[/BENCH[/CORNER]] ...] [--force]
+    python3 benches/options_table.py [--jobs 2] [--only SET[/BENCH[/CORNER]] ...] [--force]
     python3 benches/options_table.py --table      # doc/options.md from the results present
 """
 import argparse
@@ -53,16 +57,19 @@ SETS = {
     "klu_step0p5": ("klu", 0.5, "KLU, every deck's tran maximum step 0.5 ns"),
     "klu_step20p": ("klu", 0.02, "KLU, tran maximum step 20 ps (R29)"),
 }
+OLD_FLAT = ("base", "klu", "klu_trtol20", "klu_reltol3m", "klu_trtol20_loose", "klu_step0p5",
+            "klu_step20p")
 
-# (set, bench, corner) in the order they are run: the pattern at tt under each set first,
-# then the 20 ps run, the energies at tt, then ss; read_access at ss for the chosen set
+# (set, bench, corner) in the order they are run: the 20 ps pattern at tt, the pattern at ss and
+# the energies at tt under the base and KLU, then the other sets; read_access at ss last
 RUNS = [
-    ("base", "rw_pattern", "tt"), ("klu", "rw_pattern", "tt"), ("klu_step20p", "rw_pattern", "tt"),
+    ("klu_step20p", "rw_pattern", "tt"), ("base", "rw_pattern", "ss"), ("klu", "rw_pattern", "ss"),
+    ("base", "write_energy", "tt"), ("klu", "write_energy", "tt"),
+    ("base", "rw_pattern", "tt"), ("klu", "rw_pattern", "tt"),
     ("klu_trtol20", "rw_pattern", "tt"), ("base", "write_energy", "tt"),
     ("klu", "write_energy", "tt"), ("klu_trtol20", "write_energy", "tt"),
     ("klu_reltol3m", "rw_pattern", "tt"), ("klu_trtol20_loose", "rw_pattern", "tt"),
-    ("klu_step0p5", "rw_pattern", "tt"),
-    ("base", "rw_pattern", "ss"), ("klu", "rw_pattern", "ss"), ("klu_trtol20", "rw_pattern", "ss"),
+    ("klu_step0p5", "rw_pattern", "tt"), ("klu_trtol20", "rw_pattern", "ss"),
     ("klu_reltol3m", "write_energy", "tt"), ("klu_trtol20_loose", "write_energy", "tt"),
     ("klu_step0p5", "write_energy", "tt"),
     ("base", "write_energy", "ss"), ("klu", "write_energy", "ss"),
@@ -77,8 +84,9 @@ RUNS = [
 BENCHES = ["rw_pattern", "write_energy", "read_access"]
 MINUTES = {"rw_pattern": 600, "write_energy": 600, "read_access": 600}
 MINUTES_FINE = 1440          # the 20 ps set: about ten times the steps
-RUN_GB = 4.3                 # a whole-macro ngspice run at its largest
-FREE_GB = 8.0                # left free for the machine's other users
+RUN_GB = 3.4                 # a whole-macro ngspice run at its largest (3.2 GB measured)
+FREE_GB = 2.0                # left free for the machine's other users (one of their runs
+                             # growing from a slice's 2 GB to a whole macro's 3.2 GB)
 TICK = os.sysconf("SC_CLK_TCK")
 ACCESS_PS = 10.0             # access times equal within this
 REL = 0.005                  # other analog figures equal within this fraction
@@ -90,7 +98,7 @@ def git(*args):
 
 def circuit_commit():
     """The last commit that changed what the benches simulate, and whether the tree differs."""
-    paths = ["cells", "netlist", "rtl", "benches/stim", "signoff/wisp.toml"] + \
+    paths = ["cells", "netlist", "rtl", "layout", "benches/stim", "signoff/wisp.toml"] + \
             [f"benches/{b}.sp" for b in BENCHES]
     commit = git("log", "-1", "--format=%h", "--", *paths)
     dirty = git("status", "--porcelain", "--", *paths)
@@ -114,17 +122,22 @@ def with_step(deck, step_ns):
     return "\n".join(lines) + "\n"
 
 
-def prepare(name):
-    """build/options/SET/wisp.toml (and deck copies for a maximum-step set)."""
+def prepare(name, d):
+    """d/wisp.toml (and deck copies for a maximum-step set): signoff/wisp.toml with the set's
+    [spice] options in place of its own."""
     options, step, _ = SETS[name]
-    d = OUT / name
     d.mkdir(parents=True, exist_ok=True)
     text = CONFIG.read_text()
     init = 'init = ["set num_threads=1"]'
     if text.count(init) != 1:
         raise SystemExit("signoff/wisp.toml: [spice] init is not the expected single line")
+    spice = re.search(r"^\[spice\]\n(.*?)(?=^\[|\Z)", text, re.S | re.M)
+    if not spice or init not in spice.group(0):
+        raise SystemExit("signoff/wisp.toml: no [spice] table with the init line")
+    block = re.sub(r'^options = ".*"\n', "", spice.group(0), flags=re.M)
     if options:
-        text = text.replace(init, f'{init}\noptions = "{options}"')
+        block = block.replace(init, f'options = "{options}"\n{init}')
+    text = text.replace(spice.group(0), block)
     for bench in BENCHES:
         m = re.search(r'\[\[bench\]\]\nname = "%s"\n(.*?)(?=\n\n|\Z)' % bench, text, re.S)
         if not m:
@@ -190,10 +203,10 @@ def cpu_and_rss(pid):
 
 
 class Run:
-    def __init__(self, name, bench, corner):
+    def __init__(self, name, bench, corner, circuit):
         self.name, self.bench, self.corner = name, bench, corner
         self.key = f"{name}/{bench}/{corner}"
-        self.dir = OUT / name
+        self.dir = OUT / circuit / name
         self.out = self.dir / f"{bench}.{corner}"
         self.result = self.dir / f"{bench}.{corner}.json"
         self.log = self.dir / f"{bench}.{corner}.log"
@@ -239,7 +252,7 @@ class Run:
             return False
 
     def start(self):
-        config = prepare(self.name)
+        config = prepare(self.name, self.dir)
         cmd = ["signoff", "sim", str(config.relative_to(ROOT)), self.bench, "--corner", self.corner,
                "-j", "1", "--out", str(self.out.relative_to(ROOT))]
         self.cmd = " ".join(cmd)
@@ -316,10 +329,10 @@ def repost(key):
     from the project's root with SIGNOFF_DIR set to the run's folder), for a run whose
     simulation ended but whose post script failed; the figures and the post's exit status
     go into its result file."""
-    name, bench, corner = key.split("/")
-    res_file = OUT / name / f"{bench}.{corner}.json"
+    circuit, name, bench, corner = key.split("/")
+    res_file = OUT / circuit / name / f"{bench}.{corner}.json"
     res = json.loads(res_file.read_text())
-    out = OUT / name / f"{bench}.{corner}"
+    out = OUT / circuit / name / f"{bench}.{corner}"
     cmd = post_command(bench)
     rcs = []
     for d in sorted(out.glob(f"spec/{bench}/*/")):
@@ -385,10 +398,11 @@ def schedule(runs, jobs):
 # ---- the table
 
 def load():
+    """Every result, keyed (circuit, set, bench, corner)."""
     res = {}
-    for f in sorted(OUT.glob("*/*.json")):
+    for f in sorted(OUT.glob("*/*/*.json")):
         r = json.loads(f.read_text())
-        res[(r["set"], r["bench"], r["corner"])] = r
+        res[(r["circuit_commit"], r["set"], r["bench"], r["corner"])] = r
     return res
 
 
@@ -430,32 +444,60 @@ def fmt_min(r):
     return f"{r['cpu_s'] / 60:.1f}"
 
 
+def circuit_order(res):
+    """Circuits oldest first (by the date of their first run)."""
+    first = {}
+    for k, r in res.items():
+        first[k[0]] = min(first.get(k[0], r["date"]), r["date"])
+    return sorted(first, key=lambda c: first[c])
+
+
 def write_table():
     res = load()
+    circuits = circuit_order(res)
     lines = [
         "# ngspice options: CPU time and figures of the whole-macro benches",
         "",
         "Written by `make options-table` (benches/options_table.py) from the runs in "
-        "build/options/. Each run is `signoff sim build/options/SET/wisp.toml BENCH --corner C` "
-        "with the set in [spice] options; a maximum-step set runs copies of the decks with the "
-        "tran maximum step changed. CPU is the ngspice process's user + sys time. A run equals the "
-        "base when every count (bits, words) is the same, every other figure is within 0.5 % "
-        "(energies, ratios, the differential at SAE) and every access time is within 10 ps. "
-        "Runs shared the machine's 8 cores with up to five other ngspice runs.",
+        "build/options/. Each run is `signoff sim build/options/CIRCUIT/SET/wisp.toml BENCH "
+        "--corner C` with the set in [spice] options in place of the config's own; a maximum-step "
+        "set runs copies of the decks with the tran maximum step changed. The base is the default "
+        "solver with no options. CPU is the ngspice process's user + sys time, measured on a shared "
+        "machine (8 cores; other simulations ran beside every run, up to nine ngspice processes at "
+        "once), so it carries some spread from memory and cache contention. A run equals the base "
+        "of the same circuit when every count (bits, words) is the same, every other figure is "
+        "within 0.5 % (energies, ratios, the differential at SAE) and every access time is within "
+        "10 ps. 'circuit' is the last commit that changed what the benches simulate; runs of "
+        "different circuits are not compared.",
+        "",
+    ]
+    for c in circuits:
+        n = sum(1 for k in res if k[0] == c)
+        heads = sorted({r["head"] for k, r in res.items() if k[0] == c})
+        lines.append(f"- circuit {c}: {n} runs (made with the tree at {', '.join(heads)})")
+    lines += [
         "",
         "| set | [spice] options | max step | bench | corner | CPU min | speed-up | peak GB | "
         "figures | equal to base | largest change | circuit |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     order = {s: i for i, s in enumerate(SETS)}
-    keys = sorted(res, key=lambda k: (BENCHES.index(k[1]), ["tt", "ss"].index(k[2])
-                                      if k[2] in ("tt", "ss") else 9, order.get(k[0], 99)))
+    keys = sorted(res, key=lambda k: (circuits.index(k[0]), BENCHES.index(k[2]),
+                                      ["tt", "ss"].index(k[3]) if k[3] in ("tt", "ss") else 9,
+                                      order.get(k[1], 99)))
     for k in keys:
         r = res[k]
-        base = res.get(("base", k[1], k[2]))
+        base, ref_name = res.get((k[0], "base", k[2], k[3])), "base"
         step = SETS.get(r["set"], (None, None))[1]
+        if step is not None and (base is None or not ok(base)):
+            # no base on this circuit: a maximum-step set against the same options at the
+            # committed step
+            same = [n for n, v in SETS.items() if v[0] == r["options"] and v[1] is None]
+            alt = res.get((k[0], same[0], k[2], k[3])) if same else None
+            if alt is not None and ok(alt):
+                base, ref_name = alt, same[0]
         if step is None:
-            step_txt = {"rw_pattern": "0.2 ns", "write_energy": "1 ns", "read_access": "0.1 ns"}[k[1]]
+            step_txt = {"rw_pattern": "0.2 ns", "write_energy": "1 ns", "read_access": "0.1 ns"}[k[2]]
         else:
             step_txt = f"{step * 1e3:g} ps" if step < 0.1 else f"{step:g} ns"
         if not ok(r):
@@ -464,37 +506,47 @@ def write_table():
         elif r["set"] == "base":
             eq, speed, worst = "(base)", "1.00", "-"
         elif base is None or not ok(base):
-            eq, speed, worst = "no base yet", "-", "-"
+            eq, speed, worst = "no base on this circuit", "-", "-"
         else:
             same, diffs = compare(r, base)
-            eq = "yes" if same else "no"
+            eq = ("yes" if same else "no") + ("" if ref_name == "base" else f" (against {ref_name})")
             speed = f"{base['cpu_s'] / r['cpu_s']:.2f}"
             wr = worst_rel(r, base)
             worst = "; ".join(diffs[:4]) if diffs else (f"{wr[1]} {100 * wr[0]:.2f} %" if wr[1] else "none")
         figs = figure_summary(r)
-        lines.append(f"| {r['set']} | {r['options'] or '-'} | {step_txt} | {k[1]} | {k[2]} | "
+        lines.append(f"| {r['set']} | {r['options'] or '-'} | {step_txt} | {k[2]} | {k[3]} | "
                      f"{fmt_min(r)} | {speed} | {r['peak_rss_gb']:.2f} | {figs} | {eq} | {worst} | "
                      f"{r['circuit_commit']} |")
     lines += ["", "## Totals by set", "",
-              "CPU minutes over the (bench, corner) pairs that every set listed has run, against "
-              "the base's over the same pairs.", "",
-              "| set | runs | CPU min | base CPU min | speed-up | all equal |", "|---|---|---|---|---|---|"]
-    for s in SETS:
-        mine = {k: v for k, v in res.items() if k[0] == s}
-        pairs = [k for k in mine if ("base", k[1], k[2]) in res]
-        if not pairs:
-            continue
-        cpu = sum(mine[k]["cpu_s"] for k in pairs) / 60
-        bcpu = sum(res[("base", k[1], k[2])]["cpu_s"] for k in pairs) / 60
-        alleq = all(ok(mine[k]) and (s == "base" or compare(mine[k], res[("base", k[1], k[2])])[0])
-                    for k in pairs)
-        lines.append(f"| {s} | {len(pairs)} | {cpu:.1f} | {bcpu:.1f} | {bcpu / cpu:.2f} | "
-                     f"{'yes' if alleq else 'no'} |")
-    notes = [(k, r) for k, r in res.items() if r["notes"]]
+              "CPU minutes over the (bench, corner) pairs of one circuit that the set and the base "
+              "have both run, against the base's over the same pairs.", "",
+              "| circuit | set | runs | CPU min | base CPU min | speed-up | all equal |",
+              "|---|---|---|---|---|---|---|"]
+    for c in circuits:
+        for s in SETS:
+            mine = {k: v for k, v in res.items() if k[0] == c and k[1] == s}
+            pairs = [k for k in mine if (c, "base", k[2], k[3]) in res]
+            if not pairs:
+                continue
+            cpu = sum(mine[k]["cpu_s"] for k in pairs) / 60
+            bcpu = sum(res[(c, "base", k[2], k[3])]["cpu_s"] for k in pairs) / 60
+            alleq = all(ok(mine[k]) and ok(res[(c, "base", k[2], k[3])]) and
+                        (s == "base" or compare(mine[k], res[(c, "base", k[2], k[3])])[0])
+                        for k in pairs)
+            lines.append(f"| {c} | {s} | {len(pairs)} | {cpu:.1f} | {bcpu:.1f} | {bcpu / cpu:.2f} | "
+                         f"{'yes' if alleq else 'no'} |")
+    notes = [(k, r) for k, r in res.items() if r["notes"] or r.get("post_rerun")]
     if notes:
-        lines += ["", "## What ngspice said in stopped or troubled runs", ""]
+        lines += ["", "## Stopped runs and reposted figures", ""]
         for k, r in notes:
-            lines.append(f"- {'/'.join(k)}: " + " | ".join(r["notes"][:3]))
+            if r["notes"]:
+                lines.append(f"- {'/'.join(k)}: ngspice: " + " | ".join(r["notes"][:3]))
+            if r.get("post_rerun"):
+                pr = r["post_rerun"]
+                lines.append(f"- {'/'.join(k)}: the simulation ended; its post script exited "
+                             f"{r['exit']} and was run again on its waveforms with the tree at "
+                             f"{pr['head']} (`{pr['command']}`, exit {pr['exit']}); the figures "
+                             f"are that rerun's")
     DOC.write_text("\n".join(lines) + "\n")
 
 
@@ -519,35 +571,58 @@ def figure_summary(r):
     return "-"
 
 
+def migrate():
+    """Results from before runs were kept by circuit (build/options/SET/) move under their
+    circuit's folder."""
+    for name in OLD_FLAT:
+        d = OUT / name
+        if not d.is_dir():
+            continue
+        circuits = {json.loads(f.read_text())["circuit_commit"] for f in d.glob("*.json")}
+        if len(circuits) != 1:
+            raise SystemExit(f"{d}: results of {len(circuits)} circuits; sort them by hand")
+        dest = OUT / circuits.pop() / name
+        if dest.exists():
+            raise SystemExit(f"{d}: {dest} exists already")
+        dest.parent.mkdir(parents=True, exist_ok=True)
+        d.rename(dest)
+        print(f"moved {d.relative_to(ROOT)} to {dest.relative_to(ROOT)}")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--only", nargs="*", default=[], help="SET, SET/BENCH or SET/BENCH/CORNER")
     ap.add_argument("--force", action="store_true", help="rerun runs that have a result")
     ap.add_argument("--table", action="store_true", help="only write doc/options.md")
-    ap.add_argument("--repost", nargs="*", default=[], metavar="SET/BENCH/CORNER",
+    ap.add_argument("--repost", nargs="*", default=[], metavar="CIRCUIT/SET/BENCH/CORNER",
                     help="run the post script again on these finished runs' waveforms")
     a = ap.parse_args()
     os.chdir(ROOT)
+    migrate()
     if a.table or a.repost:
         for key in a.repost:
             repost(key)
         write_table()
         return
+    circuit = circuit_commit()
+    if circuit.endswith("+modified"):
+        raise SystemExit(f"the circuit differs from its commit ({circuit}): commit it first, so "
+                         "that every run names the circuit it simulated")
     runs = []
     for name, bench, corner in RUNS:
         key = f"{name}/{bench}/{corner}"
         if a.only and not any(key == o or key.startswith(o.rstrip("/") + "/") for o in a.only):
             continue
-        r = Run(name, bench, corner)
+        r = Run(name, bench, corner, circuit)
         if r.result.exists() and not a.force:
             continue
         runs.append(r)
-    print(f"{len(runs)} runs, at most {a.jobs} at once", flush=True)
+    print(f"circuit {circuit}: {len(runs)} runs, at most {a.jobs} at once", flush=True)
     schedule(runs, a.jobs)
     write_table()
     res = load()
-    failed = [k for k, r in res.items() if not ok(r) and k[0] != "klu_step20p"]
+    failed = [k for k, r in res.items() if k[0] == circuit and not ok(r)]
     sys.exit(1 if failed else 0)
 
 

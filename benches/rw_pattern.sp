@@ -7,8 +7,16 @@
 .include netlist/wisp_array.spice
 .include netlist/wisp.spice
 .include benches/stim/rw_pattern.spice
-vdd vdd 0 {vdd}
-vdda vdda 0 {vdda}
+* supplies: the chip's grid as seen by the macro, 0.1 ohm (power straps and bumps), in Norton
+* form (a current of level / 0.1 ohm beside the resistor): no branch current for ngspice to
+* solve, which it cannot do across the zeptosecond step that a source corner can force at a
+* 20 ps maximum step (design notes, 'Options and maximum step'). The drop is 1 mV per 10 mA
+* drawn. This bench measures no supply current; the energy benches keep their
+* ideal sources, whose currents they integrate
+ivdd 0 vdd {vdd/0.1}
+rvdd vdd 0 0.1
+ivdda 0 vdda {vdda/0.1}
+rvdda vdda 0 0.1
 * bias reference current: the active switch needs none, the loop is off outside standby
 ib vdd ibias 0
 xdut clk csb web a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 fsw sleep rstb t0 t1 t2 ibias

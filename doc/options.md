@@ -1,6 +1,8 @@
 # ngspice options: CPU time and figures of the whole-macro benches
 
-Written by `make options-table` (benches/options_table.py) from the runs in build/options/. Each run is `signoff sim build/options/SET/wisp.toml BENCH --corner C` with the set in [spice] options; a maximum-step set runs copies of the decks with the tran maximum step changed. CPU is the ngspice process's user + sys time. A run equals the base when every count (bits, words) is the same, every other figure is within 0.5 % (energies, ratios, the differential at SAE) and every access time is within 10 ps. Runs shared the machine's 8 cores with up to five other ngspice runs.
+Written by `make options-table` (benches/options_table.py) from the runs in build/options/. Each run is `signoff sim build/options/CIRCUIT/SET/wisp.toml BENCH --corner C` with the set in [spice] options in place of the config's own; a maximum-step set runs copies of the decks with the tran maximum step changed. The base is the default solver with no options. CPU is the ngspice process's user + sys time, measured on a shared machine (8 cores; other simulations ran beside every run, up to nine ngspice processes at once), so it carries some spread from memory and cache contention. A run equals the base of the same circuit when every count (bits, words) is the same, every other figure is within 0.5 % (energies, ratios, the differential at SAE) and every access time is within 10 ps. 'circuit' is the last commit that changed what the benches simulate; runs of different circuits are not compared.
+
+- circuit 13be15d: 6 runs (made with the tree at b82145f)
 
 | set | [spice] options | max step | bench | corner | CPU min | speed-up | peak GB | figures | equal to base | largest change | circuit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -8,20 +10,21 @@ Written by `make options-table` (benches/options_table.py) from the runs in buil
 | klu | klu | 0.2 ns | rw_pattern | tt | 24.3 | 2.17 | 3.18 | 0 bits wrong / 37 words; same row 0/2; turn 0/3 | yes | none | 13be15d |
 | klu_trtol20 | klu trtol=20 | 0.2 ns | rw_pattern | tt | 17.4 | 3.03 | 3.18 | 0 bits wrong / 37 words; same row 0/2; turn 0/3 | yes | none | 13be15d |
 | klu_step20p | klu | 20 ps | rw_pattern | tt | 40.0 | - | 3.18 | - | no | stopped: tt: doAnalyses: TRAN:  Timestep too small; time = 9.6e-07, timestep = 2.5e-23: trouble with node "vdda#branch" | 13be15d |
-| klu | klu | 1 ns | write_energy | tt | 15.8 | - | 3.18 | CR 1.237 pJ, FSW 1.904 pJ, ratio 64.96 %, preset 2.213 pJ, check 0/2 | no base yet | - | 13be15d |
-| klu_trtol20 | klu trtol=20 | 1 ns | write_energy | tt | 11.0 | - | 3.18 | CR 1.212 pJ, FSW 1.904 pJ, ratio 63.64 %, preset 2.293 pJ, check 0/2 | no | stopped (exit 1) | 13be15d |
+| klu | klu | 1 ns | write_energy | tt | 15.8 | - | 3.18 | CR 1.237 pJ, FSW 1.904 pJ, ratio 64.96 %, preset 2.213 pJ, check 0/2 | no base on this circuit | - | 13be15d |
+| klu_trtol20 | klu trtol=20 | 1 ns | write_energy | tt | 11.0 | - | 3.18 | CR 1.212 pJ, FSW 1.904 pJ, ratio 63.64 %, preset 2.293 pJ, check 0/2 | no base on this circuit | - | 13be15d |
 
 ## Totals by set
 
-CPU minutes over the (bench, corner) pairs that every set listed has run, against the base's over the same pairs.
+CPU minutes over the (bench, corner) pairs of one circuit that the set and the base have both run, against the base's over the same pairs.
 
-| set | runs | CPU min | base CPU min | speed-up | all equal |
-|---|---|---|---|---|---|
-| base | 1 | 52.8 | 52.8 | 1.00 | yes |
-| klu | 1 | 24.3 | 52.8 | 2.17 | yes |
-| klu_trtol20 | 1 | 17.4 | 52.8 | 3.03 | yes |
-| klu_step20p | 1 | 40.0 | 52.8 | 1.32 | no |
+| circuit | set | runs | CPU min | base CPU min | speed-up | all equal |
+|---|---|---|---|---|---|---|
+| 13be15d | base | 1 | 52.8 | 52.8 | 1.00 | yes |
+| 13be15d | klu | 1 | 24.3 | 52.8 | 2.17 | yes |
+| 13be15d | klu_trtol20 | 1 | 17.4 | 52.8 | 3.03 | yes |
+| 13be15d | klu_step20p | 1 | 40.0 | 52.8 | 1.32 | no |
 
-## What ngspice said in stopped or troubled runs
+## Stopped runs and reposted figures
 
-- klu_step20p/rw_pattern/tt: tt: doAnalyses: TRAN:  Timestep too small; time = 9.6e-07, timestep = 2.5e-23: trouble with node "vdda#branch" | tt: tran simulation(s) aborted
+- 13be15d/klu_step20p/rw_pattern/tt: ngspice: tt: doAnalyses: TRAN:  Timestep too small; time = 9.6e-07, timestep = 2.5e-23: trouble with node "vdda#branch" | tt: tran simulation(s) aborted
+- 13be15d/klu_trtol20/write_energy/tt: the simulation ended; its post script exited 1 and was run again on its waveforms with the tree at 79510cf (`python3 benches/write_energy.py write_energy`, exit 0); the figures are that rerun's
