@@ -60,22 +60,21 @@ SETS = {
 OLD_FLAT = ("base", "klu", "klu_trtol20", "klu_reltol3m", "klu_trtol20_loose", "klu_step0p5",
             "klu_step20p")
 
-# (set, bench, corner) in the order they are run: the 20 ps pattern at tt, the pattern at ss and
-# the energies at tt under the base and KLU, then the other sets; read_access at ss last
+# (set, bench, corner) in the order they are run: the 20 ps pattern at tt and KLU's pattern at tt
+# (the same options at the committed step), the pattern at ss and the energies at tt and ss under
+# the base and KLU, then the other sets; read_access at ss last
 RUNS = [
-    ("klu_step20p", "rw_pattern", "tt"), ("base", "rw_pattern", "ss"), ("klu", "rw_pattern", "ss"),
+    ("klu_step20p", "rw_pattern", "tt"), ("klu", "rw_pattern", "tt"),
+    ("base", "rw_pattern", "ss"), ("klu", "rw_pattern", "ss"),
     ("base", "write_energy", "tt"), ("klu", "write_energy", "tt"),
-    ("base", "rw_pattern", "tt"), ("klu", "rw_pattern", "tt"),
-    ("klu_trtol20", "rw_pattern", "tt"), ("base", "write_energy", "tt"),
-    ("klu", "write_energy", "tt"), ("klu_trtol20", "write_energy", "tt"),
-    ("klu_reltol3m", "rw_pattern", "tt"), ("klu_trtol20_loose", "rw_pattern", "tt"),
-    ("klu_step0p5", "rw_pattern", "tt"), ("klu_trtol20", "rw_pattern", "ss"),
-    ("klu_reltol3m", "write_energy", "tt"), ("klu_trtol20_loose", "write_energy", "tt"),
-    ("klu_step0p5", "write_energy", "tt"),
     ("base", "write_energy", "ss"), ("klu", "write_energy", "ss"),
-    ("klu_trtol20", "write_energy", "ss"),
-    ("klu_reltol3m", "rw_pattern", "ss"), ("klu_trtol20_loose", "rw_pattern", "ss"),
-    ("klu_step0p5", "rw_pattern", "ss"),
+    ("base", "rw_pattern", "tt"), ("klu_trtol20", "rw_pattern", "tt"),
+    ("klu_trtol20", "write_energy", "tt"), ("klu_reltol3m", "rw_pattern", "tt"),
+    ("klu_trtol20_loose", "rw_pattern", "tt"), ("klu_step0p5", "rw_pattern", "tt"),
+    ("klu_trtol20", "rw_pattern", "ss"), ("klu_reltol3m", "write_energy", "tt"),
+    ("klu_trtol20_loose", "write_energy", "tt"), ("klu_step0p5", "write_energy", "tt"),
+    ("klu_trtol20", "write_energy", "ss"), ("klu_reltol3m", "rw_pattern", "ss"),
+    ("klu_trtol20_loose", "rw_pattern", "ss"), ("klu_step0p5", "rw_pattern", "ss"),
     ("klu_reltol3m", "write_energy", "ss"), ("klu_trtol20_loose", "write_energy", "ss"),
     ("klu_step0p5", "write_energy", "ss"),
     ("base", "read_access", "ss"), ("klu_trtol20", "read_access", "ss"),
@@ -535,6 +534,12 @@ def write_table():
                         for k in pairs)
             lines.append(f"| {c} | {s} | {len(pairs)} | {cpu:.1f} | {bcpu:.1f} | {bcpu / cpu:.2f} | "
                          f"{'yes' if alleq else 'no'} |")
+    last = circuit_commit()
+    if not last.endswith("+modified"):
+        missing = [f"{n}/{b}/{c}" for n, b, c in RUNS if (last, n, b, c) not in res]
+        if missing:
+            lines += ["", f"## Not run on circuit {last}", "",
+                      "In the order the script runs them: " + ", ".join(missing) + "."]
     notes = [(k, r) for k, r in res.items() if r["notes"] or r.get("post_rerun")]
     if notes:
         lines += ["", "## Stopped runs and reposted figures", ""]

@@ -24,6 +24,10 @@ CPU minutes over the (bench, corner) pairs of one circuit that the set and the b
 | 13be15d | klu_trtol20 | 1 | 17.4 | 52.8 | 3.03 | yes |
 | 13be15d | klu_step20p | 1 | 40.0 | 52.8 | 1.32 | no |
 
+## Not run on circuit 6a43a75
+
+In the order the script runs them: klu_step20p/rw_pattern/tt, klu/rw_pattern/tt, base/rw_pattern/ss, klu/rw_pattern/ss, base/write_energy/tt, klu/write_energy/tt, base/write_energy/ss, klu/write_energy/ss, base/rw_pattern/tt, klu_trtol20/rw_pattern/tt, klu_trtol20/write_energy/tt, klu_reltol3m/rw_pattern/tt, klu_trtol20_loose/rw_pattern/tt, klu_step0p5/rw_pattern/tt, klu_trtol20/rw_pattern/ss, klu_reltol3m/write_energy/tt, klu_trtol20_loose/write_energy/tt, klu_step0p5/write_energy/tt, klu_trtol20/write_energy/ss, klu_reltol3m/rw_pattern/ss, klu_trtol20_loose/rw_pattern/ss, klu_step0p5/rw_pattern/ss, klu_reltol3m/write_energy/ss, klu_trtol20_loose/write_energy/ss, klu_step0p5/write_energy/ss, base/read_access/ss, klu_trtol20/read_access/ss.
+
 ## Stopped runs and reposted figures
 
 - 13be15d/klu_step20p/rw_pattern/tt: ngspice: tt: doAnalyses: TRAN:  Timestep too small; time = 9.6e-07, timestep = 2.5e-23: trouble with node "vdda#branch" | tt: tran simulation(s) aborted
