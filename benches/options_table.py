@@ -84,8 +84,10 @@ BENCHES = ["rw_pattern", "write_energy", "read_access"]
 MINUTES = {"rw_pattern": 600, "write_energy": 600, "read_access": 600}
 MINUTES_FINE = 1440          # the 20 ps set: about ten times the steps
 RUN_GB = 3.4                 # a whole-macro ngspice run at its largest (3.2 GB measured)
-FREE_GB = 2.0                # left free for the machine's other users (one of their runs
-                             # growing from a slice's 2 GB to a whole macro's 3.2 GB)
+FREE_GB = 3.4                # left free for the machine's other users: room for one more of
+                             # their whole-macro runs (the kernel's out-of-memory killer stops
+                             # a 3.2 GB ngspice when the 24 GB run out: design notes)
+LOW_GB = 0.6                 # below this, our newest run (of two) is withdrawn
 TICK = os.sysconf("SC_CLK_TCK")
 ACCESS_PS = 10.0             # access times equal within this
 REL = 0.005                  # other analog figures equal within this fraction
@@ -275,6 +277,25 @@ class Run:
         held = max(self.rss.values(), default=0.0)
         return max(0.0, RUN_GB - held) if self.running() else 0.0
 
+    def withdraw(self, par):
+        """Stop this run (signoff and its ngspice) and remove what it left, so that it runs
+        again later from the start."""
+        pids = ngspice_of(self.pid, par) + [self.pid]
+        for pid in pids:
+            try:
+                os.kill(pid, 15)
+            except OSError:
+                pass
+        if self.proc is not None:
+            self.proc.wait()
+        if self.logf:
+            self.logf.close()
+        for f in (self.result, self.log):
+            f.unlink(missing_ok=True)
+        subprocess.run(["rm", "-rf", str(self.out)])
+        print(f"[{time.strftime('%H:%M')}] withdrew {self.key}: MemAvailable below {LOW_GB} GB",
+              flush=True)
+
     def finish(self):
         rc = self.proc.returncode if self.proc is not None else None
         if self.logf:
@@ -379,6 +400,15 @@ def schedule(runs, jobs):
         par = children()
         for r in running:
             r.poll(par)
+        if len(running) > 1 and meminfo_gb() < LOW_GB:
+            # the machine is about to run out: give our newest run back before the kernel's
+            # out-of-memory killer picks another user's
+            r = max(running, key=lambda r: r.t0)
+            r.withdraw(par)
+            running.remove(r)
+            todo.insert(0, Run(r.name, r.bench, r.corner, r.dir.parent.name))
+            time.sleep(60)
+            continue
         for r in [r for r in running if not r.running()]:
             r.finish()
             running.remove(r)

@@ -529,3 +529,14 @@ sees it, 0.1 ohm, written as a current of level / 0.1 ohm beside the resistor (1
 the step onto the corner converges on node voltages alone: the small deck with these sources
 runs to 1562 ns at 20 ps with gear. No tolerance or limit was changed. The energy benches
 keep ideal supplies (they integrate the sources' currents) and their 1 ns maximum step.
+
+### Whole-macro runs stopped by the out-of-memory killer while the table ran
+Seen: on the 24 GB machine, five rw_pattern runs of a seven-wide development queue of
+whole-macro benches stopped with exit code -9 (three at 08:46-08:50, two at 09:16-09:19),
+while the options table's work shared the machine (small decks of under 0.5 GB before 08:52,
+then two whole-macro runs).
+Cause: a whole-macro run holds 3.2 GB from parsing (see 'CI ran out of memory'); seven of them
+take 22.4 GB, so any further process ran the machine out and the kernel stopped a large one.
+Fix: benches/options_table.py starts a run only with 6.8 GB available (its own 3.4 GB and room
+for one more whole-macro run of other work) and, when less than 0.6 GB is left, stops the newer
+of its two runs and queues it again.
