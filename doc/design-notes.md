@@ -509,19 +509,20 @@ vdda#branch". 960.000 ns is the start of CLK's falling edge in the CR write of w
 the twelfth write of the inverse burst; the macro had not yet reacted to it.
 Cause: not a circuit node. The same stop (same time, same node) came from a deck of the
 pattern's pin sources and kit buffers with two flip-flops and one inverter on VDDA, no macro
-(build/step20, 30 s a run); CLK's source and one buffer alone stopped at 130 ns, on vdd#branch.
-In a quiet stretch ngspice takes 20 ps steps; after an edge its steps grow 2, 4, 8, 16 ps and
-then 20 ps, and 9.85 ns, an edge's end to the next edge's start, is 30 ps plus 491 steps, so
-the step lands on the next corner. The time, summed step by step in floating point, lands
-3.7e-21 s short of it (130 ns: 129.99999999999629 ns), further than ngspice 45 treats as the
-breakpoint itself (100 ulps) or drops (10 x delmin, 2e-21 s at a 20 ps maximum step), so it
-forces a step of 3.7e-21 s onto the corner. Across that step an ideal source's branch current
-is the difference of charges divided by 3.7e-21 s: rounding alone moves it by far more than
-the 1 pA abstol, and the Newton iteration never meets the test on the first branch in the
-matrix, VDDA's source (vdd in the small deck). With trapezoidal integration, or a 10, 25 or
-40 ps maximum step, the small deck runs through; `.options minbreak` and `delmin` are not
-taken by ngspice 45 (the run is the same). With the supplies in Norton form, the next
-ideal source (a pin source) stops it the same way.
+(scratch decks in build/step20, not kept in the tree; 30 s a run); CLK's source and one buffer alone stopped at 130 ns, on vdd#branch.
+In a quiet stretch ngspice steps 2, 4, 8 and 16 ps after a source corner, then 20 ps; a 150 ps
+edge is 30 ps plus 6 steps and 9.85 ns (an edge's end to the next edge's start) 30 ps plus 491,
+so every corner lies on the step grid. The time, summed step by step in floating point, lands
+short of each: 1.85e-21 s at 120.15 ns, taken as the corner (ngspice 45 drops a breakpoint
+within 10 x delmin, 2e-21 s at a 20 ps maximum step, or 100 ulps), then 3.7e-21 s at 130 ns
+(129.99999999999629 ns), beyond both, so it forces a step of 3.7e-21 s onto the corner. Across
+that step an ideal source's branch current is a difference of charges divided by 3.7e-21 s:
+rounding alone moves it by far more than the 1 pA abstol, and the Newton iteration never meets
+the test on the first branch in the matrix, VDDA's source (vdd in the small deck). The
+clock-and-buffer deck runs through with trapezoidal integration, or with a 10, 25 or 40 ps
+maximum step; `.options minbreak` and `delmin` are not taken by ngspice 45 (the run is the
+same). With the small deck's supplies in Norton form, the next ideal source (a pin source)
+stops it the same way.
 Fix: rw_pattern has no ideal voltage source left. Its supplies are the grid as the macro
 sees it, 0.1 ohm, written as a current of level / 0.1 ohm beside the resistor (1 mV per
 10 mA drawn); its pin sources have 10 ohm output resistance in the same form (0.025 ps on a
