@@ -509,7 +509,8 @@ vdda#branch". 960.000 ns is the start of CLK's falling edge in the CR write of w
 the twelfth write of the inverse burst; the macro had not yet reacted to it.
 Cause: not a circuit node. The same stop (same time, same node) came from a deck of the
 pattern's pin sources and kit buffers with two flip-flops and one inverter on VDDA, no macro
-(scratch decks in build/step20, not kept in the tree; 30 s a run); CLK's source and one buffer alone stopped at 130 ns, on vdd#branch.
+(scratch decks in build/step20, not kept in the tree; 30 s a run); CLK's source and one buffer
+alone stopped at 130 ns, on vdd#branch.
 In a quiet stretch ngspice steps 2, 4, 8 and 16 ps after a source corner, then 20 ps; a 150 ps
 edge is 30 ps plus 6 steps and 9.85 ns (an edge's end to the next edge's start) 30 ps plus 491,
 so every corner lies on the step grid. The time, summed step by step in floating point, lands
