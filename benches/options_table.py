@@ -268,9 +268,11 @@ class Run:
     def poll(self, par):
         for pid in ngspice_of(self.pid, par):
             try:
-                self.cpu[pid], self.rss[pid] = cpu_and_rss(pid)
+                cpu, rss = cpu_and_rss(pid)
             except (OSError, ValueError, IndexError):
-                pass
+                continue
+            # an exiting process has no VmHWM: keep the peak seen before
+            self.cpu[pid], self.rss[pid] = cpu, max(rss, self.rss.get(pid, 0.0))
 
     def growing_gb(self):
         """Memory this run may still take: a whole run less what its ngspice holds."""
@@ -493,7 +495,8 @@ def write_table():
         "set runs copies of the decks with the tran maximum step changed. The base is the default "
         "solver with no options. CPU is the ngspice process's user + sys time, measured on a shared "
         "machine (8 cores; other simulations ran beside every run, up to nine ngspice processes at "
-        "once), so it carries some spread from memory and cache contention. A run equals the base "
+        "once), so it carries some spread from memory and cache contention. Peak GB is the ngspice "
+        "process's peak resident memory ('-': not read before it exited). A run equals the base "
         "of the same circuit when every count (bits, words) is the same, every other figure is "
         "within 0.5 % (energies, ratios, the differential at SAE) and every access time is within "
         "10 ps. 'circuit' is the last commit that changed what the benches simulate; runs of "
@@ -539,12 +542,12 @@ def write_table():
         else:
             same, diffs = compare(r, base)
             eq = ("yes" if same else "no") + ("" if ref_name == "base" else f" (against {ref_name})")
-            speed = f"{base['cpu_s'] / r['cpu_s']:.2f}"
+            speed = f"{base['cpu_s'] / r['cpu_s']:.2f}" + ("" if ref_name == "base" else f" (of {ref_name})")
             wr = worst_rel(r, base)
             worst = "; ".join(diffs[:4]) if diffs else (f"{wr[1]} {100 * wr[0]:.2f} %" if wr[1] else "none")
         figs = figure_summary(r)
         lines.append(f"| {r['set']} | {r['options'] or '-'} | {step_txt} | {k[2]} | {k[3]} | "
-                     f"{fmt_min(r)} | {speed} | {r['peak_rss_gb']:.2f} | {figs} | {eq} | {worst} | "
+                     f"{fmt_min(r)} | {speed} | {r['peak_rss_gb'] or '-'} | {figs} | {eq} | {worst} | "
                      f"{r['circuit_commit']} |")
     lines += ["", "## Totals by set", "",
               "CPU minutes over the (bench, corner) pairs of one circuit that the set and the base "

@@ -1,8 +1,9 @@
 # ngspice options: CPU time and figures of the whole-macro benches
 
-Written by `make options-table` (benches/options_table.py) from the runs in build/options/. Each run is `signoff sim build/options/CIRCUIT/SET/wisp.toml BENCH --corner C` with the set in [spice] options in place of the config's own; a maximum-step set runs copies of the decks with the tran maximum step changed. The base is the default solver with no options. CPU is the ngspice process's user + sys time, measured on a shared machine (8 cores; other simulations ran beside every run, up to nine ngspice processes at once), so it carries some spread from memory and cache contention. A run equals the base of the same circuit when every count (bits, words) is the same, every other figure is within 0.5 % (energies, ratios, the differential at SAE) and every access time is within 10 ps. 'circuit' is the last commit that changed what the benches simulate; runs of different circuits are not compared.
+Written by `make options-table` (benches/options_table.py) from the runs in build/options/. Each run is `signoff sim build/options/CIRCUIT/SET/wisp.toml BENCH --corner C` with the set in [spice] options in place of the config's own; a maximum-step set runs copies of the decks with the tran maximum step changed. The base is the default solver with no options. CPU is the ngspice process's user + sys time, measured on a shared machine (8 cores; other simulations ran beside every run, up to nine ngspice processes at once), so it carries some spread from memory and cache contention. Peak GB is the ngspice process's peak resident memory ('-': not read before it exited). A run equals the base of the same circuit when every count (bits, words) is the same, every other figure is within 0.5 % (energies, ratios, the differential at SAE) and every access time is within 10 ps. 'circuit' is the last commit that changed what the benches simulate; runs of different circuits are not compared.
 
 - circuit 13be15d: 6 runs (made with the tree at b82145f)
+- circuit 6a43a75: 2 runs (made with the tree at 088c7f9)
 
 | set | [spice] options | max step | bench | corner | CPU min | speed-up | peak GB | figures | equal to base | largest change | circuit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -12,6 +13,8 @@ Written by `make options-table` (benches/options_table.py) from the runs in buil
 | klu_step20p | klu | 20 ps | rw_pattern | tt | 40.0 | - | 3.18 | - | no | stopped: tt: doAnalyses: TRAN:  Timestep too small; time = 9.6e-07, timestep = 2.5e-23: trouble with node "vdda#branch" | 13be15d |
 | klu | klu | 1 ns | write_energy | tt | 15.8 | - | 3.18 | CR 1.237 pJ, FSW 1.904 pJ, ratio 64.96 %, preset 2.213 pJ, check 0/2 | no base on this circuit | - | 13be15d |
 | klu_trtol20 | klu trtol=20 | 1 ns | write_energy | tt | 11.0 | - | 3.18 | CR 1.212 pJ, FSW 1.904 pJ, ratio 63.64 %, preset 2.293 pJ, check 0/2 | no base on this circuit | - | 13be15d |
+| klu | klu | 0.2 ns | rw_pattern | tt | 21.9 | - | - | 0 bits wrong / 37 words; same row 0/2; turn 0/3 | no base on this circuit | - | 6a43a75 |
+| klu_step20p | klu | 20 ps | rw_pattern | tt | 64.8 | 0.34 (of klu) | 3.19 | 0 bits wrong / 37 words; same row 0/2; turn 0/3 | yes (against klu) | none | 6a43a75 |
 
 ## Totals by set
 
@@ -26,7 +29,7 @@ CPU minutes over the (bench, corner) pairs of one circuit that the set and the b
 
 ## Not run on circuit 6a43a75
 
-In the order the script runs them: klu_step20p/rw_pattern/tt, klu/rw_pattern/tt, base/rw_pattern/ss, klu/rw_pattern/ss, base/write_energy/tt, klu/write_energy/tt, base/write_energy/ss, klu/write_energy/ss, base/rw_pattern/tt, klu_trtol20/rw_pattern/tt, klu_trtol20/write_energy/tt, klu_reltol3m/rw_pattern/tt, klu_trtol20_loose/rw_pattern/tt, klu_step0p5/rw_pattern/tt, klu_trtol20/rw_pattern/ss, klu_reltol3m/write_energy/tt, klu_trtol20_loose/write_energy/tt, klu_step0p5/write_energy/tt, klu_trtol20/write_energy/ss, klu_reltol3m/rw_pattern/ss, klu_trtol20_loose/rw_pattern/ss, klu_step0p5/rw_pattern/ss, klu_reltol3m/write_energy/ss, klu_trtol20_loose/write_energy/ss, klu_step0p5/write_energy/ss, base/read_access/ss, klu_trtol20/read_access/ss.
+In the order the script runs them: base/rw_pattern/ss, klu/rw_pattern/ss, base/write_energy/tt, klu/write_energy/tt, base/write_energy/ss, klu/write_energy/ss, base/rw_pattern/tt, klu_trtol20/rw_pattern/tt, klu_trtol20/write_energy/tt, klu_reltol3m/rw_pattern/tt, klu_trtol20_loose/rw_pattern/tt, klu_step0p5/rw_pattern/tt, klu_trtol20/rw_pattern/ss, klu_reltol3m/write_energy/tt, klu_trtol20_loose/write_energy/tt, klu_step0p5/write_energy/tt, klu_trtol20/write_energy/ss, klu_reltol3m/rw_pattern/ss, klu_trtol20_loose/rw_pattern/ss, klu_step0p5/rw_pattern/ss, klu_reltol3m/write_energy/ss, klu_trtol20_loose/write_energy/ss, klu_step0p5/write_energy/ss, base/read_access/ss, klu_trtol20/read_access/ss.
 
 ## Stopped runs and reposted figures
 
