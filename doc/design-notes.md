@@ -531,6 +531,9 @@ sees it, 0.1 ohm, written as a current of level / 0.1 ohm beside the resistor (1
 the step onto the corner converges on node voltages alone: the small deck with these sources
 runs to 1562 ns at 20 ps with gear. No tolerance or limit was changed. The energy benches
 keep ideal supplies (they integrate the sources' currents) and their 1 ns maximum step.
+Rerun (options table, circuit 6a43a75, tt, KLU): the 20 ps run went through to 1562 ns in
+64.8 CPU minutes with 0 bits wrong of 37 words (same row 0 of 2, turns 0 of 3), the figures
+of the same deck at 0.2 ns (21.9 CPU minutes).
 
 ### Whole-macro runs stopped by the out-of-memory killer while the table ran
 Seen: on the 24 GB machine, five rw_pattern runs of a seven-wide development queue of
