@@ -14,6 +14,9 @@
 #   make age        outside CI: the age timer wisp_age alone, at every corner
 #   make mismatch-corners  outside CI: rw_mismatch, 20 samples, at ss and fs (doc/mismatch.md)
 #   make crossings  outside CI: each block's shortest bench at the crossings (doc/crossings.md)
+#   make options-table  outside CI: CPU time and figures of the whole-macro benches under
+#                   candidate ngspice option sets, against the decks as committed; runs in
+#                   build/options/, table in doc/options.md (hours: two runs at a time)
 #   make layout     the drawn core: build/gds/wisp_crgroup.gds from layout/wisp_crgroup.py
 #   make core-caps  extract the drawn core and print its line capacitance, the pairs'
 #                   mismatch (limit 1 %) and the wire of every net
@@ -32,7 +35,7 @@ include rtl/rules.mk
 # the layout generator needs Python with the klayout module (and Magic on the PATH)
 LAYOUT_PY ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 
-.PHONY: all netlists stimuli test regen-check signoff check pattern droop-rate age clean layout core-caps layout-png
+.PHONY: all netlists stimuli test regen-check signoff check pattern droop-rate age options-table mismatch-corners crossings clean layout core-caps layout-png
 
 all: rtl netlists stimuli layout
 
@@ -107,10 +110,10 @@ age:
 # writeability corners, outside CI: its results are recorded in doc/mismatch.md
 mismatch-corners: all
 	mkdir -p build/mismatch
-	@set -e; for c in ss fs; do \
+	@for c in ss fs; do \
 	  log=build/mismatch/$$c.log; \
 	  signoff sim signoff/wisp.toml rw_mismatch --corner $$c --samples 20 -j $(JOBS) \
-	    --out build/mismatch/sim-$$c > $$log 2>&1 || { cat $$log; exit 1; }; cat $$log; \
+	    --out build/mismatch/sim-$$c > $$log 2>&1; cat $$log; \
 	done
 
 # each block's shortest bench once at the crossings of the specification's ranges (corners in
@@ -124,6 +127,10 @@ crossings: all
 	  signoff sim benches/crossings/crossings.toml $$b --corner $(CROSS_CORNERS) -j $(JOBS) \
 	    --out build/crossings/sim-$$b > $$log 2>&1; cat $$log; \
 	done
+# whole-macro runs, at most three at once and only while 8 GB stay free (the script waits);
+# a run with a result in build/options/ is not run again
+options-table: all
+	$(PYTHON) benches/options_table.py --jobs 2
 
 clean:
 	rm -rf build

@@ -584,3 +584,49 @@ chain, the gate drivers and the wordline's enable are four times the plan's budg
 The next attempt: minimum drivers on the phase outputs (their loads need only 1-2 ns edges),
 no delay inverters of L 0.3 um (minimum ones), HOLD only on the latches that need it, and
 the wordline enable decoded with the row.
+
+## Options and maximum step
+
+### rw_pattern stopped at 960 ns with a 20 ps maximum step
+Seen: the options table's 20 ps row (rw_pattern, tt, KLU, circuit 13be15d) stopped after
+40 CPU minutes: "Timestep too small; time = 9.6e-07, timestep = 2.5e-23: trouble with node
+vdda#branch". 960.000 ns is the start of CLK's falling edge in the CR write of word (11, 2),
+the twelfth write of the inverse burst; the macro had not yet reacted to it.
+Cause: not a circuit node. The same stop (same time, same node) came from a deck of the
+pattern's pin sources and kit buffers with two flip-flops and one inverter on VDDA, no macro
+(scratch decks in build/step20, not kept in the tree; 30 s a run); CLK's source and one buffer
+alone stopped at 130 ns, on vdd#branch.
+In a quiet stretch ngspice steps 2, 4, 8 and 16 ps after a source corner, then 20 ps; a 150 ps
+edge is 30 ps plus 6 steps and 9.85 ns (an edge's end to the next edge's start) 30 ps plus 491,
+so every corner lies on the step grid. The time, summed step by step in floating point, lands
+short of each: 1.85e-21 s at 120.15 ns, taken as the corner (ngspice 45 drops a breakpoint
+within 10 x delmin, 2e-21 s at a 20 ps maximum step, or 100 ulps), then 3.7e-21 s at 130 ns
+(129.99999999999629 ns), beyond both, so it forces a step of 3.7e-21 s onto the corner. Across
+that step an ideal source's branch current is a difference of charges divided by 3.7e-21 s:
+rounding alone moves it by far more than the 1 pA abstol, and the Newton iteration never meets
+the test on the first branch in the matrix, VDDA's source (vdd in the small deck). The
+clock-and-buffer deck runs through with trapezoidal integration, or with a 10, 25 or 40 ps
+maximum step; `.options minbreak` and `delmin` are not taken by ngspice 45 (the run is the
+same). With the small deck's supplies in Norton form, the next ideal source (a pin source)
+stops it the same way.
+Fix: rw_pattern has no ideal voltage source left. Its supplies are the grid as the macro
+sees it, 0.1 ohm, written as a current of level / 0.1 ohm beside the resistor (1 mV per
+10 mA drawn); its pin sources have 10 ohm output resistance in the same form (0.025 ps on a
+150 ps edge with the buffer's 2.5 fF input; stimulus.py SOURCE_R). With no branch current
+the step onto the corner converges on node voltages alone: the small deck with these sources
+runs to 1562 ns at 20 ps with gear. No tolerance or limit was changed. The energy benches
+keep ideal supplies (they integrate the sources' currents) and their 1 ns maximum step.
+Rerun (options table, circuit 6a43a75, tt, KLU): the 20 ps run went through to 1562 ns in
+64.8 CPU minutes with 0 bits wrong of 37 words (same row 0 of 2, turns 0 of 3), the figures
+of the same deck at 0.2 ns (21.9 CPU minutes).
+
+### Whole-macro runs stopped by the out-of-memory killer while the table ran
+Seen: on the 24 GB machine, five rw_pattern runs of a seven-wide development queue of
+whole-macro benches stopped with exit code -9 (three at 08:46-08:50, two at 09:16-09:19),
+while the options table's work shared the machine (small decks of under 0.5 GB before 08:52,
+then two whole-macro runs).
+Cause: a whole-macro run holds 3.2 GB from parsing (see 'CI ran out of memory'); seven of them
+take 22.4 GB, so any further process ran the machine out and the kernel stopped a large one.
+Fix: benches/options_table.py starts a run only with 6.8 GB available (its own 3.4 GB and room
+for one more whole-macro run of other work) and, when less than 0.6 GB is left, stops the newer
+of its two runs and queues it again.
