@@ -373,10 +373,22 @@ def repost(key):
     print(f"{key}: post {cmd!r} exit {max(rcs)}, {len(res['figures'])} figures")
 
 
+def run_errors(r):
+    """Lines of signoff's log that say a simulation or its post script failed (signoff also
+    exits 1 when a specification row is missed, which does not void the run's figures)."""
+    log = OUT / r["circuit_commit"] / r["set"] / f"{r['bench']}.{r['corner']}.log"
+    if not log.exists():
+        return ["no log"]
+    return [l for l in log.read_text(errors="replace").splitlines()
+            if re.search(r"exited with|exit code|time-?out|timed out", l, re.I)]
+
+
 def ok(r):
     """The run simulated to its end and its figures were printed."""
     post = r.get("post_rerun")
-    return bool(r["figures"]) and not r["notes"] and (r["exit"] == 0 or (post and post["exit"] == 0))
+    if not r["figures"] or r["notes"]:
+        return False
+    return r["exit"] == 0 or bool(post and post["exit"] == 0) or not run_errors(r)
 
 
 def jobs_now(jobs):
@@ -573,6 +585,16 @@ def write_table():
         if missing:
             lines += ["", f"## Not run on circuit {last}", "",
                       "In the order the script runs them: " + ", ".join(missing) + "."]
+    missed = [(k, r) for k, r in res.items() if r["exit"] != 0 and ok(r) and not r.get("post_rerun")]
+    if missed:
+        lines += ["", "## Runs whose signoff exited 1 on a missed row", "",
+                  "The simulation and its post script ended; signoff's exit status came from a "
+                  "specification row the figures miss, which does not void them:", ""]
+        for k, r in missed:
+            log = OUT / k[0] / k[1] / f"{k[2]}.{k[3]}.log"
+            rows = [l.strip() for l in log.read_text(errors="replace").splitlines()
+                    if l.startswith("row ") and "missed" in l]
+            lines.append(f"- {'/'.join(k)}: " + (" | ".join(rows[:2]) or "no missed row named"))
     notes = [(k, r) for k, r in res.items() if r["notes"] or r.get("post_rerun")]
     if notes:
         lines += ["", "## Stopped runs and reposted figures", ""]

@@ -545,3 +545,15 @@ take 22.4 GB, so any further process ran the machine out and the kernel stopped 
 Fix: benches/options_table.py starts a run only with 6.8 GB available (its own 3.4 GB and room
 for one more whole-macro run of other work) and, when less than 0.6 GB is left, stops the newer
 of its two runs and queues it again.
+
+### KLU is not equal to the default solver on write_energy
+Seen (options table, circuit 6a43a75): KLU reads the same bits as the default solver in
+rw_pattern at tt and ss (2.3-2.6 x less CPU), but in write_energy its preset energy is 1.7 %
+lower at tt (2.214 against 2.253 pJ) and 2.1 % lower at ss (1.785 against 1.824 pJ), break-even
+writes 3.4 % lower at ss, and split-supply terms move by up to 2.3 %; CR, full-swing energy and
+the ratio stay within 0.4 %. The table's rule (every figure within 0.5 %) fails.
+Cause: not separated. The preset's energy is charge moved between floating lines, where the
+integration's charge error shows (see 'The time step set by the print step'); two solvers
+factor the same matrices with different rounding and pivots.
+Fix: none yet: the signoff config's [spice] options should stay without KLU until the energy
+bench is shown equal under it (or runs with the default solver on its own).

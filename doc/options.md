@@ -3,7 +3,7 @@
 Written by `make options-table` (benches/options_table.py) from the runs in build/options/. Each run is `signoff sim build/options/CIRCUIT/SET/wisp.toml BENCH --corner C` with the set in [spice] options in place of the config's own; a maximum-step set runs copies of the decks with the tran maximum step changed. The base is the default solver with no options. CPU is the ngspice process's user + sys time, measured on a shared machine (8 cores; other simulations ran beside every run, up to nine ngspice processes at once), so it carries some spread from memory and cache contention. Peak GB is the ngspice process's peak resident memory ('-': not read before it exited). A run equals the base of the same circuit when every count (bits, words) is the same, every other figure is within 0.5 % (energies, ratios, the differential at SAE) and every access time is within 10 ps. 'circuit' is the last commit that changed what the benches simulate; runs of different circuits are not compared.
 
 - circuit 13be15d: 6 runs (made with the tree at b82145f)
-- circuit 6a43a75: 2 runs (made with the tree at 088c7f9)
+- circuit 6a43a75: 10 runs (made with the tree at 088c7f9, a8a6aa4, d9ad65f)
 
 | set | [spice] options | max step | bench | corner | CPU min | speed-up | peak GB | figures | equal to base | largest change | circuit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -14,7 +14,15 @@ Written by `make options-table` (benches/options_table.py) from the runs in buil
 | klu | klu | 1 ns | write_energy | tt | 15.8 | - | 3.18 | CR 1.237 pJ, FSW 1.904 pJ, ratio 64.96 %, preset 2.213 pJ, check 0/2 | no base on this circuit | - | 13be15d |
 | klu_trtol20 | klu trtol=20 | 1 ns | write_energy | tt | 11.0 | - | 3.18 | CR 1.212 pJ, FSW 1.904 pJ, ratio 63.64 %, preset 2.293 pJ, check 0/2 | no base on this circuit | - | 13be15d |
 | klu | klu | 0.2 ns | rw_pattern | tt | 21.9 | - | - | 0 bits wrong / 37 words; same row 0/2; turn 0/3 | no base on this circuit | - | 6a43a75 |
+| klu_trtol20 | klu trtol=20 | 0.2 ns | rw_pattern | tt | 13.9 | - | 3.19 | 0 bits wrong / 37 words; same row 0/2; turn 0/3 | no base on this circuit | - | 6a43a75 |
 | klu_step20p | klu | 20 ps | rw_pattern | tt | 64.8 | 0.34 (of klu) | 3.19 | 0 bits wrong / 37 words; same row 0/2; turn 0/3 | yes (against klu) | none | 6a43a75 |
+| base | - | 0.2 ns | rw_pattern | ss | 64.7 | 1.00 | 3.18 | 0 bits wrong / 37 words; same row 0/2; turn 0/3 | (base) | - | 6a43a75 |
+| klu | klu | 0.2 ns | rw_pattern | ss | 25.2 | 2.57 | 3.19 | 0 bits wrong / 37 words; same row 0/2; turn 0/3 | yes | none | 6a43a75 |
+| base | - | 1 ns | write_energy | tt | 28.7 | 1.00 | 3.18 | CR 1.699 pJ, FSW 1.925 pJ, ratio 88.24 %, preset 2.253 pJ, check 0/2 | (base) | - | 6a43a75 |
+| klu | klu | 1 ns | write_energy | tt | 12.9 | 2.23 | 3.19 | CR 1.7 pJ, FSW 1.925 pJ, ratio 88.33 %, preset 2.214 pJ, check 0/2 | no | cr_vdda_pj 0.06162 (base 0.06111, +0.83 %); cr_vddap_pj -2.211e-07 (base -2.122e-07, +4.19 %); cr_vddg_pj 0.03212 (base 0.03232, -0.62 %); crx_vddap_pj -1.427e-07 (base -1.416e-07, +0.78 %) | 6a43a75 |
+| klu_trtol20 | klu trtol=20 | 1 ns | write_energy | tt | 8.7 | 3.31 | 3.19 | CR 1.657 pJ, FSW 1.895 pJ, ratio 87.45 %, preset 2.303 pJ, check 0/2 | no | break_even_writes 20.96 (base 21.29, -1.55 %); burst8_cr_over_fsw_pct 120.3 (base 119.5, +0.67 %); cr_pj 1.657 (base 1.699, -2.47 %); cr_vdda_pj 0.06017 (base 0.06111, -1.54 %) | 6a43a75 |
+| base | - | 1 ns | write_energy | ss | 30.2 | 1.00 | 3.18 | CR 1.502 pJ, FSW 1.727 pJ, ratio 86.94 %, preset 1.824 pJ, check 0/2 | (base) | - | 6a43a75 |
+| klu | klu | 1 ns | write_energy | ss | 14.8 | 2.04 | 3.19 | CR 1.497 pJ, FSW 1.728 pJ, ratio 86.62 %, preset 1.785 pJ, check 0/2 | no | break_even_writes 18.49 (base 19.14, -3.40 %); burst8_cr_over_fsw_pct 117.5 (base 118.2, -0.59 %); cr_vddal_pj 0.1905 (base 0.195, -2.31 %); cr_vddap_pj 5.114e-07 (base 5.257e-07, -2.72 %) | 6a43a75 |
 
 ## Totals by set
 
@@ -26,10 +34,23 @@ CPU minutes over the (bench, corner) pairs of one circuit that the set and the b
 | 13be15d | klu | 1 | 24.3 | 52.8 | 2.17 | yes |
 | 13be15d | klu_trtol20 | 1 | 17.4 | 52.8 | 3.03 | yes |
 | 13be15d | klu_step20p | 1 | 40.0 | 52.8 | 1.32 | no |
+| 6a43a75 | base | 3 | 123.6 | 123.6 | 1.00 | yes |
+| 6a43a75 | klu | 3 | 52.9 | 123.6 | 2.34 | no |
+| 6a43a75 | klu_trtol20 | 1 | 8.7 | 28.7 | 3.31 | no |
 
 ## Not run on circuit 6a43a75
 
-In the order the script runs them: base/rw_pattern/ss, klu/rw_pattern/ss, base/write_energy/tt, klu/write_energy/tt, base/write_energy/ss, klu/write_energy/ss, base/rw_pattern/tt, klu_trtol20/rw_pattern/tt, klu_trtol20/write_energy/tt, klu_reltol3m/rw_pattern/tt, klu_trtol20_loose/rw_pattern/tt, klu_step0p5/rw_pattern/tt, klu_trtol20/rw_pattern/ss, klu_reltol3m/write_energy/tt, klu_trtol20_loose/write_energy/tt, klu_step0p5/write_energy/tt, klu_trtol20/write_energy/ss, klu_reltol3m/rw_pattern/ss, klu_trtol20_loose/rw_pattern/ss, klu_step0p5/rw_pattern/ss, klu_reltol3m/write_energy/ss, klu_trtol20_loose/write_energy/ss, klu_step0p5/write_energy/ss, base/read_access/ss, klu_trtol20/read_access/ss.
+In the order the script runs them: base/rw_pattern/tt, klu_reltol3m/rw_pattern/tt, klu_trtol20_loose/rw_pattern/tt, klu_step0p5/rw_pattern/tt, klu_trtol20/rw_pattern/ss, klu_reltol3m/write_energy/tt, klu_trtol20_loose/write_energy/tt, klu_step0p5/write_energy/tt, klu_trtol20/write_energy/ss, klu_reltol3m/rw_pattern/ss, klu_trtol20_loose/rw_pattern/ss, klu_step0p5/rw_pattern/ss, klu_reltol3m/write_energy/ss, klu_trtol20_loose/write_energy/ss, klu_step0p5/write_energy/ss, base/read_access/ss, klu_trtol20/read_access/ss.
+
+## Runs whose signoff exited 1 on a missed row
+
+The simulation and its post script ended; signoff's exit status came from a specification row the figures miss, which does not void them:
+
+- 6a43a75/base/write_energy/ss: row write_energy_ratio_schematic, missed on the schematic: 86.94 % (at most 50) at ss
+- 6a43a75/base/write_energy/tt: row write_energy_ratio_schematic, missed on the schematic: 88.24 % (at most 50) at tt
+- 6a43a75/klu/write_energy/ss: row write_energy_ratio_schematic, missed on the schematic: 86.62 % (at most 50) at ss
+- 6a43a75/klu/write_energy/tt: row write_energy_ratio_schematic, missed on the schematic: 88.33 % (at most 50) at tt
+- 6a43a75/klu_trtol20/write_energy/tt: row write_energy_ratio_schematic, missed on the schematic: 87.45 % (at most 50) at tt
 
 ## Stopped runs and reposted figures
 
