@@ -7,6 +7,10 @@
 .include netlist/wisp_array.spice
 .include netlist/wisp.spice
 .include benches/stim/rw_pattern.spice
+* KLU, the sparse solver: on this deck the same bits read as the default solver at tt and ss,
+* 2.2-2.6 x faster (doc/options.md); not set for the energy benches, where it moved the preset
+* energy by about 2 %
+.option klu
 * supplies: the chip's grid as seen by the macro, 0.1 ohm (power straps and bumps), in Norton
 * form (a current of level / 0.1 ohm beside the resistor): no branch current for ngspice to
 * solve, which it cannot do across the zeptosecond step that a source corner can force at a
