@@ -184,14 +184,20 @@ signoff/pending with 47.5 mV and 12 of 16; the cells finish their flip after the
 falls and every pattern read is right at the five corners (rw_pattern). The remedy left is the
 bootstrapped upper word line on split word lines (above).
 
-### The first read after a CR write, upper bits, ss -40 C (open)
-Seen: read_access at ss, -40 C, extracted group: in the three reads that follow a CR write to
-the same word, the upper bits' data-line differential at SAE was 9 to 12 mV (one of them of
-the wrong sign) against 105-115 mV for the lower bits and 80-93 mV in steady reads; the reads
-were right (bit_errors 0) and access 5.675 ns (limit 6). At 85 C the smallest was 178 mV.
-Cause: not separated. A debugging rerun of the deck with the CR group's inner nets saved
-stopped on a model check of the age timer's PMOS at -40 C (Pclm negative in one bin) and was
-not repeated. No row judges this differential; it is the R9 figure, printed by read_access.
+### The first read after a CR write at ss -40 C (open)
+Seen: read_access at ss, -40 C: in the reads that follow a CR write to the same word, the data
+lines of bits written in the CR burst had 9 to 12 mV at SAE (one of the wrong sign) against
+80-93 mV in steady reads; reads right, access 5.675 ns. rw_mismatch at ss: 6 of 20 samples
+read 1 or 2 bits wrong (doc/mismatch.md).
+Cause (rw_mismatch at ss, sample 1, rerun with the column's nets saved): COLF fell 2.2 ns after
+the read's CLK edge (d1's slow, starved fall, which also times EV's tail), so the written
+columns' rails floated into the read: VSSM of the upper column back at VSS 0.5 ns before the
+word line rose, and 0.6 ns of word line before SAE.
+Tried: d1's held-on devices 0.84 um (COLF and EV fall about 40 % sooner): 2 of 6 samples still
+wrong; not kept. Open: a COLF tail timed apart from EV's, or a first-read wait that covers the
+rails' return. (Debugging note: a deck run by hand needs signoff's start-up file,
+SPICE_USERINIT_DIR=build/signoff/.../spice, for its ng_nomodcheck; without it ngspice stops
+on a model check of one PMOS bin at -40 C.)
 
 ## Write energy, attempt 2 (R16, R17, R27)
 
