@@ -12,9 +12,11 @@ holds the array in standby. It is hand-written SPICE on the kit's nfet_01v8, pfe
 res_high_po and cap_mim_m3_1, with SystemVerilog control logic synthesised onto
 sky130_fd_sc_hd and simulated as the kit's transistor cells.
 
-This is a first cut: every block is transistors and the macro writes and reads its pattern
-at the typical corner; corners, mismatch, the drawn core, the model and the trim search come
-next. What is not met or not built is listed in `signoff/pending`.
+Status: every block is transistors; the charge-recycling group (wisp_crgroup) is drawn
+(layout/wisp_crgroup.py) and every macro bench simulates its extracted netlist. The pattern
+reads right at all five corners; the write-energy rows, the upper-level write at fs and the
+first read after a CR write under mismatch at ss are not met, and the model, the trim search
+and its flow are not built. Everything not met or not built is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -39,39 +41,40 @@ next. What is not met or not built is listed in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads)
-and was made by one `signoff run signoff/wisp.toml` of `make check` on a clean clone (71 and
-76 minutes of simulation in two such runs, six runs at a time), except the line-pair
-mismatch and the slice's write-energy ratio, which come from the extracted layout of the drawn
-core (signoff/wisp_core.toml, doc/wisp_crgroup_layout.md); "model" figures do not exist yet. "(own)" marks the project's own rows; the others are the specification's.
-Corners are the lock's (signoff/wisp.limits.toml): tt 27 C 1.8/1.35 V, ss -40 C 1.71/1.30 V,
-ff 85 C 1.89/1.40 V, sf -40 C 1.71/1.30 V, fs 85 C 1.71/1.30 V. What is missed or not built is
-in signoff/pending, with its reason.
+Figures from `signoff sim signoff/wisp.toml BENCH --corner C` (and `signoff/wisp_core.toml`)
+runs made during this revision: the macro's schematics with the drawn CR group extracted
+("extracted"), or the schematic alone where marked. Each names its run; CI's `make check`
+reruns every row on the final tree. "(own)" marks the project's own rows. Corners are the
+lock's: tt 27 C 1.8/1.35 V; ss -40 C 1.71/1.30 V; ff 85 C 1.89/1.40 V; sf (fast NMOS, slow
+PMOS) 85 C 1.71/1.30 V; fs (slow NMOS, fast PMOS) -40 C 1.71/1.40 V.
 
-| figure | row | limit | corner | value | status |
+| figure | row | limit | run, corner | value | status |
 |---|---|---|---|---|---|
-| Bits read wrong, pattern at 50 MHz (34 words) | function_tt | at most 0 | tt | 0 | met |
-| Bits read wrong, pattern at 50 MHz | function | at most 0 | tt, ff, sf, fs / ss | 0 / 10 at ss | missed at ss (pending) |
-| Words read back in the pattern | function_words | at least 32 | every corner | 34 | met |
-| Bits read wrong, write then read of the same row's opposite word | same_row_write_read (own) | at most 0 | every corner | 0 | met |
-| Bits read wrong after CLK held low 400 ns after a write | clock_stop (own) | at most 0 | tt, fs / ss | 0 / 2 at ss | missed at ss (pending) |
-| Bits read wrong, one-word slice, 20 fixed-seed mismatch samples | function_mismatch | at most 0 | tt | 0 in 20 of 20; smallest differential at SAE 142.9-253.9 mV (signoff sim rw_mismatch, tt) | met |
-| Read access, clock to data, worst read | read_access | at most 6 ns | ss -40 C / ss 85 C | 5.196 / 5.551 ns | met |
-| Data-line differential at SAE, smallest | (R9, printed) | - | ss -40 C / ss 85 C | 119.1 / 212.7 mV | - |
-| Preset level error, worst line | preset_error | at most 25 mV | tt / ff / fs / ss / sf | 13.8 / 3.1 / 12.4 / 80.5 / 99.8 mV | missed at ss, sf (pending) |
-| Write energy ratio, CR against full swing, schematic | write_energy_ratio_schematic (own) | at most 50 % | tt | 66.78 % (CR 1.294 pJ, FSW 1.938 pJ) | missed (pending) |
-| Write energy ratio, extracted core | write_energy_ratio | at most 50 % | tt | not measured: the macro's benches still simulate the schematic core | pending |
-| Write energy ratio, one-word slice with the extracted core (signoff/wisp_core.toml, core_energy) | core_write_energy_ratio | at most 50 % | tt | 98.1 % (CR 2.126 pJ, FSW 2.167 pJ; 69.16 % with the schematic core), printed as ratio_schematic_pct, which the row does not read | pending |
-| Line-pair wire mismatch, extracted core (signoff/wisp_core.toml) | core_pair_mismatch (own) | at most 1 % | tt | 0.066 % DU/DUB, 0.619 % DL/DLB | met |
-| Power, 50 MHz, bursts of 8 reads and 8 writes | power | at most 250 uW | tt | 173.2 uW (VDD 137.3, VDDA 35.9) | met |
-| Standby leakage at the returned code over grounded source line | standby_leakage_ratio | at most 0.5 | ff 85 C | 0.340 (code 7) | met |
-| Bias loop current in standby | bias_loop_current | at most 2 uA | ff 85 C | 0.936 uA | met |
-| Bias loop phase margin, codes 0 and 7 | bias_loop_stability | at least 45 deg | every corner | 65.6 deg (tt) to 73.5 deg | met |
-| Smallest gap between write phases | phase_gaps (own) | at least 0.05 ns | every corner | 0.136 ns (ff) | met |
-| Upper-level written cell's differential | upper_write_differential (own) | at least 150 mV | every corner | 194 mV (ss) to 684 mV | met |
-| SA resolve time, 75 mV in | sa_resolve (own) | at most 0.5 ns | every corner | 0.358 ns (ss) | met |
-| SA input offset, sigma of 30 samples | sa_offset_sigma (own) | at most 5.8 mV | tt | 3.37 mV | met |
-| Model against transistors; trim search; logic bench and reset; flow | model_agreement, trim_search_*, logic_*, flow_* | spec | - | not built | pending |
+| Bits read wrong, pattern at 50 MHz (37 words, turns, same row) | function, function_tt | 0 | rw_pattern at tt, ss, ff, sf, fs (extracted) | 0 at every corner | met |
+| Words read back | function_words | at least 32 | rw_pattern, every corner | 37 | met |
+| Bits read wrong after a 400 ns clock stop | clock_stop (own) | 0 | clock_stop at tt, ss, sf (extracted) | 0 of 16 words | met |
+| Bits read wrong, 20 mismatch samples | function_mismatch | 0 | rw_mismatch at tt (CI) | see CI's report | - |
+| Same, outside CI | (listed) | 0 | rw_mismatch at ss, 20 samples (doc/mismatch.md) | 6 of 20 samples wrong | open (pending) |
+| Read access, worst read | read_access | at most 6 ns | read_access at ss, -40 / 85 C (extracted) | 5.675 / 5.743 ns | met |
+| Data-line differential at SAE, smallest (R9) | printed | - | read_access at ss, -40 / 85 C | 9.3 / 178 mV (first read after a CR write) | open (design notes) |
+| Preset level error, worst of 32 lines, from VDDA and aged | preset_error | at most 25 mV | preset at tt / ss / ff / sf / fs (extracted) | 8.2 / 24.2 / 2.7 / 3.0 / 16.4 mV | met (aim 15 missed at ss, fs) |
+| Preset step times at ss | printed | - | preset at ss | decode 1.43, restore 1.88, dump 0.63, link 0.71, equalise 3.74 ns | - |
+| Write energy ratio, CR over full swing | write_energy_ratio | at most 50 % | write_energy at tt (extracted, default solver, doc/options.md) | 88.24 % (CR 1.699 pJ, FSW 1.925 pJ) | missed (pending, 3 attempts) |
+| Eight CR writes with preset and restore over eight full-swing writes | burst8_cr_over_fsw_pct (own) | below 100 % | write_energy at tt (extracted) | 119.5 % | missed (pending) |
+| Write energy ratio, one-word slice | core_write_energy_ratio | at most 50 % | core_energy, signoff/wisp_core.toml, tt (extracted) | 86.79 % (S_cr 0.509, K 1.097, S_fsw 0.652, F 1.198 pJ; preset 2.29, restore 2.60 pJ, break-even 20 writes) | missed (pending) |
+| Same slice on the schematic | printed | - | core_energy --schematic, tt | 61.4 % (CR 1.063, FSW 1.731 pJ) | - |
+| Line-pair wire mismatch | core_pair_mismatch (own) | at most 1 % | core_caps, signoff/wisp_core.toml | DU/DUB 0.502 %, DL/DLB 0.185 % | met |
+| DRC, LVS, extraction of wisp_crgroup | drc, lvs, pex | clean | signoff run signoff/wisp_core.toml --only drawn | clean, 953.1 um2 | met |
+| Upper-level written differential | upper_write_differential (own) | at least 150 mV | cell_write at tt / ss / ff / sf / fs (extracted) | 312.8 / 216.9 / 670.2 / 489.3 / 47.5 mV | missed at fs (pending) |
+| Written cells holding 5 ns after the window | cell_write_held (own) | 16 of 16 | cell_write, every corner | 16; 12 at fs | missed at fs (pending) |
+| Smallest gap between write phases, at the local wordline | phase_gaps (own) | at least 0.05 ns | phase_gaps, every corner (extracted) | 0.171 ns (ff) to 0.389 ns | met |
+| Power, 50 MHz, bursts of reads and writes | power | at most 250 uW | power at tt (extracted) | 170.1 uW (VDD 140.5, VDDA 29.6) | met |
+| Standby leakage ratio, bias loop current | standby_leakage_ratio, bias_loop_current | 0.5, 2 uA | standby at ff (schematic) | 0.249 (code 7), 0.936 uA | met |
+| Bias loop phase margin, codes 0 and 7 | bias_loop_stability | at least 45 deg | stability, every corner (schematic) | 50.2 deg (ff) to 59.0 deg (ss) | met |
+| Crossings of the ranges | (listed) | - | make crossings (doc/crossings.md) | all hold but the bias loop at ff devices with high resistance | open (pending) |
+| Model, trim search, logic bench and reset, flow | model_agreement, trim_search_*, logic_*, flow_* | spec | - | not built | pending |
+
+CI's cost: doc/ci-time.md. Options of ngspice: doc/options.md.
 
 ## Set-up
 
