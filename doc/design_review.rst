@@ -18,8 +18,8 @@ How to read the cells:
   with estimated wire) or the extracted layout. "dev run" is a run recorded in
   ``doc/design-notes.md`` or ``doc/notes-*.md`` while the block was built, not a sign-off run
   of this tree. No figure here comes from the model: it is not built.
-- ``FIGURE?``: no figure of the circuit as built is recorded yet. Figures of the first circuit
-  (before revision 2) are kept in the second table; they do not stand for the circuit as built.
+- Figures of the first circuit (before revision 2) are kept in the second table; they do not
+  stand for the circuit as built.
 - "open": nothing is built for the case, or for the part named, with the reason.
 
 .. list-table:: Review cases, the fix as built, the run and its figure
@@ -37,7 +37,7 @@ How to read the cells:
        40 ns at tt) ends the write window and the CR groups' windows; the written lower
        column's VDDM floats too.
      - ``sim clock_stop --corner`` tt, ss, sf (rows clock_stop, clock_stop_words)
-     - FIGURE?
+     - 0 bits wrong of 16 words after the stop at tt, ss, sf (extracted CR group, dev runs of this revision)
    * - C2
      - The trim search's hold is tied to nothing: a short hold reads good data at every code.
      - open: wisp_trim is not built (``signoff/pending``). ``benches/standby.py`` already
@@ -48,24 +48,26 @@ How to read the cells:
    * - C3
      - The 50 % write-energy row binds the extracted core; the plan had no drawn core.
      - wisp_crgroup drawn (``layout/wisp_crgroup.py``) and judged extracted in
-       ``signoff/wisp_core.toml``. Open: the macro's benches still simulate the schematic
-       core, and the post script prints ratio_schematic_pct, not the locked ratio_pct.
+       ``signoff/wisp_core.toml``; every macro bench simulates it extracted too, and the post
+       script prints the locked rows' ratio_pct. Open: the ratio (pending, three attempts).
      - ``sim-core core_energy --corner tt``
      - 98.1 % extracted (CR 2.126, FSW 2.167 pJ), rows-and-channels drawing; 69.16 %
-       schematic (``doc/wisp_crgroup_layout.md``). Current strip drawing: FIGURE?
+       schematic (``doc/wisp_crgroup_layout.md``). Current strip drawing: 86.79 % (slice),
+       88.24 % (macro, write_energy at tt, default solver)
    * - C4
      - The next address reaches the word drivers before the write's wordline is off.
      - wisp_ctrl: every output the array sees passes one of 14 hold latches, held by HOLD
        (W or W delayed, from wisp_phases), which falls after the wordline, EV and COLF.
      - ``sim rw_pattern``, every corner (row same_row_write_read); ``sim phase_gaps``
        (gap_wl_hold_ns)
-     - FIGURE?
+     - same_row_bit_errors 0 at every corner (rw_pattern); gap_wl_hold_ns 0.17 ns ff to
+       0.54 ns ss (phase_gaps; extracted CR group, dev runs of this revision)
    * - R1
      - Half-selected cells flip under a whole-row wordline in a CR write.
      - Divided wordline: wisp_wldrv LWL = RS and WLC for each word; wisp_rowdec forms
        WLC = WLEN and CSEL.
      - ``sim rw_pattern``, every corner (rows function_tt, function, function_words)
-     - FIGURE?
+     - 0 bits wrong, 37 words read at tt, ss, ff, sf, fs (extracted CR group, dev runs of this revision)
    * - R2
      - The chained write runs past 20 ns at ss: EV into the next EQ, COLF into the next
        decode.
@@ -74,33 +76,35 @@ How to read the cells:
        CLK-high/low limit is not yet stated in the README.
      - ``sim phase_gaps``, every corner (row phase_gaps, at least 0.05 ns); ``sim rw_pattern``
        and ``sim preset``
-     - Wordline-off to EV-off gap 0.071 ns tt, 0.151 ns ss (phase_gaps, schematic, dev
-       run); min_gap_ns at every corner FIGURE?
+     - min_gap_ns 0.171 ns (ff) to 0.389 ns (ss) after EV's earlier rise; it was 0.043 ns
+       at sf before (phase_gaps, extracted CR group, dev runs of this revision)
    * - R3
      - No block precharges the bit lines after CR writes.
      - wisp_colmux: 3 um PMOS precharge and 1.5 um equaliser a line; PCH = !WSEL and
        !(HOLD and CRW), or the preset's restore; ACC turns off only the selected column's.
      - ``sim rw_pattern``, every corner (reads across column addresses after each burst)
-     - FIGURE?
+     - 0 bits wrong at every corner (rw_pattern); but see R25 for the first read at ss
    * - R4
      - Floating rails spanning 128 rows are too heavy to assist or to be cheap.
      - Rails split per column over the 16 rows (5 fF wire each, ``make_netlists.py``); the
        rest of the column loads BL/BLB only (wisp_colload). The rail swing is not printed.
      - ``sim write_energy --corner tt`` (cr_vdda_pj)
-     - FIGURE?
+     - cr_vdda_pj 0.061 pJ a word (write_energy at tt, extracted, default solver,
+       ``doc/options.md``)
    * - R5
      - The preset set one line of each pair.
      - Dump, link and EQ act on both lines of every column (wisp_crgroup); the string's taps
        join D and DB of every pair (wisp_preset).
      - ``sim preset``, every corner (row preset_error, at most 25 mV)
-     - Worst line 7.6 mV tt, 19.8 mV ss (preset, schematic, dev runs); ff, sf, fs FIGURE?
+     - Worst line 8.2 tt, 24.2 ss, 2.7 ff, 3.0 sf, 16.4 fs mV (preset, extracted CR group, dev runs of this revision)
    * - R6
      - The upper-level cell may not write cold with a weak access device (now fs -40 C).
      - Written upper column's VSSM floats (COLF and CS); light rails (R4); cell pull-up
        L 0.5 um. Open: the boosted upper wordline (needs separate upper and lower word lines).
      - ``sim cell_write``, every corner (rows upper_write_differential, cell_write_held);
        ``sim rw_pattern --corner`` fs, ss
-     - dv_upper 183 mV ss, 64 mV fs: fs misses 150 mV (cell_write, schematic, dev runs)
+     - dv_upper 216.9 mV ss, 47.5 mV fs (misses 150 mV, pending), held 12 of 16 at fs;
+       rw_pattern reads right at fs (cell_write, rw_pattern, extracted CR group, dev runs of this revision)
    * - R7
      - Switches near 3VDDA/4 are nearly off at -40 C.
      - Switches chosen from the sweep: top PMOS, links and bottom NMOS, TG mux; the upper
@@ -109,7 +113,7 @@ How to read the cells:
      - ``benches/switch_sweep.sp`` at ss, VDDA 1.30 and 1.40 (no bench entry in
        ``signoff/wisp.toml``); ``sim preset --corner ss``
      - TG 128 kohm um at 0.975 V, ss (switch_sweep, kit devices, design notes); preset
-       19.8 mV ss (schematic, dev run)
+       24.2 mV ss (extracted CR group, dev runs of this revision)
    * - R8
      - Parked levels droop and no preset follows.
      - One RC age timer (R26), wired in the macro; a stopped clock closes the window (C1).
@@ -123,35 +127,36 @@ How to read the cells:
        wait; SA input pair 6/0.4, tail 1 um (6 sigma offset within 35 mV).
      - ``sim read_access --corner ss`` at -40 and 85 C (sae_dv_mv); ``sim sa_offset --corner
        tt --samples 30`` (row sa_offset_sigma)
-     - sae_dv_mv FIGURE?; SA offset sigma 3.37 mV (CI run, schematic; wisp_sa and its bench
-       unchanged since)
+     - sae_dv_mv 9.3 mV at -40 C (first read after a CR write: open, R25), 178 mV at 85 C
+       (read_access at ss, extracted CR group, dev runs of this revision); SA offset sigma 3.37 mV (an earlier CI run, schematic)
    * - R10
      - The OTA's input pair loses headroom at the top codes.
      - wisp_bias: NMOS pair and a 0.56-1.05 V code range, from the headroom inequality
        written beside the devices. Open: the ss standby transient (standby runs at ff).
      - ``sim stability``, every corner, codes 0 and 7 (out and tail headroom, row
        bias_loop_stability)
-     - FIGURE?
+     - sink L 8 um: VSL within 10 mV of VREF at sf code 7 (was 58 mV under it); at the
+       crossing ff devices with high resistance still 130 mV under (open, ``doc/crossings.md``)
    * - R11
      - The bleed does not hold the loop's poles.
      - Miller capacitor 0.4 pF (MIM) with a 350 kohm nulling resistor; the bench has the
        16 x 16 array and column loads on VSL. Open: the TRIM step transient (with wisp_trim).
      - ``sim stability``, every corner, codes 0 and 7
-     - FIGURE?
+     - phase margin 50.2 deg ff to 59.0 deg ss (stability, schematic, dev runs)
    * - R12
      - The write energy budget counted only the ideal term.
      - wisp_core's supplies split by class (VDDP, VDDW, VDDG, VDDK, VDDAK, VDDA, VDDAL, VDDAP,
        VDDAR); ``write_energy.py`` prints each supply in each mode and S, K, F.
      - ``sim write_energy --corner tt``
-     - 65.0 % (CR 1.237, FSW 1.904 pJ; schematic, KLU dev run); row
-       write_energy_ratio_schematic (50 %) missed
+     - 88.24 % on the extracted group (CR 1.699, FSW 1.925 pJ; default solver,
+       ``doc/options.md``); 65.0 % on the schematic (earlier circuit, KLU run)
    * - R13
      - The mismatch run alone would take most of CI.
      - rw_mismatch on the one-word slice (``netlist/wisp_slice.spice``: column address 0
        built, the others idle columns).
      - ``sim rw_mismatch --corner tt --samples 20`` (rows function_mismatch,
        function_mismatch_words)
-     - FIGURE?
+     - at tt in CI (its report); at ss 6 of 20 samples read wrong bits (``doc/mismatch.md``)
    * - R14
      - The model's parameters carried only the bit-line energy.
      - open: the real-number model and its per-class fit are not built (``signoff/pending``:
@@ -164,13 +169,14 @@ How to read the cells:
        signoff`` runs as many at once as memory holds (3.8 GB a run).
      - ``signoff run signoff/wisp.toml`` (``make signoff``): minutes from each run folder
      - 1.3 s a simulated ns at tt, spec check 71 min (CI run, first circuit, schematic); this
-       tree FIGURE?
+       tree: ``doc/ci-time.md``
    * - R16
      - Shared control energy is most of both writes; every write moved the column mux.
      - Row = ADDR[3:0], column = ADDR[5:4] (``rtl/wisp_ctrl.sv``): a burst keeps its mux;
        ``write_energy.py`` prints S, K, F and ratio_x_pct (column changing every write).
      - ``sim write_energy --corner tt``
-     - 65.0 % one column, 65.7 % column changing (schematic, KLU dev run); S, K, F FIGURE?
+     - slice: S_cr 0.509, K 1.097, S_fsw 0.652, F 1.198 pJ (core_energy at tt, extracted);
+       65.0 % / 65.7 % one column / column changing on the schematic (earlier circuit)
    * - R17
      - Broadcast nets carry no wire, and the delays are long inverters.
      - Length x 0.13 fF/um on every broadcast net (``WIRE_UM`` in ``make_netlists.py``, the
@@ -182,23 +188,25 @@ How to read the cells:
    * - R18
      - Preset and restore outweigh the saving of short bursts.
      - Preset by charge (dump, link, EQ on the columns' lines); the string (35 kohm, on only
-       with PW) trims. Per-column state not built (R24). Open: the own row on the 8-write
-       burst is not in ``signoff/wisp.toml``.
+       with PW) trims. Per-column state not built (R24). Own row burst8_cr_over_fsw_pct in
+       ``signoff/wisp.toml`` (missed, pending).
      - ``sim write_energy --corner tt`` (break_even_writes, burst8_cr_over_fsw_pct)
-     - 8-write burst 96.6 % of full swing, break-even 7.2 writes (schematic, KLU dev run);
-       106 writes extracted (core_energy, rows-and-channels drawing)
+     - 8-write burst 119.5 % of full swing, break-even 21.3 writes (write_energy at tt,
+       extracted, default solver); 96.6 % on the schematic (earlier circuit)
    * - R19
      - The CR equaliser stalls at 3VDDA/4 through three transmission gates.
      - Every column's pair shorted on its own bit lines (wisp_crgroup): upper 1 um PMOS with
        gate GK kicked below VSS by a 1 x 1 um MIM, lower 0.42 um NMOS; no mux in the path.
      - ``sim cell_write --corner`` ss, fs (eq_residual_mv, eq_residual_lo_mv); ``sim
        rw_pattern --corner`` ss, fs
-     - GK -0.18 to -0.3 V tt, -0.36 V ss (schematic, dev runs); eq_residual_mv FIGURE?
+     - GK -0.27 V at ss (preset, extracted); eq_residual_mv 2.8 mV ss, under 1 mV elsewhere;
+       lower 6.1 mV ss (cell_write, extracted CR group, dev runs of this revision)
    * - R20
      - The slice passes where the macro fails.
      - The slices give the other column addresses idle 128-row columns (wisp_colidle) and
        rail wire; cell_write is a same-column alternating burst; phase_gaps judges at LWL,
-       each net at half its own supply. Open: rw_mismatch at ss as a make target.
+       each net at half its own supply. ``make mismatch-corners``: rw_mismatch at ss and fs
+       (ss recorded, fs not run: ``doc/mismatch.md``).
      - ``sim cell_write`` and ``sim phase_gaps``, every corner
      - See R6 (cell_write) and R2 (phase_gaps)
    * - R21
@@ -210,29 +218,32 @@ How to read the cells:
    * - R22
      - The corner set missed the kit's skew, and the crossings were never run.
      - The lock's sf is the kit's sf at 85 C (retention), fs the kit's fs at -40 C
-       (writeability). Open: the crossings are not run.
-     - ``signoff run signoff/wisp.toml`` (every row at the new corners)
-     - FIGURE?
+       (writeability). ``make crossings`` runs each block's shortest bench at four
+       crossings (``doc/crossings.md``).
+     - ``signoff run signoff/wisp.toml`` (every row at the new corners); ``make crossings``
+     - every row at the five corners: README; crossings all hold but the bias loop at ff
+       devices with high resistance (open)
    * - R23
      - CI takes 66 minutes and 3.4 GB a run.
      - ``make signoff`` runs min(cores, free memory / 3.8 GB) at once; function benches on
-       Gear with a 0.2 ns maximum step. Open: the options table (``doc/options.md``, named in
-       the design notes, is not in the tree).
+       Gear with a 0.2 ns maximum step; ``make options-table`` writes ``doc/options.md``;
+       KLU only on rw_pattern, where it is shown equal.
      - ``signoff run signoff/wisp.toml`` (``make signoff``)
-     - FIGURE?
+     - about 410 CPU-minutes estimated (``doc/ci-time.md``): the 200 budget is not met
    * - R24
      - The shared data lines belong to no column's state.
      - No state per column: every column and the data lines preset together (ALL) and
        restore together on the first read (PCH on every slice).
      - ``sim rw_pattern --corner`` ss, fs (turn_bit_errors: CR write, read elsewhere, CR
        write back)
-     - FIGURE?
+     - turn_bit_errors 0 of 3 words at every corner (rw_pattern, extracted CR group, dev runs of this revision)
    * - R25
      - A per-column restore would wait for the hold latch.
      - The first read after writes restores every line; WSEL and FIRSTR leave wisp_ctrl at
        clock-to-Q, without the hold latch.
      - ``sim read_access --corner ss`` at -40 and 85 C (row read_access, at most 6 ns)
-     - t_access FIGURE?; control alone: TQ 1.151 ns, CSEL3 1.571 ns after CLK at ss -40 C
+     - t_access 5.675 ns -40 C, 5.743 ns 85 C (read_access at ss, extracted); the first
+       read after a CR write reads with 9 mV at SAE at -40 C (open, design notes); control alone: TQ 1.151 ns, CSEL3 1.571 ns after CLK at ss -40 C
        (``make rtl-timing``, kit transistors)
    * - R26
      - Age counted in cycles misses slow clocks.
@@ -248,25 +259,28 @@ How to read the cells:
        and static nets cross; supplies booked S (VDDP, VDDW, VDDG, VDDA), K and F.
      - ``sim write_energy --corner tt``; ``sim-core core_energy --corner tt``
      - Macro 65.0 % (schematic, KLU dev run); core slice 69.16 % schematic, 98.1 % extracted
-       (rows-and-channels drawing); strip drawing FIGURE?
+       (rows-and-channels drawing); strip drawing 86.79 % slice, 88.24 % macro
    * - R28
      - The preset's steps overrun its window at ss.
      - GK bootstrapped for the preset's EQ too; dump and link on each column's lines (2 um
        NMOS, about 0.6 ns a step at tt); ``preset.py`` prints each step's time.
      - ``sim preset``, every corner (err_mv; t_restore_ns, t_dump_ns, t_link_ns, t_eq_ns
        at ss)
-     - 7.6 mV tt, 19.8 mV ss (schematic, dev runs); step times FIGURE?
+     - 8.2 mV tt, 24.2 mV ss; at ss decode 1.43, restore 1.88, dump 0.63, link 0.71,
+       equalise 3.74 ns (preset, extracted CR group, dev runs of this revision)
    * - R29
      - A 20 ps maximum step stops the whole macro with 'timestep too small'.
-     - open: the node or loop that collapses the step is not found; no deck or make target
-       runs rw_pattern with a 20 ps step.
-     - \-
-     - \-
+     - ngspice forced a 3.7e-21 s step onto a stimulus corner where the ideal sources'
+       branch currents could not converge; rw_pattern's supplies and pins are now Norton
+       sources (0.1 ohm, 10 ohm); the 20 ps run is a row of ``make options-table``.
+     - ``make options-table`` (klu_step20p, rw_pattern at tt)
+     - runs through: 0 bits wrong of 37 words, 64.8 CPU-min (``doc/options.md``)
 
-Open or partly open, in short: C2, R14 and R29 have nothing built; C3, R6, R8, R10, R11,
-R18, R20, R21, R22, R23 and R26 have the part named in their row open. "KLU dev run" figures
-come from ngspice's KLU solver, which gave a wrong operating point on the first circuit
-(design notes); they stand until a run with the default solver replaces them.
+Open or partly open, in short: C2 and R14 have nothing built; C3, R6, R8, R9, R10, R11,
+R13, R18, R20, R21, R22, R23, R25 and R26 have the part named in their row open. Figures
+marked "dev runs of this revision" come from ``signoff sim`` runs made while the circuit
+changed (the preset steps, GK's pre-discharge and EV's rise were changed during them); CI's
+run of the final tree reruns every row.
 
 Figures of the first circuit
 ============================
@@ -362,7 +376,8 @@ held low for 400 ns, then every word of the column read back; bits read wrong, a
 parked lines drift fastest). ff and fs are left out for CI time.
 Result on the first circuit (CI's signoff run, schematic, then at tt, ss and fs): 0 bits
 wrong of 16 words at tt and fs; at ss 2 bits wrong (bit 2 of two words written in the burst
-before the stop, the same upper-level failure as the pattern at ss). This circuit: FIGURE?
+before the stop, the same upper-level failure as the pattern at ss). This circuit: 0 bits
+wrong of 16 words at tt, ss and sf (clock_stop, extracted CR group, dev runs of this revision).
 
 C2. The trim search's hold time
 -------------------------------
@@ -409,4 +424,5 @@ in read access.
 
 Row: ``same_row_write_read`` (``benches/rw_pattern.sp``): write (r, c), then read (r, c')
 holding the opposite data, twice; bits read wrong, at every corner. First circuit (CI's
-signoff run, schematic): 0 at every corner. This circuit: FIGURE?
+signoff run, schematic): 0 at every corner. This circuit: 0 at every corner (rw_pattern,
+extracted CR group, dev runs of this revision).
