@@ -321,7 +321,9 @@ source's waveform for the whole run.
 Cause: with `option klu` ngspice 45 solved the circuit wrongly (the same deck with the default
 sparse solver gives the right operating point and waveforms; build/h-core/dbg runs).
 Fix: no deck uses KLU. Also: a PWL list must not repeat a time point (the stimulus generator
-now refuses one).
+now refuses one). Revision 2: with the PWL fix, KLU reads the same bits as the default solver
+on rw_pattern at tt and ss, and only benches/rw_pattern.sp sets it; on write_energy it moved
+the preset energy by about 2 % and is not used there (doc/options.md).
 
 ### The time step set by the print step cost a factor of four
 Seen: the first whole-macro run took 63 s a simulated cycle.
