@@ -226,8 +226,9 @@ the layout).
 
 ## Write energy, attempt 3: the drawn core (R16, R27)
 Run: write_energy at tt on the macro with the drawn CR group extracted (signoff sim
-signoff/wisp.toml write_energy --corner tt): CR 1.720 pJ a word, full swing 1.925 pJ, ratio
-89.35 %; burst of eight with preset and restore 121.4 % of eight full-swing writes. On the
+signoff/wisp.toml write_energy --corner tt, default solver, doc/options.md): CR 1.699 pJ a
+word, full swing 1.925 pJ, ratio 88.24 %; burst of eight with preset and restore 119.5 % of
+eight full-swing writes (a KLU run: 89.35 %, 121.4 %). On the
 one-word slice (signoff sim signoff/wisp_core.toml core_energy): CR 1.606 pJ, full swing
 1.850 pJ, 86.79 %; S_cr 0.509, K 1.097, S_fsw 0.652, F 1.198 pJ; preset 2.29 pJ, restore
 2.60 pJ, break-even 20 writes.
@@ -240,7 +241,7 @@ in the group, gave CR 1.063 pJ (core_energy --schematic, 61.4 %), that is K abou
 gates; 23 nets move in a group in a CR write, and at about 1 fF of wire each between
 neighbouring gates (the least in this drawing style) they add 0.1-0.2 pJ more. With the phases
 made in every group, the row is out of reach by this circuit's structure, not by its sizing. The three attempts (66.8 % first circuit, 65.0 % revision 2,
-89.4 % drawn) are recorded; write_energy_ratio, burst8_cr_over_fsw_pct and
+88.2 % drawn) are recorded; write_energy_ratio, burst8_cr_over_fsw_pct and
 core_write_energy_ratio stay in signoff/pending with these figures.
 
 # First cut (revision 1)
