@@ -14,8 +14,8 @@ sky130_fd_sc_hd and simulated as the kit's transistor cells.
 
 Status: every block is transistors; the charge-recycling group (wisp_crgroup) is drawn
 (layout/wisp_crgroup.py) and every macro bench simulates its extracted netlist. The pattern
-reads right at all five corners; the write-energy rows, the upper-level write at fs and the
-first read after a CR write under mismatch at ss are not met, and the model, the trim search
+reads right at tt, ss, ff and sf; the write-energy rows, the upper-level write at fs (15 bits
+wrong in the pattern there) and the first read after a CR write under mismatch at ss are not met, and the model, the trim search
 and its flow are not built. Everything not met or not built is listed in `signoff/pending`.
 
 ## Block diagram
@@ -50,7 +50,7 @@ PMOS) 85 C 1.71/1.30 V; fs (slow NMOS, fast PMOS) -40 C 1.71/1.40 V.
 
 | figure | row | limit | run, corner | value | status |
 |---|---|---|---|---|---|
-| Bits read wrong, pattern at 50 MHz (37 words, turns, same row) | function, function_tt | 0 | rw_pattern at tt, ss, ff, sf, fs (extracted) | 0 at every corner | met |
+| Bits read wrong, pattern at 50 MHz (37 words, turns, same row) | function, function_tt | 0 | rw_pattern at tt, ss, ff, sf, fs (extracted; CI's run of the final tree) | 0 at tt, ss, ff, sf; 15 at fs (upper-level bits) | missed at fs (pending) |
 | Words read back | function_words | at least 32 | rw_pattern, every corner | 37 | met |
 | Bits read wrong after a 400 ns clock stop | clock_stop (own) | 0 | clock_stop at tt, ss, sf (extracted) | 0 of 16 words | met |
 | Bits read wrong, 20 mismatch samples | function_mismatch | 0 | rw_mismatch at tt (CI) | see CI's report | - |
@@ -59,7 +59,7 @@ PMOS) 85 C 1.71/1.30 V; fs (slow NMOS, fast PMOS) -40 C 1.71/1.40 V.
 | Data-line differential at SAE, smallest (R9) | printed | - | read_access at ss, -40 / 85 C | 9.3 / 178 mV (first read after a CR write) | open (design notes) |
 | Preset level error, worst of 32 lines, from VDDA and aged | preset_error | at most 25 mV | preset at tt / ss / ff / sf / fs (extracted) | 8.2 / 24.2 / 2.7 / 3.0 / 16.4 mV | met (aim 15 missed at ss, fs) |
 | Preset step times at ss | printed | - | preset at ss | decode 1.43, restore 1.88, dump 0.63, link 0.71, equalise 3.74 ns | - |
-| Write energy ratio, CR over full swing | write_energy_ratio | at most 50 % | write_energy at tt (extracted, default solver, doc/options.md) | 88.24 % (CR 1.699 pJ, FSW 1.925 pJ) | missed (pending, 3 attempts) |
+| Write energy ratio, CR over full swing | write_energy_ratio | at most 50 % | write_energy at tt (extracted, default solver; CI's run of the final tree) | 89.99 % (CR 1.723 pJ, FSW 1.914 pJ) | missed (pending, 3 attempts) |
 | Eight CR writes with preset and restore over eight full-swing writes | burst8_cr_over_fsw_pct (own) | below 100 % | write_energy at tt (extracted) | 119.5 % | missed (pending) |
 | Write energy ratio, one-word slice | core_write_energy_ratio | at most 50 % | core_energy, signoff/wisp_core.toml, tt (extracted) | 86.79 % (S_cr 0.509, K 1.097, S_fsw 0.652, F 1.198 pJ; preset 2.29, restore 2.60 pJ, break-even 20 writes) | missed (pending) |
 | Same slice on the schematic | printed | - | core_energy --schematic, tt | 61.4 % (CR 1.063, FSW 1.731 pJ) | - |

@@ -176,7 +176,8 @@ window), held 8 of 16; the schematic had given 64 mV.
 Tried (cell_write at fs, extracted): the cell's pull-up L 0.8 um (-329 mV) and L 1.2 um
 (-318 mV): the pull-up is not the lever here, the access device is (its source at the middle
 line, about 0.1 V of overdrive); EV earlier by widening d1's pull-up pair (for the phase gap at
-sf, above): 47.5 mV, held 12 of 16, rw_pattern at fs 0 bits wrong; EV a further 35 ps earlier
+sf, above): 47.5 mV, held 12 of 16, but rw_pattern at fs then read 15 upper-level bits wrong
+(CI's run of the final tree; 0 before this change); EV a further 35 ps earlier
 (d1's pull-down pair 0.84 um, which also moved the drawing's routing): -24.6 mV, dropped. The
 figure swings by hundreds of mV with tens of ps and with the drawing: the write ends at the
 cell's trip point. Open: upper_write_differential and cell_write_held at fs stay in
