@@ -182,7 +182,8 @@ sf, above): 47.5 mV, held 12 of 16, but rw_pattern at fs then read 15 upper-leve
 figure swings by hundreds of mV with tens of ps and with the drawing: the write ends at the
 cell's trip point. Open: upper_write_differential and cell_write_held at fs stay in
 signoff/pending with 47.5 mV and 12 of 16; the cells finish their flip after the word line
-falls and every pattern read is right at the five corners (rw_pattern). The remedy left is the
+falls; the pattern at fs read right before EV's earlier rise and 15 upper-level bits wrong
+after it (rw_pattern). The remedy left is the
 bootstrapped upper word line on split word lines (above).
 
 ### The first read after a CR write at ss -40 C (open)
