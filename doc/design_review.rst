@@ -67,7 +67,8 @@ How to read the cells:
      - Divided wordline: wisp_wldrv LWL = RS and WLC for each word; wisp_rowdec forms
        WLC = WLEN and CSEL.
      - ``sim rw_pattern``, every corner (rows function_tt, function, function_words)
-     - 0 bits wrong, 37 words read at tt, ss, ff, sf, fs (extracted CR group, dev runs of this revision)
+     - 0 bits wrong, 37 words read at tt, ss, ff, sf; at fs 0 in a dev run, 15 upper-level bits
+       wrong in CI's run of the final tree (the fs upper write, R6; pending)
    * - R2
      - The chained write runs past 20 ns at ss: EV into the next EQ, COLF into the next
        decode.
@@ -83,7 +84,7 @@ How to read the cells:
      - wisp_colmux: 3 um PMOS precharge and 1.5 um equaliser a line; PCH = !WSEL and
        !(HOLD and CRW), or the preset's restore; ACC turns off only the selected column's.
      - ``sim rw_pattern``, every corner (reads across column addresses after each burst)
-     - 0 bits wrong at every corner (rw_pattern); but see R25 for the first read at ss
+     - 0 bits wrong at tt, ss, ff, sf (rw_pattern; fs: R1); see R25 for the first read at ss
    * - R4
      - Floating rails spanning 128 rows are too heavy to assist or to be cheap.
      - Rails split per column over the 16 rows (5 fF wire each, ``make_netlists.py``); the
