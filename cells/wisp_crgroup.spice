@@ -57,9 +57,10 @@ XWP2 wcr TO w2 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2
 * (the input drives one gate of each stack; the other series devices are held on), R17: two
 * toggling stages in place of a chain of inverters. The rise path has one held-on device a
 * stack (da's NMOS, d1's PMOS), the fall path five (da's PMOS, d1's NMOS). d1's pull-up pair is
-* 0.84 um: at 0.42 um EV rose only 43 ps before the local wordline at sf (85 C, slow PMOS;
-* phase_gaps, limit 50 ps); at 0.84 um 239 ps there, 171 ps at ff (the least), with the
-* equaliser still off 0.43 ns before EV (extracted group)
+* 0.42 um: EV rises only 43 ps before the local wordline at sf (85 C, slow PMOS; phase_gaps,
+* limit 50 ps, pending). At 0.84 um the gap was 239 ps there, but the pattern at fs then read
+* 15 upper-level bits wrong (the fs upper write sits at the cell's trip point); at 0.42 um it
+* reads 0 (rw_pattern at fs, extracted group)
 XDAN1 da wcr da1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDAN2 da1 VDDK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDAP1 da wcr da3 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -74,8 +75,8 @@ XDBN3 db2 VDDK db5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 p
 XDBN4 db5 VDDK db6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDBN5 db6 VDDK db7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDBN6 db7 VDDK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDBP1 d1 da db3 VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XDBP2 db3 VSS VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XDBP1 d1 da db3 VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDBP2 db3 VSS VDDK VDDK sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 *
 * ---- EV = d1: rises about 0.35 ns after the window opens (after EQ is off) and falls about 0.9 ns
 * after CLK rises, after the wordline (WLEN falls within two gates of CLK rising, the word line

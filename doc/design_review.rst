@@ -67,8 +67,8 @@ How to read the cells:
      - Divided wordline: wisp_wldrv LWL = RS and WLC for each word; wisp_rowdec forms
        WLC = WLEN and CSEL.
      - ``sim rw_pattern``, every corner (rows function_tt, function, function_words)
-     - 0 bits wrong, 37 words read at tt, ss, ff, sf; at fs 0 in a dev run, 15 upper-level bits
-       wrong in CI's run of the final tree (the fs upper write, R6; pending)
+     - 0 bits wrong, 37 words read at tt, ss, ff, sf, fs (extracted; fs read 15 upper-level
+       bits wrong while EV rose earlier, R2)
    * - R2
      - The chained write runs past 20 ns at ss: EV into the next EQ, COLF into the next
        decode.
@@ -77,8 +77,8 @@ How to read the cells:
        CLK-high/low limit is not yet stated in the README.
      - ``sim phase_gaps``, every corner (row phase_gaps, at least 0.05 ns); ``sim rw_pattern``
        and ``sim preset``
-     - min_gap_ns 0.171 ns (ff) to 0.389 ns (ss) after EV's earlier rise; it was 0.043 ns
-       at sf before (phase_gaps, extracted CR group, dev runs of this revision)
+     - min_gap_ns 0.043 ns at sf (missed, pending), 0.067-0.136 ns elsewhere; EV's earlier
+       rise gave 0.171 ns or more but broke the fs write and was put back (phase_gaps)
    * - R3
      - No block precharges the bit lines after CR writes.
      - wisp_colmux: 3 um PMOS precharge and 1.5 um equaliser a line; PCH = !WSEL and

@@ -143,14 +143,17 @@ the dump step shrank to 0.3 ns at ss and did not reach VSS, 30-60 mV worse); ss 
 extracted; the aim of 15 mV is still missed at ss). The rest at ss is the charge steps'
 common mode (the link leaves 0.63 V, not VDDA/2) and the slow string (tau about 16 ns).
 
-### EV rose too close to the wordline at sf
+### EV rises too close to the wordline at sf (open)
 Seen: phase_gaps, sf (85 C, fast NMOS, slow PMOS), extracted group: EV rose 43 ps before the
 local wordline (limit 50 ps); ss 67 ps, tt 90 ps.
 Cause: EV's rise goes through two PMOS-driven edges (d1's pull-up stack of two 0.42 um devices,
 then EV's driver), both slow with slow PMOS when hot.
-Fix: d1's pull-up pair 0.84 um: 239 ps at sf, 322 ps at ss, 171 ps at ff (phase_gaps,
-extracted). Widening EV's driver to 1.68 um as well gave the same gap but moved the drawing's
-routing and DU/DUB came out 1.26 % apart (core_pair_mismatch, limit 1 %): dropped.
+Tried: d1's pull-up pair 0.84 um: 239 ps at sf, 322 ps at ss, 171 ps at ff (phase_gaps,
+extracted), but the pattern at fs then read 15 upper-level bits wrong (CI's run of that tree);
+reverted, and the pattern at fs reads 0 again (rw_pattern at fs, extracted). Widening EV's
+driver to 1.68 um as well gave the same gap but moved the drawing's routing and DU/DUB came out
+1.26 % apart (core_pair_mismatch, limit 1 %): dropped. Open: phase_gaps at sf stays 0.043 ns
+(pending); a gap that does not move the fs write needs the wordline later, which shortens it.
 
 ### The bias loop off target at sf, 85 C
 Seen: stability, sf (now 85 C, the lock's retention corner): at code 7 VSL sat 57.7 mV under
