@@ -63,7 +63,7 @@ PMOS) 85 C 1.71/1.30 V; fs (slow NMOS, fast PMOS) -40 C 1.71/1.40 V.
 | Eight CR writes with preset and restore over eight full-swing writes | burst8_cr_over_fsw_pct (own) | below 100 % | write_energy at tt (extracted) | 119.5 % | missed (pending) |
 | Write energy ratio, one-word slice | core_write_energy_ratio | at most 50 % | core_energy, signoff/wisp_core.toml, tt (extracted) | 86.79 % (S_cr 0.509, K 1.097, S_fsw 0.652, F 1.198 pJ; preset 2.29, restore 2.60 pJ, break-even 20 writes) | missed (pending) |
 | Same slice on the schematic | printed | - | core_energy --schematic, tt | 61.4 % (CR 1.063, FSW 1.731 pJ) | - |
-| Line-pair wire mismatch | core_pair_mismatch (own) | at most 1 % | core_caps, signoff/wisp_core.toml | DU/DUB 0.502 %, DL/DLB 0.185 % | met |
+| Line-pair wire mismatch | core_pair_mismatch (own) | at most 1 % | core_caps, signoff/wisp_core.toml | DU/DUB 0.497 %, DL/DLB 0.185 % | met |
 | DRC, LVS, extraction of wisp_crgroup | drc, lvs, pex | clean | signoff run signoff/wisp_core.toml --only drawn | clean, 953.1 um2 | met |
 | Upper-level written differential | upper_write_differential (own) | at least 150 mV | cell_write at tt / ss / ff / sf / fs (extracted) | 312.8 / 216.9 / 670.2 / 489.3 / 47.5 mV | missed at fs (pending) |
 | Written cells holding 5 ns after the window | cell_write_held (own) | 16 of 16 | cell_write, every corner | 16; 12 at fs | missed at fs (pending) |

@@ -22,7 +22,7 @@ signoff/wisp_core.toml core_caps` (layout/core_caps.py on the extracted netlist)
 | LVS | devices and 47 ports match |
 | wiring (extracted C) | 247.4 fF in all (wisp_crgroup.wiring_fF) |
 | data lines | DU 2.182 fF, DUB 2.172 fF, DL 2.262 fF, DLB 2.258 fF of wire |
-| data-line pair mismatch | DU/DUB 0.502 %, DL/DLB 0.185 % (row core_pair_mismatch, limit 1 %) |
+| data-line pair mismatch | DU/DUB 0.497 %, DL/DLB 0.185 % (row core_pair_mismatch, limit 1 %) |
 | columns' bit-line pairs | at most 0.753 fF apart (printed, not judged; under 0.7 % of a 110 fF line) |
 | wire a CR write charges | 66.1 fF (cr_write_wire_fF: every net that moves, one net of each steered or column group); 96.3 fF over every listed net |
 | of which the bootstrapped gate GK | 5.35 fF |
