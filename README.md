@@ -50,7 +50,7 @@ PMOS) 85 C 1.71/1.30 V; fs (slow NMOS, fast PMOS) -40 C 1.71/1.40 V.
 
 | figure | row | limit | run, corner | value | status |
 |---|---|---|---|---|---|
-| Bits read wrong, pattern at 50 MHz (37 words, turns, same row) | function, function_tt | 0 | rw_pattern at tt, ss, ff, sf (extracted, CI's run) and fs (extracted, after EV's rise was put back) | 0 at every corner (15 at fs with EV's earlier rise) | met |
+| Bits read wrong, pattern at 50 MHz (37 words, turns, same row) | function, function_tt | 0 | rw_pattern, extracted: tt, ss, ff, sf in CI's run with EV's earlier rise and in dev runs before it; fs on the final tree | 0 at every corner (15 at fs while EV rose earlier) | met |
 | Words read back | function_words | at least 32 | rw_pattern, every corner | 37 | met |
 | Bits read wrong after a 400 ns clock stop | clock_stop (own) | 0 | clock_stop at tt, ss, sf (extracted) | 0 of 16 words | met |
 | Bits read wrong, 20 mismatch samples | function_mismatch | 0 | rw_mismatch at tt (CI) | see CI's report | - |
@@ -65,8 +65,8 @@ PMOS) 85 C 1.71/1.30 V; fs (slow NMOS, fast PMOS) -40 C 1.71/1.40 V.
 | Same slice on the schematic | printed | - | core_energy --schematic, tt | 61.4 % (CR 1.063, FSW 1.731 pJ) | - |
 | Line-pair wire mismatch | core_pair_mismatch (own) | at most 1 % | core_caps, signoff/wisp_core.toml | DU/DUB 0.497 %, DL/DLB 0.185 % | met |
 | DRC, LVS, extraction of wisp_crgroup | drc, lvs, pex | clean | signoff run signoff/wisp_core.toml --only drawn | clean, 953.1 um2 | met |
-| Upper-level written differential | upper_write_differential (own) | at least 150 mV | cell_write at tt / ss / ff / sf / fs (extracted) | 312.8 / 216.9 / 670.2 / 489.3 / 47.5 mV | missed at fs (pending) |
-| Written cells holding 5 ns after the window | cell_write_held (own) | 16 of 16 | cell_write, every corner | 16; 12 at fs | missed at fs (pending) |
+| Upper-level written differential | upper_write_differential (own) | at least 150 mV | cell_write at tt / ss / ff / sf / fs (extracted; ss and fs while EV rose earlier, since put back) | 312.8 / 216.9 / 670.2 / 489.3 / 47.5 mV (fs -346 mV before) | missed at fs (pending) |
+| Written cells holding 5 ns after the window | cell_write_held (own) | 16 of 16 | cell_write, every corner | 16; 12 at fs (8 before EV's earlier rise) | missed at fs (pending) |
 | Smallest gap between write phases, at the local wordline | phase_gaps (own) | at least 0.05 ns | phase_gaps, every corner (extracted) | 0.043 ns at sf; 0.067 ns (ss) to 0.136 ns elsewhere | missed at sf (pending) |
 | Power, 50 MHz, bursts of reads and writes | power | at most 250 uW | power at tt (extracted) | 170.1 uW (VDD 140.5, VDDA 29.6) | met |
 | Standby leakage ratio, bias loop current | standby_leakage_ratio, bias_loop_current | 0.5, 2 uA | standby at ff (schematic) | 0.249 (code 7), 0.936 uA | met |
