@@ -78,10 +78,19 @@ RUNS = [
     ("klu_reltol3m", "write_energy", "ss"), ("klu_trtol20_loose", "write_energy", "ss"),
     ("klu_step0p5", "write_energy", "ss"),
     ("base", "read_access", "ss"), ("klu_trtol20", "read_access", "ss"),
+    # the other benches of CI, each under the base and KLU at the corner that costs it most
+    # or where its figure is closest to its limit
+    ("base", "clock_stop", "ss"), ("klu", "clock_stop", "ss"),
+    ("base", "power", "tt"), ("klu", "power", "tt"), ("klu", "read_access", "ss"),
+    ("base", "rw_mismatch", "tt"), ("klu", "rw_mismatch", "tt"),
+    ("base", "cell_write", "fs"), ("klu", "cell_write", "fs"),
+    ("base", "preset", "ss"), ("klu", "preset", "ss"),
+    ("base", "phase_gaps", "sf"), ("klu", "phase_gaps", "sf"),
 ]
 
-BENCHES = ["rw_pattern", "write_energy", "read_access"]
-MINUTES = {"rw_pattern": 600, "write_energy": 600, "read_access": 600}
+BENCHES = ["rw_pattern", "write_energy", "read_access", "clock_stop", "power", "rw_mismatch",
+           "cell_write", "preset", "phase_gaps"]
+MINUTES = {b: 600 for b in BENCHES}
 MINUTES_FINE = 1440          # the 20 ps set: about ten times the steps
 RUN_GB = 3.4                 # a whole-macro ngspice run at its largest (3.2 GB measured)
 FREE_GB = 3.4                # left free for the machine's other users: room for one more of
@@ -99,7 +108,9 @@ def git(*args):
 
 def circuit_commit():
     """The last commit that changed what the benches simulate, and whether the tree differs."""
-    paths = ["cells", "netlist", "rtl", "layout", "benches/stim", "signoff/wisp.toml"] + \
+    # rtl: the control logic alone (the trim search is in no deck)
+    paths = ["cells", "netlist", "rtl/wisp_ctrl.sv", "rtl/synth.tcl", "rtl/spice_netlist.py",
+             "layout", "benches/stim", "signoff/wisp.toml"] + \
             [f"benches/{b}.sp" for b in BENCHES]
     commit = git("log", "-1", "--format=%h", "--", *paths)
     dirty = git("status", "--porcelain", "--", *paths)
