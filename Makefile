@@ -17,6 +17,10 @@
 #   make options-table  outside CI: CPU time and figures of the whole-macro benches under
 #                   candidate ngspice option sets, against the decks as committed; runs in
 #                   build/options/, table in doc/options.md (hours: two runs at a time)
+#   make setup-hold outside CI: setup and hold times of the input pins (wisp_ctrl behind the
+#                   macro's clock buffer, transistors) at ss and ff, both temperature ends;
+#                   figures in build/setup-hold/*.out (recorded in doc/datasheet.md)
+#   make leakage-codes  outside CI: standby's hold at every trim code at ff (datasheet)
 #   make layout     the drawn core: build/gds/wisp_crgroup.gds from layout/wisp_crgroup.py
 #   make core-caps  extract the drawn core and print its line capacitance, the pairs'
 #                   mismatch (limit 1 %) and the wire of every net
@@ -35,7 +39,7 @@ include rtl/rules.mk
 # the layout generator needs Python with the klayout module (and Magic on the PATH)
 LAYOUT_PY ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 
-.PHONY: all netlists stimuli test regen-check signoff check pattern droop-rate age options-table mismatch-corners crossings clean layout core-caps layout-png
+.PHONY: all netlists stimuli test regen-check signoff check pattern droop-rate age options-table mismatch-corners crossings clean layout core-caps layout-png setup-hold leakage-codes
 
 all: rtl netlists stimuli layout
 
@@ -134,3 +138,23 @@ options-table: all
 
 clean:
 	rm -rf build
+
+# setup and hold at the slow and fast corners, both ends of the temperature range, at the supply
+# that is worst for each (1.71 V slow, 1.89 V fast); four runs at a time (each about 8 CPU-min)
+SETUP_HOLD_RUNS := ss:-40:1.71 ss:85:1.71 ff:-40:1.89 ff:85:1.89
+setup-hold: rtl
+	mkdir -p build/setup-hold
+	@for r in $(SETUP_HOLD_RUNS); do \
+	  set -- $$(echo $$r | tr : ' '); \
+	  $(PYTHON) benches/setup_hold.py $$1 $$2 $$3 > build/setup-hold/$$1_$$2.out 2>&1 & \
+	done; wait; fail=0; \
+	for r in $(SETUP_HOLD_RUNS); do \
+	  set -- $$(echo $$r | tr : ' '); cat build/setup-hold/$$1_$$2.out; \
+	  grep -q '_hold_ns' build/setup-hold/$$1_$$2.out || fail=1; \
+	done; exit $$fail
+
+leakage-codes: all
+	mkdir -p build/leakage-codes
+	signoff sim signoff/wisp.toml leakage_codes --corner ff -j 1 --out build/leakage-codes/sim-ff \
+	  > build/leakage-codes/ff.log 2>&1 || { cat build/leakage-codes/ff.log; exit 1; }
+	cat build/leakage-codes/ff.log

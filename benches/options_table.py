@@ -134,6 +134,17 @@ def with_step(deck, step_ns):
     return "\n".join(lines) + "\n"
 
 
+def committed_step(bench):
+    """The tran maximum step of the committed deck, as written (its fifth field, or the print
+    step, which ngspice takes as the maximum when none is given)."""
+    for line in (ROOT / "benches" / f"{bench}.sp").read_text().splitlines():
+        f = line.split()
+        if f and f[0].lower() == "tran":
+            v = f[4] if len(f) > 4 else f[1]
+            return v[:-1] + " ns" if v.endswith("n") else v
+    raise SystemExit(f"benches/{bench}.sp: no tran line")
+
+
 def prepare(name, d):
     """d/wisp.toml (and deck copies for a maximum-step set): signoff/wisp.toml with the set's
     [spice] options in place of its own."""
@@ -552,7 +563,7 @@ def write_table():
             if alt is not None and ok(alt):
                 base, ref_name = alt, same[0]
         if step is None:
-            step_txt = {"rw_pattern": "0.2 ns", "write_energy": "1 ns", "read_access": "0.1 ns"}[k[2]]
+            step_txt = committed_step(k[2])
         else:
             step_txt = f"{step * 1e3:g} ps" if step < 0.1 else f"{step:g} ns"
         if not ok(r):

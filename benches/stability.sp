@@ -129,6 +129,13 @@ foreach code 0 7
   meas ac ugf when tmag = 1 fall = 1
   meas ac phu find tph at = ugf
   let pm_all[k] = 180 + phu
+  * the loop gain's curve for the datasheet (a small file beside the run's log)
+  let tdb = db(tl)
+  if $code = 0
+    wrdata loop_code0.txt tdb tph
+  else
+    wrdata loop_code7.txt tdb tph
+  end
   let ugf_all[k] = ugf / 1e6
   let k = k + 1
   alter @vprobe[acmag] = 0
