@@ -8,6 +8,7 @@ convert (the same drawing code as benches/plot_age.py):
   doc/ds_access.png         read access (worst read) at each corner and temperature run, from
                             read_access
   doc/ds_leakage.png        array leakage and VSL against the trim code at ff, from leakage_codes
+                            (a command bench: its figures are in command.log)
   doc/ds_loop.png           the bias loop's gain and phase at codes 0 and 7, every corner run,
                             from stability
 
@@ -111,7 +112,7 @@ def access(runs):
 
 def leakage(leak):
     d = leak / "spec" / "leakage_codes" / "ff"
-    f = figures(d / "run.log") if (d / "run.log").exists() else figures(d / "post.log")
+    f = figures(d / "command.log")
     codes = np.arange(8)
     lk = np.array([need(f, f"leak_code{c}_na", d) for c in codes])
     vsl = np.array([need(f, f"vsl{c}_mv", d) for c in codes])
@@ -136,7 +137,7 @@ def loop(runs):
             fr, gain, ph = data[:, 0], data[:, 1], data[:, 3]
             curves.append((np.log10(fr), gain, f"gain dB, {d.name} code {code}"))
             curves.append((np.log10(fr), ph + 180, f"phase + 180 deg, {d.name} code {code}"))
-    write_png(mvg_plot(curves, (1, 9), (-60, 180), "log10 frequency (Hz)", "dB, deg",
+    write_png(mvg_plot(curves, (1, 9), (-60, 140), "log10 frequency (Hz)", "dB, deg",
                        "Source-bias loop gain and phase (stability; schematic)",
                        [("h", 0, "0 dB"), ("h", 45, "45 deg margin")]), "ds_loop")
 

@@ -122,8 +122,9 @@ def deck(corner, temp, vdd, pdk, group, wave):
          f".temp {temp}",
          f"vdd VDD 0 {vdd}",
          "vhold HOLD 0 0"]
-    # each source through 10 ohm, as a pin's driver has: an ideal source on a gate alone
-    # stopped the slow corner's run at a clock edge (timestep too small on its branch)
+    # each source through 10 ohm, as a pin's driver has. With reltol at its default (1e-3) the
+    # slow corner's run stopped at a clock edge (timestep too small on the clock source's
+    # branch, with or without gear, 10 ohm or rshunt); reltol 1e-4 runs through (below)
     for p in INPUTS:
         L.append(f"v{p} {p}_v 0 pwl({pwl(lv[p], vdd)})")
         L.append(f"r{p} {p}_v {p}_s 10")
@@ -142,7 +143,7 @@ def deck(corner, temp, vdd, pdk, group, wave):
     for o in OUTS:
         L.append(f"c{o} {o} 0 {LOAD[o.rstrip('0123')]}f")
     nodes = ["CLK"] + list(pins) + sorted({o for outs in pins.values() for o in outs})
-    L += [".control", "set num_threads=1", "option method=gear", "save " + " ".join(nodes),
+    L += [".control", "set num_threads=1", "option method=gear", "option reltol=1e-4", "save " + " ".join(nodes),
           f"tran 20p {stop_ns():.1f}n",
           "wrdata " + wave + " " + " ".join(f"v({n})" for n in nodes),
           ".endc", ".end"]

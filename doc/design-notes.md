@@ -656,3 +656,27 @@ integration's charge error shows (see 'The time step set by the print step'); tw
 factor the same matrices with different rounding and pivots.
 Fix: none yet: the signoff config's [spice] options should stay without KLU until the energy
 bench is shown equal under it (or runs with the default solver on its own).
+
+### The set-up and hold bench stopped at a clock edge at ss
+Seen: benches/setup_hold.py at ss (85 C and -40 C, 1.71 V), group "data": ngspice stopped at
+144.925 ns, the falling clock edge after the eleventh sweep cycle, with "timestep too small ...
+trouble with node vclk#branch"; tt stopped at the same edge without gear and ran with it.
+Cause: not separated; the clock source's branch carries only the input buffer's gate current,
+and the step control could not pass that edge at the default relative tolerance.
+Fix: tried 10 ohm in series with every source and a 1e12 ohm shunt on every node (rshunt):
+both stopped at the same edge; reltol 1e-4 (tighter, with gear) runs through, so the bench runs
+at reltol 1e-4 at every corner (tt, ff and ss were all rerun with it; the earlier tt and ff
+figures at the default tolerance are not used).
+
+### Standby leakage does not fall with the trim code at ff
+Seen: make leakage-codes (ff 85 C 1.89/1.40 V, schematic, 16 x 16 array): array leakage 1.07 nA
+at code 0 (VSL 509 mV), rising to 1.76 nA at code 5 (828 mV) and 1.67 nA at code 7 (955 mV),
+against 6.70 nA with the source line grounded; every code holds every cell (the lone cells'
+DC sweep finds no failure up to 1.3 V). The plan assumed leakage falls as VSL rises, so that the
+highest code that holds is also the lowest leakage.
+Cause: not separated here; above about 0.5 V of source bias the cells' subthreshold leakage is
+already small and other paths of the array (the precharged bit lines and column rails at VDDA)
+no longer fall with VSL.
+Fix: none; the search keeps the specification's rule (the highest code that holds), and the
+leakage ratio at that code (0.249 at code 7) meets its limit of 0.5. A search that kept the
+code of least leakage would need a leakage measurement in the loop, which the macro has not.
