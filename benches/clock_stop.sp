@@ -7,6 +7,9 @@
 .include netlist/wisp_array.spice
 .include netlist/wisp.spice
 .include benches/stim/clock_stop.spice
+* KLU, the sparse solver: on this deck the same bits and words read as the default solver at
+* ss, 2.4 x faster (doc/options.md, circuit 06ca1b9: 12.5 against 30.6 CPU minutes)
+.option klu
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}
 ib vdd ibias 0
