@@ -13,3 +13,16 @@ them.
 | two_plots.raw | access.sp | an operating point plot, then the transient plot of v(clk) v(da) | the reader takes the transient plot |
 
 Garbled, truncated and NaN files are made by the tests from these, in a temporary folder.
+
+## flow/wisp_logic: a run folder of the logic's OpenROAD flow, for flow/flow_report.py
+
+Typed-in excerpts of one run's reports (paths as flow/run.sh leaves them under
+build/flow/wisp_logic), with numbers changed to give unequal answers; tests/test_flow_report.py
+checks them and makes its broken copies in a temporary folder.
+
+| file | what it holds | known answer |
+|---|---|---|
+| reports/.../6_wisp_checks.rpt | check_setup (AGED without input delay, allowed); slow max: an output path (slack 0.74) and a latch path that borrows 1.68 of 9.85 ns (printed slack 0, unused borrow 8.17); slow min 0.30; fast max 1.86; fast min 0.18 | setup 0.74 (slow), hold 0.18 (fast); per corner setup 0.74 / 1.86, hold 0.30 / 0.18 |
+| reports/.../5_route_drc.rpt, logs/.../5_2_route.log | two router violations; the router's last count 2 (an earlier iteration 5); 1 antenna net after detailed routing | violations 3 (drc 2, antenna 1) |
+| results/.../6_1_fill.sdc | set_timing_derate -early 0.95, -late 1.05 | derate 5 % |
+| logs/.../6_report.json | the final report's worst hold slack 0.180412 | agrees with 0.18 |
