@@ -17,6 +17,10 @@
 #   make options-table  outside CI: CPU time and figures of the whole-macro benches under
 #                   candidate ngspice option sets, against the decks as committed; runs in
 #                   build/options/, table in doc/options.md (hours: two runs at a time)
+#   make flow       the logic (wisp_ctrl and wisp_trim) through the kit's stock OpenROAD flow
+#                   to a routed block, slow and fast corners, 5 % derate (flow/run.sh; runs in
+#                   build/flow/, about 2.5 CPU-minutes; doc/flow.md). signoff's bench flow
+#                   runs the same script
 #   make layout     the drawn core: build/gds/wisp_crgroup.gds from layout/wisp_crgroup.py
 #   make core-caps  extract the drawn core and print its line capacitance, the pairs'
 #                   mismatch (limit 1 %) and the wire of every net
@@ -35,9 +39,13 @@ include rtl/rules.mk
 # the layout generator needs Python with the klayout module (and Magic on the PATH)
 LAYOUT_PY ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 
-.PHONY: all netlists stimuli test regen-check signoff check pattern droop-rate age options-table mismatch-corners crossings clean layout core-caps layout-png
+.PHONY: flow all netlists stimuli test regen-check signoff check pattern droop-rate age options-table mismatch-corners crossings clean layout core-caps layout-png
 
 all: rtl netlists stimuli layout
+
+# always rerun: each run starts from an empty build/flow/wisp_logic
+flow:
+	sh flow/run.sh
 
 # always rerun (about a second): the GDS follows the script and the schematic
 layout:

@@ -15,8 +15,8 @@ sky130_fd_sc_hd and simulated as the kit's transistor cells.
 Status: every block is transistors; the charge-recycling group (wisp_crgroup) is drawn
 (layout/wisp_crgroup.py) and every macro bench simulates its extracted netlist. The pattern
 reads right at all five corners; the write-energy rows, the upper-level write at fs, the
-phase gap at sf and the first read after a CR write under mismatch at ss are not met, and the model, the trim search
-and its flow are not built. Everything not met or not built is listed in `signoff/pending`.
+phase gap at sf and the first read after a CR write under mismatch at ss are not met, and the model and the trim search
+are not built; the logic passes the kit's OpenROAD flow (doc/flow.md). Everything not met or not built is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -72,7 +72,8 @@ PMOS) 85 C 1.71/1.30 V; fs (slow NMOS, fast PMOS) -40 C 1.71/1.40 V.
 | Standby leakage ratio, bias loop current | standby_leakage_ratio, bias_loop_current | 0.5, 2 uA | standby at ff (schematic) | 0.249 (code 7), 0.936 uA | met |
 | Bias loop phase margin, codes 0 and 7 | bias_loop_stability | at least 45 deg | stability, every corner (schematic) | 50.2 deg (ff) to 59.0 deg (ss) | met |
 | Crossings of the ranges | (listed) | - | make crossings (doc/crossings.md) | all hold but the bias loop at ff devices with high resistance | open (pending) |
-| Model, trim search, logic bench and reset, flow | model_agreement, trim_search_*, logic_*, flow_* | spec | - | not built | pending |
+| Model, trim search, logic bench and reset | model_agreement, trim_search_*, logic_* | spec | - | not built | pending |
+| The logic (wisp_ctrl, wisp_trim) through the kit's OpenROAD flow: violations, worst setup / hold slack at slow and fast, derate | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0, at least 0, at least 5 % | flow (flow/run.sh, routed block, doc/flow.md) | 0; 1.450 / 0.180 ns; 5 % | met |
 
 CI's cost: doc/ci-time.md. Options of ngspice: doc/options.md.
 

@@ -26,6 +26,7 @@ about 2.0-2.6 x slower than KLU where both were measured (doc/options.md).
 | standby | ff | KLU | 0.5 | 1 |
 | core_energy (signoff/wisp_core.toml) | tt | KLU | 8.0 | about 16 |
 | core_caps, DRC, LVS, extraction, layout fault | - | - | under 1 | 1 |
+| flow (the logic's OpenROAD flow, doc/flow.md) | once | - | 1.7-2.4 | about 2.5 |
 
 Outside CI (not counted): make crossings, 21.2 CPU-min (doc/crossings.md); make
 mismatch-corners at ss, 20 samples; make options-table (hours).
@@ -33,7 +34,7 @@ mismatch-corners at ss, 20 samples; make options-table (hours).
 ## The whole of CI
 
 Wall and CPU time of `.ci/run` on a clean clone with an empty HOME: see the last section
-(written after that run). By the estimates above, CI needs about 410 CPU-minutes: **the 200
+(written after that run). By the estimates above, CI needs about 413 CPU-minutes: **the 200
 CPU-minute budget is not met**. With KLU on every bench it would be about 280, but KLU moved
 the write benches' preset energy by about 2 % (doc/options.md), which the rule of equal
 figures does not allow; trtol = 20 moved the CR energy by 2.5 %; a 20 ps maximum step runs

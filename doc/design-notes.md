@@ -656,3 +656,31 @@ integration's charge error shows (see 'The time step set by the print step'); tw
 factor the same matrices with different rounding and pivots.
 Fix: none yet: the signoff config's [spice] options should stay without KLU until the energy
 bench is shown equal under it (or runs with the default solver on its own).
+
+## The logic's OpenROAD flow (flow/, doc/flow.md)
+
+### The held outputs went untimed
+Seen: first run of flow/run.sh ctrl, check_setup: 14 unclocked latch pins and 30 unconstrained
+endpoints (RA, CSEL, XD, CRW, FSWW, PRESET, TQ and the latches' D pins), with HOLD given an input
+delay only; the flow's worst slack looked clean.
+Cause: the hold latches' enable is HOLD; with no clock on it the timer neither checks the latches
+nor propagates through them.
+Fix: HOLD is a clock in flow/wisp_logic.sdc (its edges' latency from wisp_phases' timing), and
+flow/flow_report.py fails on any unconstrained or unclocked endpoint in check_setup.
+
+### A clock tree on HOLD and port buffers made the held outputs late
+Seen: with HOLD a clock, CSEL arrived 3.75 ns after CLK at slow: HOLD's late fall, 0.6 ns of
+clock tree that CTS built on it, the latch, the decode and an output buffer.
+Cause: the flow builds a tree on every clock and buffers every port; in the macro HOLD drives the
+14 latch gates from one inverter, and the outputs are a latch's Q by design.
+Fix: CTS_ARGS names CLK's net alone, and DONT_BUFFER_PORTS = 1.
+
+### wisp_trim's pins timed against the wrong edge
+Seen: first run with both blocks: setup slack -2.97 ns at slow, from trim_start into wisp_trim's
+registers and from them to its outputs.
+Cause: wisp_trim's registers load on CLK's falling edge; the constraints had its chip inputs
+arriving 12 ns after CLK rises (after the falling edge that takes them) and its outputs due
+8 ns before the next rise.
+Fix: one pin contract for the macro's pins, from the chip or from wisp_trim: 4 ns of set-up
+before CLK rises, 1 ns of hold; start and rst_n from the chip's registers within 4 ns of CLK
+rising. Worst setup slack then 1.45 ns.
