@@ -21,6 +21,10 @@
 #                   macro's clock buffer, transistors) at ss and ff, both temperature ends;
 #                   figures in build/setup-hold/*.out (recorded in doc/datasheet.md)
 #   make leakage-codes  outside CI: standby's hold at every trim code at ff (datasheet)
+#   make flow       the logic (wisp_ctrl and wisp_trim) through the kit's stock OpenROAD flow
+#                   to a routed block, slow and fast corners, 5 % derate (flow/run.sh; runs in
+#                   build/flow/, about 2.5 CPU-minutes; doc/flow.md). signoff's bench flow
+#                   runs the same script
 #   make layout     the drawn core: build/gds/wisp_crgroup.gds from layout/wisp_crgroup.py
 #   make core-caps  extract the drawn core and print its line capacitance, the pairs'
 #                   mismatch (limit 1 %) and the wire of every net
@@ -39,9 +43,13 @@ include rtl/rules.mk
 # the layout generator needs Python with the klayout module (and Magic on the PATH)
 LAYOUT_PY ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 
-.PHONY: all netlists stimuli test regen-check signoff check pattern droop-rate age options-table mismatch-corners crossings clean layout core-caps layout-png setup-hold leakage-codes
+.PHONY: flow all netlists stimuli test regen-check signoff check pattern droop-rate age options-table mismatch-corners crossings clean layout core-caps layout-png setup-hold leakage-codes
 
 all: rtl netlists stimuli layout
+
+# always rerun: each run starts from an empty build/flow/wisp_logic
+flow:
+	sh flow/run.sh
 
 # always rerun (about a second): the GDS follows the script and the schematic
 layout:
