@@ -35,9 +35,11 @@ rounded up and the hold time up to it. Groups (the others held so that the pin a
   web    WEB -> CRW; CSB = 0, FSW = 0 (CR writes and reads alternating)
   csb    CSB -> CRW; WEB = 0, FSW = 0 (CR writes and idle cycles alternating)
 
-Prints `PIN_setup_ns = ...` and `PIN_hold_ns = ...` for each pin, and exits 1 if ngspice fails,
-a waveform is missing, or a pin is taken in no cycle or in every cycle (the sweep did not
-span its threshold). Writes build/setup-hold/CORNER_TEMP_GROUP.{sp,log,txt}.
+Prints `PIN_setup_ns = ...` and `PIN_hold_ns = ...` for each pin (and `PIN_erratic_ns`, the
+width of the window where capture went either way, where there is one: set-up then counts from
+the first transition not taken, hold from the last one taken), and exits 1 if ngspice fails, a
+waveform is missing, or the sweep's first transition is not taken or its last one is (a wrong
+polarity, or a sweep that does not span the threshold). Writes build/setup-hold/CORNER_TEMP_GROUP.{sp,log,txt}.
 """
 
 import os
@@ -166,7 +168,7 @@ def analyse(t, waves, pins, vdd):
     res = {}
     for pin, outs in pins.items():
         pin_x = crossings(t, waves[pin], half)
-        setup, hold = -np.inf, -np.inf
+        setup, hold, erratic = -np.inf, -np.inf, 0.0
         for out in outs:
             inv = (pin, out) in INVERTING
             rows = []
@@ -191,18 +193,24 @@ def analyse(t, waves, pins, vdd):
                 if all(taken) or not any(taken):
                     raise ValueError(f"{pin} -> {out}: taken in {sum(taken)} of {len(r)} cycles; "
                                      "the sweep does not span the threshold")
-                # early transitions are taken, late ones are not: a pattern out of that order
-                # (a late one taken after an early one missed) is a wrong polarity or a glitch
+                # the earliest transition must be taken and the latest not (else the output's
+                # polarity is wrong or the sweep misses the threshold); between the first
+                # cycle not taken and the last one taken, capture may go either way (seen at
+                # ss 85 C on CSB): set-up counts from the first miss, hold from the last take
+                if not taken[0] or taken[-1]:
+                    raise ValueError(f"{pin} -> {out}: the sweep's first transition is not taken "
+                                     f"or its last is ({''.join('1' if x else '0' for x in taken)})")
                 first_missed = taken.index(False)
-                if any(taken[first_missed:]) or not taken[0]:
-                    raise ValueError(f"{pin} -> {out}: taken out of order along the sweep "
-                                     f"({''.join('1' if x else '0' for x in taken)})")
                 ref = r[0][2]
-                ok = [x[0] for x in r if x[1] and x[2] <= PUSHOUT * ref]
+                ok = [x[0] for x in r[:first_missed] if x[2] <= PUSHOUT * ref]
+                if not ok:
+                    raise ValueError(f"{pin} -> {out}: no transition taken within the push-out")
                 setup = max(setup, -max(ok))
                 later = [x[0] for x in r if x[1]]
                 hold = max(hold, max(later) + TAU_STEP)
-        res[pin] = (setup, hold)
+                erratic = max(erratic, max(later) - r[first_missed][0] + TAU_STEP
+                              if max(later) > r[first_missed][0] else 0.0)
+        res[pin] = (setup, hold, erratic)
     return res
 
 
@@ -243,9 +251,11 @@ def main(argv):
         except ValueError as e:
             print(f"setup_hold: {group}: {e}", file=sys.stderr)
             return 1
-        for pin, (su, ho) in res.items():
+        for pin, (su, ho, er) in res.items():
             print(f"{pin}_setup_ns = {su:.2f}")
             print(f"{pin}_hold_ns = {ho:.2f}")
+            if er > 0:
+                print(f"{pin}_erratic_ns = {er:.2f}")
     return 0
 
 
