@@ -18,9 +18,11 @@ Runs (ngspice, one thread each, at most two at a time):
           VDD, centred on each level's midpoint (write threshold), and its leakage from VDDA
           against the source-line bias, 0 to 0.6 V (word line low, lines at VDDA).
   fit     one CR group of the slice (model/groupslice.py) with its real loads, driven as
-          wisp_ctrl drives it (benches/stimulus.py ctrl_sequence): a CR write with preset, one
-          CR write, a full-swing write (the restore), one full-swing write, an idle cycle;
-          each supply's energy over the single writes (the per-class capacitance).
+          wisp_ctrl drives it (benches/stimulus.py ctrl_sequence): a CR write with preset, a
+          CR write that is not counted (the preset's tail: ALL and the other columns' mux
+          selects fall in its cycle), one CR write, a full-swing write (the restore), one
+          full-swing write, an idle cycle; each supply's energy over the one counted write of
+          each mode (the per-class capacitance, the lines' swing) and the preset's cycle.
   ref     the same circuit, the transistors' reference: a CR write with preset, eight CR
           writes, a full-swing write, eight full-swing writes (every cell flips in each write),
           an idle cycle: each supply's energy over eight writes of each mode (the windows of
@@ -323,26 +325,30 @@ def leak_points(out):
 
 
 # ---------------------------------------------------------------- the group slice runs
-def sequence(n):
-    """A CR write with preset, n CR writes, a full-swing write, n full-swing writes, an idle
-    cycle; labels as benches/write_energy.py's (cr0, cr, crf0, crf)."""
+def sequence(n, lead=0):
+    """A CR write with preset, `lead` CR writes not counted (the preset's tail falls in the
+    first), n CR writes, a full-swing write (the restore), n full-swing writes, an idle cycle;
+    labels as benches/write_energy.py's (cr0, cr, crf0, crf). The words are rows 1.. of the
+    burst; the counted ones are the last n of the lead + n."""
+    words = BURST[:lead + n]
     ops = [("W", 0, 0, 0b1010, "cr0")]
-    ops += [("W", r, c, d ^ 0b1111, "cr") for r, c, d in BURST[:n]]
+    ops += [("W", r, c, d ^ 0b1111, "lead") for r, c, d in words[:lead]]
+    ops += [("W", r, c, d ^ 0b1111, "cr") for r, c, d in words[lead:]]
     ops += [("F", 0, 0, 0b0101, "crf0")]
-    ops += [("F", r, c, d, "crf") for r, c, d in BURST[:n]]
+    ops += [("F", r, c, d, "crf") for r, c, d in words[lead:]]
     ops += [("I",)]
-    return ops
+    return ops, words
 
 
-def slice_deck(name, n):
-    ops = sequence(n)
+def slice_deck(name, n, lead=0):
+    ops, words = sequence(n, lead)
     stim, t_stop = stimulus.ctrl_sequence(ops)
     (WORK / f"{name}_stim.spice").write_text(stim)
     gs = groupslice.netlist((ROOT / "netlist" / "wisp_coreslice.spice").read_text())
     (WORK / "groupslice.spice").write_text(gs)
     # the burst's cells hold the data that the CR pass inverts (every cell flips)
     nodes = []
-    for r, _, d in BURST[:n]:
+    for r, _, d in words:
         for b in (0, 1):
             one = (d >> b) & 1
             q, qb = ("{vdda}", "0") if one else ("0", "{vdda}")
@@ -434,7 +440,7 @@ def run_model(params):
 def main():
     # the two slice runs first, side by side (one core each), then the small blocks
     ref_ops, ref_text = slice_deck("ref", 8)
-    fit_ops, fit_text = slice_deck("fit", 1)
+    fit_ops, fit_text = slice_deck("fit", 1, lead=1)
     ref_p = start_deck("ref", ref_text)
     fit_p = start_deck("fit", fit_text)
     finish_deck("fit", fit_p)
@@ -511,6 +517,8 @@ def main():
             fig[f"tr_{mode}_{c}_pj"] = tr[f"{mode}_{c}_pj"]
     fig["c_bl_ff"] = params["c_bl"] * 1e15
     fig["c_bl_upper_ff"] = params["c_bl_upper"] * 1e15
+    fig["dv_lines_cr_mv"] = params["dv_lines_cr"] * 1e3
+    fig["dv_lines_fsw_mv"] = params["dv_lines_fsw"] * 1e3
     fig["r_sw_ohm"] = params["r_sw"]
     fig["r_link_ohm"] = params["r_link"]
     fig["r_bot_ohm"] = params["r_bot"]

@@ -52,14 +52,20 @@ Parameters (params.txt), each by its equation:
                                                wordline), string wells, bias
                       mux        vddg   VDD    mux selects, precharge gate drivers, string
                                                switch drivers
-                  The class 'lines' (vddal in CR writes, vddap in full-swing writes) has no
-                  fitted C of its own: the model charges it from c_bl and c_bl_upper.
+                  The class 'lines' (vddal in CR writes, vddap in full-swing writes) is
+                  charged from c_bl and c_bl_upper, with its swing fitted in each mode:
+  dv_lines_cr   = E_word(lines, cr) / (N_STACKS x VDDA x c_bl_upper)
+                  how far each stack's top line rises from VDDAL in a CR write (VDDA/4 if
+                  the equalisers left each pair at its level's midpoint)
+  dv_lines_fsw  = E_word(lines, fsw) / (N_BITS x VDDA x c_bl)
+                  how far the precharge restores each bit's discharged line (about VDDA)
   e_preset      = sum_s E_word(s, preset) + E(vddar, preset) - E_cr_word(fit)
                   the preset write's cycle (every counted supply and the string) less one CR
                   write as the fit run gives it (J)
 The model (model/wisp_energy.sv) then gives, per word:
-  CR:   E = 2 x VDDA x c_bl_upper x VDDA/4 + sum_k c_k_cr x V_k^2
-  FSW:  E = 4 x VDDA x c_bl x VDDA      + sum_k c_k_fsw x V_k^2
+  CR:   E = N_STACKS x VDDA x c_bl_upper x dv_lines_cr + sum_k c_k_cr x V_k^2
+  FSW:  E = N_BITS x VDDA x c_bl x dv_lines_fsw        + sum_k c_k_fsw x V_k^2
+  bit lines alone (the listed miss, R14): the first term only
 """
 import math
 import sys
@@ -85,7 +91,8 @@ def read_kv(path):
     """key = value lines into a dict of floats; FitError on a missing file, a garbled line, a
     repeated key or a value that is not a finite number."""
     try:
-        text = open(path).read()
+        with open(path) as f:
+            text = f.read()
     except OSError as e:
         raise FitError(f"cannot read {path}: {e}") from None
     out = {}
@@ -187,6 +194,13 @@ def fit(runs):
     # per-class capacitance in each mode, from the fit run's single writes
     for mode in MODES:
         word = word_energy({s: _get(runs, f"fit_{mode}_e_{s}") for s in SUPPLIES})
+        e_lines = class_energy(word, "lines", mode)
+        if not e_lines > 0:
+            raise FitError(f"the lines drew {e_lines:.3g} J in the {mode} write")
+        if mode == "cr":
+            p["dv_lines_cr"] = e_lines / (N_STACKS * vdda * p["c_bl_upper"])
+        else:
+            p["dv_lines_fsw"] = e_lines / (N_BITS * vdda * p["c_bl"])
         for cls, (sup, vkey) in FITTED.items():
             v = volts[vkey]
             p[f"c_{cls}_{mode}"] = word[sup] / (v * v)
@@ -206,9 +220,9 @@ def model_energy(p, mode, classes=CLASSES):
     for cls in classes:
         if cls == "lines":
             if mode == "cr":
-                e += N_STACKS * vdda * p["c_bl_upper"] * vdda / 4.0
+                e += N_STACKS * vdda * p["c_bl_upper"] * p["dv_lines_cr"]
             else:
-                e += N_BITS * vdda * p["c_bl"] * vdda
+                e += N_BITS * vdda * p["c_bl"] * p["dv_lines_fsw"]
         else:
             v = volts[FITTED[cls][1]]
             e += p[f"c_{cls}_{mode}"] * v * v

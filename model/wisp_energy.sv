@@ -17,13 +17,14 @@
 //   wordline_a  VDDA  the wordline rail's VDDA (the full-swing write's wordline)
 //   mux         VDD   mux selects and precharge gate drivers
 // Per word (two stacks of two bits, four bits):
-//   CR write:   E = N_STACKS x VDDA x c_bl_upper x VDDA/4        (each stack's top line rises
-//                                                                  by VDDA/4 from VDDAL; the
-//                                                                  link and the bottom switch
-//                                                                  draw nothing from a supply)
+//   CR write:   E = N_STACKS x VDDA x c_bl_upper x dv_lines_cr   (each stack's top line rises
+//                                                                  by dv_lines_cr from VDDAL,
+//                                                                  ideally VDDA/4; the link and
+//                                                                  the bottom switch draw
+//                                                                  nothing from a supply)
 //                 + sum_k c_k_cr x V_k x V_k x f_k               f_rails = bits flipped / 4,
-//   FSW write:  E = N_BITS x VDDA x c_bl x VDDA                  (one line a bit discharged and
-//                                                                  restored to VDDA)
+//   FSW write:  E = N_BITS x VDDA x c_bl x dv_lines_fsw          (one line a bit discharged and
+//                                                                  restored, about VDDA)
 //                 + sum_k c_k_fsw x V_k x V_k x f_k              f = 1 for the other classes
 //   preset:     + e_preset on the CR write that carries it (the fitted preset write's cycle
 //                 less one CR write)
@@ -54,6 +55,7 @@ module wisp_energy (
   // ---------------------------------------------------------------- parameters
   real vdd, vdda;                // supplies (V)
   real c_bl, c_bl_upper;         // bit-line capacitance: full swing, the upper top quarter (F)
+  real dv_lines_cr, dv_lines_fsw;  // the lines' fitted swing in each mode (V)
   real r_sw, r_link, r_bot;      // the CR chain's switches (ohm)
   real v_write_upper, v_write_lower;   // write threshold (V)
   real e_preset;                 // preset energy (J)
@@ -91,9 +93,11 @@ module wisp_energy (
     real v;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "wisp_energy: cannot open parameter file %s", path);
-    vdd = -1; vdda = -1; v_write_upper = 1e9; v_write_lower = 1e9; c_bl = -1; c_bl_upper = -1; r_sw = -1; r_link = -1; r_bot = -1;
+    vdd = -1; vdda = -1; c_bl = -1; c_bl_upper = -1; dv_lines_cr = -1; dv_lines_fsw = -1;
+    r_sw = -1; r_link = -1; r_bot = -1; v_write_upper = 1e9; v_write_lower = 1e9;
     e_preset = -1; leak_i0 = -1; leak_v = -1;
-    for (k = 0; k < NK; k++) begin c_cr[k] = -1; c_fsw[k] = -1; end
+    // unset: -1e30 (a fitted class may come out a few aF below zero: integration noise)
+    for (k = 0; k < NK; k++) begin c_cr[k] = -1e30; c_fsw[k] = -1e30; end
     c_cr[K_LINES] = 0; c_fsw[K_LINES] = 0;  // charged from c_bl, not fitted
     line_no = 0;
     while (!$feof(fd)) begin
@@ -110,6 +114,8 @@ module wisp_energy (
       else if (key == "vdda") vdda = v;
       else if (key == "c_bl") c_bl = v;
       else if (key == "c_bl_upper") c_bl_upper = v;
+      else if (key == "dv_lines_cr") dv_lines_cr = v;
+      else if (key == "dv_lines_fsw") dv_lines_fsw = v;
       else if (key == "r_sw") r_sw = v;
       else if (key == "r_link") r_link = v;
       else if (key == "r_bot") r_bot = v;
@@ -136,11 +142,12 @@ module wisp_energy (
       if (!seen) $fatal(1, "wisp_energy: %s:%0d: unknown key %s", path, line_no, key);
     end
     $fclose(fd);
-    if (vdd <= 0 || vdda <= 0 || c_bl <= 0 || c_bl_upper <= 0 || r_sw <= 0 || r_link <= 0 ||
+    if (vdd <= 0 || vdda <= 0 || c_bl <= 0 || c_bl_upper <= 0 || dv_lines_cr <= 0 ||
+        dv_lines_fsw <= 0 || r_sw <= 0 || r_link <= 0 ||
         r_bot <= 0 || leak_i0 <= 0 || leak_v <= 0 || v_write_upper > 1e8 || v_write_lower > 1e8)
       $fatal(1, "wisp_energy: %s: a parameter is missing or not positive", path);
     for (k = 1; k < NK; k++)
-      if (c_cr[k] < 0 || c_fsw[k] < 0)
+      if (c_cr[k] < -1e29 || c_fsw[k] < -1e29)
         $fatal(1, "wisp_energy: %s: c_%s_cr or c_%s_fsw missing", path, cls_name(k), cls_name(k));
     v_cls[K_LINES] = vdda;  v_cls[K_RAILS] = vdda;   v_cls[K_GATES] = vdd;
     v_cls[K_BOOT] = vdda;   v_cls[K_PHASES] = vdd;   v_cls[K_WORDLINE] = vdd;
@@ -158,8 +165,8 @@ module wisp_energy (
   function automatic real e_class(input int k, input bit cr, input int flips);
     real c, f;
     if (k == K_LINES)
-      return cr ? N_STACKS * vdda * c_bl_upper * (vdda / 4.0)
-                : N_BITS * vdda * c_bl * vdda;
+      return cr ? N_STACKS * vdda * c_bl_upper * dv_lines_cr
+                : N_BITS * vdda * c_bl * dv_lines_fsw;
     c = cr ? c_cr[k] : c_fsw[k];
     f = (k == K_RAILS) ? flips / 4.0 : 1.0;
     return c * v_cls[k] * v_cls[k] * f;
