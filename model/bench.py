@@ -22,7 +22,8 @@ Runs (ngspice, one thread each, at most two at a time):
           CR write that is not counted (the preset's tail: ALL and the other columns' mux
           selects fall in its cycle), one CR write, a full-swing write (the restore), one
           full-swing write, an idle cycle; each supply's energy over the one counted write of
-          each mode (the per-class capacitance, the lines' swing) and the preset's cycle.
+          each mode (the per-class capacitance, the lines' swing), the preset's cycle, and the
+          first write after it (the preset's tail, over the counted CR write).
   ref     the same circuit, the transistors' reference: a CR write with preset, eight CR
           writes, a full-swing write, eight full-swing writes (every cell flips in each write),
           an idle cycle: each supply's energy over eight writes of each mode (the windows of
@@ -205,7 +206,7 @@ vhl db1 0 {{vdda}}
 set num_threads=1
 option method=gear
 save i(vsu) i(vsl) v(d0) v(bl0) v(d1) v(bl1)
-tran 0.05n 35n 0 0.1n
+tran 0.05n 35n 0 0.5n
 * charge into each line (the source's current is negative when it delivers)
 meas tran qu_up integ i(vsu) from=20n to=35n
 meas tran qu_all integ i(vsu) from=4n to=35n
@@ -342,7 +343,9 @@ def sequence(n, lead=0):
 
 def slice_deck(name, n, lead=0):
     ops, words = sequence(n, lead)
-    stim, t_stop = stimulus.ctrl_sequence(ops)
+    stim, _ = stimulus.ctrl_sequence(ops)
+    # the last window ends at the idle cycle's rising edge: stop 1 ns after it
+    t_stop = stimulus.edges(ops)[-1] + 1.0
     (WORK / f"{name}_stim.spice").write_text(stim)
     gs = groupslice.netlist((ROOT / "netlist" / "wisp_coreslice.spice").read_text())
     (WORK / "groupslice.spice").write_text(gs)
@@ -402,6 +405,9 @@ def slice_energies(name, ops):
         ew = window(idx[0], idx[-1] + 1)
         out[mode] = {s: ew[s] / len(idx) for s in ALL_SUPPLIES}
         out[mode + "_n"] = len(idx)
+    if "lead" in labels:
+        k = labels.index("lead")
+        out["lead"] = window(k, k + 1)
     k = labels.index("cr0")
     out["preset"] = window(k, k + 1)
     k = labels.index("crf0")
@@ -451,7 +457,9 @@ def main():
 
     runs = {"vdd": VDD, "vdda": VDDA}
     fe = slice_energies("fit", fit_ops)
-    for mode in ("cr", "fsw", "preset"):
+    if "lead" not in fe:
+        fail("the fit run has no write after the preset write")
+    for mode in ("cr", "fsw", "preset", "lead"):
         for s in ALL_SUPPLIES:
             runs[f"fit_{mode}_e_{s}"] = fe[mode][s]
     for key in ("q_upper", "q_full_u", "q_full_l"):
@@ -474,7 +482,7 @@ def main():
     fit.write_kv(params_path, params, "model/fit.py from " + str(runs_path))
 
     m = run_model(params_path)
-    need = ["cr_pj", "fsw_pj", "blonly_cr_pj", "preset_pj", "restore_pj"]
+    need = ["cr_pj", "fsw_pj", "blonly_cr_pj", "preset_pj", "preset_tail_pj", "restore_pj"]
     need += [f"{mode}_{c}_pj" for mode in ("cr", "fsw") for c in fit.CLASSES]
     for k in need:
         if k not in m:
@@ -507,6 +515,7 @@ def main():
     fig["tr_ratio_pct"] = 100.0 * tr["cr_pj"] / tr["fsw_pj"]
     fig["blonly_cr_pj"] = m["blonly_cr_pj"]
     fig["blonly_err_pct"] = abs(m["blonly_cr_pj"] - tr["cr_pj"]) / tr["cr_pj"] * 100.0
+    fig["preset_tail_pj"] = m["preset_tail_pj"]
     fig["preset_pj"] = m["preset_pj"]
     fig["tr_preset_pj"] = tr["preset_pj"]
     fig["restore_pj"] = m["restore_pj"]

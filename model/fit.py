@@ -12,8 +12,8 @@ Inputs (runs.txt):
   vdd, vdda                      the corner's supplies (V)
   fit_MODE_e_SUPPLY              energy (J) that SUPPLY delivered over one write of MODE (cr,
                                  fsw) in the fit run (one CR group of the slice,
-                                 model/groupslice.py), and over the preset write's cycle
-                                 (MODE = preset)
+                                 model/groupslice.py), over the preset write's cycle
+                                 (MODE = preset) and over the CR write after it (MODE = lead)
   line_q_upper                   charge (C) into the upper data line's path (data line, mux,
                                  bit line with its 16 cells and 128-row load) from 3VDDA/4 to
                                  VDDA (lines run)
@@ -62,9 +62,14 @@ Parameters (params.txt), each by its equation:
   e_preset      = sum_s E_word(s, preset) + E(vddar, preset) - E_cr_word(fit)
                   the preset write's cycle (every counted supply and the string) less one CR
                   write as the fit run gives it (J)
+  e_tail_CLASS  = E_word(class, lead) - E_word(class, cr)
+                  the preset's tail: what the first CR write after a preset costs over a CR
+                  write, per class (J): ALL falls in its cycle and the other column addresses'
+                  mux selects and the phases' preset steps settle
 The model (model/wisp_energy.sv) then gives, per word:
   CR:   E = N_STACKS x VDDA x c_bl_upper x dv_lines_cr + sum_k c_k_cr x V_k^2
   FSW:  E = N_BITS x VDDA x c_bl x dv_lines_fsw        + sum_k c_k_fsw x V_k^2
+        + sum_k e_tail_k on the first CR write after a preset
   bit lines alone (the listed miss, R14): the first term only
 """
 import math
@@ -191,6 +196,7 @@ def fit(runs):
         raise FitError(f"leakage does not fall with source bias (slope {slope:.3g} per V)")
     p["leak_v"] = -1.0 / slope
     p["leak_i0"] = math.exp(my - slope * mx)
+    cr_word = word_energy({s: _get(runs, f"fit_cr_e_{s}") for s in SUPPLIES})
     # per-class capacitance in each mode, from the fit run's single writes
     for mode in MODES:
         word = word_energy({s: _get(runs, f"fit_{mode}_e_{s}") for s in SUPPLIES})
@@ -204,10 +210,13 @@ def fit(runs):
         for cls, (sup, vkey) in FITTED.items():
             v = volts[vkey]
             p[f"c_{cls}_{mode}"] = word[sup] / (v * v)
+    # the preset's tail, per class: the first CR write after the preset less a CR write
+    lead = word_energy({s: _get(runs, f"fit_lead_e_{s}") for s in SUPPLIES})
+    for cls in CLASSES:
+        p[f"e_tail_{cls}"] = class_energy(lead, cls, "cr") - class_energy(cr_word, cls, "cr")
     # preset energy: the preset write's cycle less one CR write
     pres = word_energy({s: _get(runs, f"fit_preset_e_{s}") for s in SUPPLIES})
-    cr = word_energy({s: _get(runs, f"fit_cr_e_{s}") for s in SUPPLIES})
-    p["e_preset"] = sum(pres.values()) + _get(runs, "fit_preset_e_vddar") - sum(cr.values())
+    p["e_preset"] = sum(pres.values()) + _get(runs, "fit_preset_e_vddar") - sum(cr_word.values())
     return p
 
 

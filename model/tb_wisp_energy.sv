@@ -5,7 +5,8 @@
 // cycle. CLK 50 MHz, inputs 8 ns before the rising edge that takes them.
 // Run: vvp -n tb_wisp_energy.vvp +wisp_energy_params=params.txt
 // Prints (pJ a word): model.cr_pj, model.fsw_pj, model.cr_CLASS_pj, model.fsw_CLASS_pj,
-// model.blonly_cr_pj, model.preset_pj, model.restore_pj, model.tau_top_ns,
+// model.blonly_cr_pj, model.preset_pj, model.preset_tail_pj (inside the CR window: its
+// first write), model.restore_pj, model.tau_top_ns,
 // model.write_margin_upper_mv; "error: ..." and exit code 1 when the sequence went wrong.
 `timescale 1ns / 1ps
 `default_nettype none
@@ -93,6 +94,7 @@ module tb_wisp_energy;
       $display("model.fsw_pj = %.6g", fsw * 1e12);
       $display("model.blonly_cr_pj = %.6g", (bl_cr8 - bl_cr0) / 8.0 * 1e12);
       $display("model.preset_pj = %.6g", (pre1 - 0.0) * 1e12);
+      $display("model.preset_tail_pj = %.6g", dut.u_energy.e_tail_sum * 1e12);
       $display("model.restore_pj = %.6g", (res1 - res0) * 1e12);
       $display("model.tau_top_ns = %.6g", dut.u_energy.tau_top() * 1e9);
       $display("model.write_margin_upper_mv = %.6g", dut.u_energy.write_margin_upper() * 1e3);

@@ -28,6 +28,8 @@
 //                 + sum_k c_k_fsw x V_k x V_k x f_k              f = 1 for the other classes
 //   preset:     + e_preset on the CR write that carries it (the fitted preset write's cycle
 //                 less one CR write)
+//   its tail:   + e_tail_k on each class in the first CR write after a preset (ALL falls and
+//                 the other column addresses' mux selects settle in that cycle)
 //   restore:    + N_COLS x c_bl x VDDA x VDDA on the first read or full-swing write after CR
 //                 writes: 8 upper pairs x c_bl VDDA^2/2 + 8 lower pairs x 3 c_bl VDDA^2/2
 //   bit lines alone (the case kept as a listed miss, R14): E_bl = the lines class alone
@@ -59,6 +61,8 @@ module wisp_energy (
   real r_sw, r_link, r_bot;      // the CR chain's switches (ohm)
   real v_write_upper, v_write_lower;   // write threshold (V)
   real e_preset;                 // preset energy (J)
+  real e_tail [0:NK-1];          // the preset's tail on the next CR write, per class (J)
+  bit  tail_due;                 // a preset was booked and no CR write since
   real leak_i0, leak_v;          // leakage against source bias (A a cell, V)
   real c_cr  [0:NK-1];           // fitted capacitance a CR write charges, per class (F)
   real c_fsw [0:NK-1];           // the same for a full-swing write (F)
@@ -67,10 +71,11 @@ module wisp_energy (
   // ---------------------------------------------------------------- accumulators
   real e_cls [0:NK-1];           // energy booked per class (J), writes only
   real e_preset_sum, e_restore_sum;
+  real e_tail_sum;               // the preset tails booked (J), inside e_cls
   real e_bl;
   initial begin
-    n_cr = 0; n_fsw = 0;
-    e_preset_sum = 0.0; e_restore_sum = 0.0; e_bl = 0.0;
+    n_cr = 0; n_fsw = 0; tail_due = 0;
+    e_preset_sum = 0.0; e_restore_sum = 0.0; e_bl = 0.0; e_tail_sum = 0.0;
     for (int k = 0; k < NK; k++) e_cls[k] = 0.0;
   end
   assign e_total_j = e_cls[0] + e_cls[1] + e_cls[2] + e_cls[3] + e_cls[4] + e_cls[5] +
@@ -97,7 +102,7 @@ module wisp_energy (
     r_sw = -1; r_link = -1; r_bot = -1; v_write_upper = 1e9; v_write_lower = 1e9;
     e_preset = -1; leak_i0 = -1; leak_v = -1;
     // unset: -1e30 (a fitted class may come out a few aF below zero: integration noise)
-    for (k = 0; k < NK; k++) begin c_cr[k] = -1e30; c_fsw[k] = -1e30; end
+    for (k = 0; k < NK; k++) begin c_cr[k] = -1e30; c_fsw[k] = -1e30; e_tail[k] = -1e30; end
     c_cr[K_LINES] = 0; c_fsw[K_LINES] = 0;  // charged from c_bl, not fitted
     line_no = 0;
     while (!$feof(fd)) begin
@@ -138,6 +143,14 @@ module wisp_energy (
       else if (key == "c_wordline_a_fsw") c_fsw[K_WORDLINE_A] = v;
       else if (key == "c_mux_cr") c_cr[K_MUX] = v;
       else if (key == "c_mux_fsw") c_fsw[K_MUX] = v;
+      else if (key == "e_tail_lines") e_tail[K_LINES] = v;
+      else if (key == "e_tail_rails") e_tail[K_RAILS] = v;
+      else if (key == "e_tail_gates") e_tail[K_GATES] = v;
+      else if (key == "e_tail_boot") e_tail[K_BOOT] = v;
+      else if (key == "e_tail_phases") e_tail[K_PHASES] = v;
+      else if (key == "e_tail_wordline") e_tail[K_WORDLINE] = v;
+      else if (key == "e_tail_wordline_a") e_tail[K_WORDLINE_A] = v;
+      else if (key == "e_tail_mux") e_tail[K_MUX] = v;
       else seen = 0;
       if (!seen) $fatal(1, "wisp_energy: %s:%0d: unknown key %s", path, line_no, key);
     end
@@ -149,6 +162,9 @@ module wisp_energy (
     for (k = 1; k < NK; k++)
       if (c_cr[k] < -1e29 || c_fsw[k] < -1e29)
         $fatal(1, "wisp_energy: %s: c_%s_cr or c_%s_fsw missing", path, cls_name(k), cls_name(k));
+    for (k = 0; k < NK; k++)
+      if (e_tail[k] < -1e29) $fatal(1, "wisp_energy: %s: e_tail_%s missing", path, cls_name(k));
+    if (e_preset < 0) $fatal(1, "wisp_energy: %s: e_preset missing or negative", path);
     v_cls[K_LINES] = vdda;  v_cls[K_RAILS] = vdda;   v_cls[K_GATES] = vdd;
     v_cls[K_BOOT] = vdda;   v_cls[K_PHASES] = vdd;   v_cls[K_WORDLINE] = vdd;
     v_cls[K_WORDLINE_A] = vdda;                      v_cls[K_MUX] = vdd;
@@ -211,5 +227,15 @@ module wisp_energy (
       e_bl += e_class(K_LINES, cr, flips);
       if (cr) n_cr++; else n_fsw++;
     end
+    // the preset's tail falls on the next CR write, not on the preset write itself
+    if (cr && tail_due && !preset) begin
+      for (int k = 0; k < NK; k++) begin
+        e_cls[k] += e_tail[k];
+        e_tail_sum += e_tail[k];
+      end
+      tail_due = 0;
+    end
+    if (preset) tail_due = 1;
+    else if (!cr && (fsw || rd)) tail_due = 0;
   endtask
 endmodule

@@ -33,6 +33,7 @@ KNOWN = {
     "c_rails_fsw": 5e-15, "c_gates_fsw": 40e-15, "c_boot_fsw": 0.0, "c_phases_fsw": 50e-15,
     "c_wordline_fsw": 30e-15, "c_wordline_a_fsw": 5e-15, "c_mux_fsw": 20e-15,
     "e_preset": 2e-12,
+    "e_tail_mux": 80e-15, "e_tail_lines": 0.0, "e_tail_gates": 0.0, "e_tail_phases": 0.0,
 }
 E_CR = 0.8208e-12      # J a word (the case's header)
 E_FSW = 1.044e-12
@@ -67,6 +68,13 @@ class Known(unittest.TestCase):
         runs = fit.read_kv(CASE)
         runs["fit_cr_e_vddp"] *= 2
         self.assertFalse(close(fit.model_energy(fit.fit(runs), "cr"), E_CR))
+
+    def test_tail_in_the_shared_supply_not_doubled(self):
+        runs = fit.read_kv(CASE)
+        runs["fit_lead_e_vddk"] += 40e-15          # a group supply: 80 fJ a word
+        p = fit.fit(runs)
+        self.assertTrue(close(p["e_tail_gates"], 80e-15))
+        self.assertFalse(close(p["e_tail_gates"], 40e-15))
 
     def test_group_supplies_doubled_shared_not(self):
         w = fit.word_energy({s: 1.0 for s in fit.SUPPLIES})
@@ -166,7 +174,10 @@ class Icarus(unittest.TestCase):
             if line.startswith("model.") and "=" in line:
                 k, v = line.split("=")
                 got[k.strip()] = float(v)
-        self.assertTrue(close(got["model.cr_pj"], E_CR * 1e12, 1e-5), got.get("model.cr_pj"))
+        # eight CR writes after a preset: the first carries the preset's tail (80 fJ)
+        self.assertTrue(close(got["model.cr_pj"], (E_CR + 80e-15 / 8) * 1e12, 1e-5),
+                        got.get("model.cr_pj"))
+        self.assertTrue(close(got["model.preset_tail_pj"], 0.08, 1e-5))
         self.assertTrue(close(got["model.fsw_pj"], E_FSW * 1e12, 1e-5), got.get("model.fsw_pj"))
         self.assertTrue(close(got["model.blonly_cr_pj"], 0.072, 1e-5))
         self.assertTrue(close(got["model.preset_pj"], 2.0, 1e-5))
