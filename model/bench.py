@@ -206,7 +206,7 @@ vhl db1 0 {{vdda}}
 set num_threads=1
 option method=gear
 save i(vsu) i(vsl) v(d0) v(bl0) v(d1) v(bl1)
-tran 0.05n 35n 0 0.5n
+tran 0.05n 35n 0 0.1n
 * charge into each line (the source's current is negative when it delivers)
 meas tran qu_up integ i(vsu) from=20n to=35n
 meas tran qu_all integ i(vsu) from=4n to=35n
