@@ -323,7 +323,7 @@ module wisp_model #(
 
   // ---- write energy (model/wisp_energy.sv): each edge's access booked by its net classes.
   // Its parameters come from +wisp_energy_params=FILE (model/fit.py); a run without that
-  // plusarg has no energy account and needs none.
+  // plusarg has no energy account and needs none. Compile with model/wisp_energy.sv.
   real e_write_j, e_write_bl_only_j;   // energy booked so far, all classes / bit lines alone (J)
   int  n_cr_writes, n_fsw_writes;
   bit  energy_on = 0;

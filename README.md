@@ -15,7 +15,7 @@ sky130_fd_sc_hd and simulated as the kit's transistor cells.
 Status: every block is transistors; the charge-recycling group (wisp_crgroup) is drawn
 (layout/wisp_crgroup.py) and every macro bench simulates its extracted netlist. The pattern
 reads right at all five corners; the write-energy rows, the upper-level write at fs, the
-phase gap at sf and the first read after a CR write under mismatch at ss are not met, and the model, the trim search
+phase gap at sf and the first read after a CR write under mismatch at ss are not met, and the trim search
 and its flow are not built. Everything not met or not built is listed in `signoff/pending`.
 
 ## Block diagram
@@ -72,7 +72,10 @@ PMOS) 85 C 1.71/1.30 V; fs (slow NMOS, fast PMOS) -40 C 1.71/1.40 V.
 | Standby leakage ratio, bias loop current | standby_leakage_ratio, bias_loop_current | 0.5, 2 uA | standby at ff (schematic) | 0.249 (code 7), 0.936 uA | met |
 | Bias loop phase margin, codes 0 and 7 | bias_loop_stability | at least 45 deg | stability, every corner (schematic) | 50.2 deg (ff) to 59.0 deg (ss) | met |
 | Crossings of the ranges | (listed) | - | make crossings (doc/crossings.md) | all hold but the bias loop at ff devices with high resistance | open (pending) |
-| Model, trim search, logic bench and reset, flow | model_agreement, trim_search_*, logic_*, flow_* | spec | - | not built | pending |
+| Write energy per word, model against transistors (CR) | model_agreement | at most 15 % | model at tt / ss / ff / sf / fs (CR group extracted; doc/model.md) | 0.93 / 0.89 / 0.22 / 0.51 / 1.97 % (tt: model 1.649, transistors 1.634 pJ; full swing 0.86 %) | met |
+| The same with the bit-line class alone | printed (listed miss) | - | model, every corner | 85.9-91.3 % | listed (pending) |
+| Fitted bit-line capacitance | model_bitline_cap (own) | 93.5-126.5 fF | model at tt | 104.2 fF | met |
+| Trim search, logic bench and reset, flow | trim_search_*, logic_*, flow_* | spec | - | not built | pending |
 
 CI's cost: doc/ci-time.md. Options of ngspice: doc/options.md.
 

@@ -25,6 +25,7 @@ about 2.0-2.6 x slower than KLU where both were measured (doc/options.md).
 | stability | every corner | KLU | 0.5 | about 5 |
 | standby | ff | KLU | 0.5 | 1 |
 | core_energy (signoff/wisp_core.toml) | tt | KLU | 8.0 | about 16 |
+| model (line, switch, cell and group-slice runs, the model in Icarus) | tt ss ff sf fs, and at tt under its planted fault | default | 2.2-2.5 (4.0 under heavier load) | about 12, and 2.4 for the fault |
 | core_caps, DRC, LVS, extraction, layout fault | - | - | under 1 | 1 |
 
 Outside CI (not counted): make crossings, 21.2 CPU-min (doc/crossings.md); make

@@ -204,6 +204,32 @@ rails' return. (Debugging note: a deck run by hand needs signoff's start-up file
 SPICE_USERINIT_DIR=build/signoff/.../spice, for its ng_nomodcheck; without it ngspice stops
 on a model check of one PMOS bin at -40 C.)
 
+## The write-energy model (doc/model.md)
+
+### The model's lines at the ideal swing missed the transistors' lines by half
+Seen: model bench at tt, first cut (lines charged by VDDA/4 a CR write, as the plan's
+2 C VDDA^2 / 4): lines 0.093 pJ a word in the model against 0.193 pJ drawn from VDDAL by the
+transistors' group slice. Cause: each stack's top line rises by about VDDA/2 in a CR write
+(0.63-0.75 V fitted over the corners), not VDDA/4; why is not separated (the lines are not
+probed in these runs). Fix: the lines' swing is a fitted parameter in each mode
+(dv_lines_cr, dv_lines_fsw, from the fit run), with c_bl from the line run; lines then agree
+within 3 % at tt and 6 % at ss, ff and sf; fs 0.191 against 0.225 pJ (15 %).
+
+### The fit on the first CR write after the preset carried the preset's tail
+Seen: model bench, fit on the CR write right after the preset write: mux 0.214 pJ a word in
+the model against 0.026 on the transistors' eight writes at tt; at ff the model missed by
+9.1 % once the fit moved to a later write (mux 0.006 against 0.095, phases 0.300 against
+0.352). Cause: ALL falls, the other column addresses' mux selects and the phases' preset steps
+settle in the first CR write's cycle; eight writes carry that once. Fix: the fit run writes
+twice after the preset and fits the second; the first write's excess over it is the preset's
+tail, a parameter per class (e_tail_k) that the model books on the first CR write after a
+preset: ff 0.22 %, every corner within 2 %.
+
+### A 0.5 ns step moved the fitted bit-line capacitance by 3 %
+Seen: the line run at a 0.5 ns maximum step gave c_bl 101.4 fF at tt against 104.2 fF at
+0.1 ns. Cause: the charge of each 1 ns step edge is integrated from too few points. Fix: the
+line run keeps 0.1 ns (its cost is a few seconds).
+
 ## Write energy, attempt 2 (R16, R17, R27)
 
 Measured on core_energy (the one-word slice without its control, both CR groups; schematic, tt)

@@ -13,3 +13,7 @@ them.
 | two_plots.raw | access.sp | an operating point plot, then the transient plot of v(clk) v(da) | the reader takes the transient plot |
 
 Garbled, truncated and NaN files are made by the tests from these, in a temporary folder.
+
+model_fit_runs.txt (typed in, for tests/test_model_fit.py) is the model bench's runs file
+(model/bench.py's measurements, read by model/fit.py) with round known answers: its header
+derives each fitted parameter and the model's energy per word.
