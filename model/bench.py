@@ -11,7 +11,7 @@ Runs (ngspice, one thread each, at most two at a time):
           low and the 128-row load, the mux slice's transmission gates to the data line, the
           other three slices' junctions, the extracted CR group and the preset string with
           every control static and off): each data line is stepped 0 -> 3VDDA/4 -> VDDA by a
-          source, held 10 ns at each level; the charge of each step (bit-line capacitance).
+          source, held 14 ns at each level; the charge of each step (bit-line capacitance).
   switch  the extracted CR group in DC with its window open (CLK 0, CRW 1, XU = XL = 1): the
           top, link and bottom switches' currents at their CR operating points.
   cell    a lone wisp_cell in DC: the line differential that flips it with its word line at
