@@ -26,3 +26,7 @@ checks them and makes its broken copies in a temporary folder.
 | reports/.../5_route_drc.rpt, logs/.../5_2_route.log | two router violations; the router's last count 2 (an earlier iteration 5); 1 antenna net after detailed routing | violations 3 (drc 2, antenna 1) |
 | results/.../6_1_fill.sdc | set_timing_derate -early 0.95, -late 1.05 | derate 5 % |
 | logs/.../6_report.json | the final report's worst hold slack 0.180412 | agrees with 0.18 |
+
+model_fit_runs.txt (typed in, for tests/test_model_fit.py) is the model bench's runs file
+(model/bench.py's measurements, read by model/fit.py) with round known answers: its header
+derives each fitted parameter and the model's energy per word.
