@@ -151,6 +151,7 @@ module wisp_model #(
     if (p_tau_vsl <= 0 || p_tau_off <= 0 || p_t_decay <= 0 || p_dv_decay <= 0 ||
         p_t_step <= 0 || p_t_wake < 0)
       $fatal(1, "wisp_model: %s: a time or level that must be positive is not", path);
+    index_cells();
   endtask
 
   // ---------------------------------------------------------------- state
@@ -218,10 +219,23 @@ module wisp_model #(
         $fatal(1, "wisp_model: %s:%0d: garbled line: %s", path, line_no, line);
     end
     $fclose(fd);
+    index_cells();
+  endtask
+
+  // the cells that any code can reach (vfail under the highest VSL), for the decay loop
+  int n_reach;
+  int reach [0:255];
+  task automatic index_cells();
+    real vtop;
+    vtop = p_vsl[0];
+    for (int c = 1; c < 8; c++) if (p_vsl[c] > vtop) vtop = p_vsl[c];
     vfail_min = 1.0e3;
     i_weakest = 0;
-    for (int i = 0; i < 256; i++)
+    n_reach = 0;
+    for (int i = 0; i < 256; i++) begin
       if (vfail[i] < vfail_min) begin vfail_min = vfail[i]; i_weakest = i; end
+      if (vfail[i] < vtop) begin reach[n_reach] = i; n_reach++; end
+    end
   endtask
 
   task automatic load_answers(input string path);
@@ -250,9 +264,8 @@ module wisp_model #(
     set_defaults();
     clear();
     for (int i = 0; i < 256; i++) begin vfail[i] = 1.0e3; wstate[i] = 1'b0; end
-    vfail_min = 1.0e3;
-    i_weakest = 0;
-    if ($value$plusargs("wisp_params=%s", path)) load_params(path);
+    index_cells();
+    if ($value$plusargs("wisp_params=%s", path)) begin load_params(path); index_cells(); end
     if ($value$plusargs("cellmap=%s", path)) load_map(path);
     if ($value$plusargs("answers=%s", path)) load_answers(path);
   end
@@ -291,10 +304,10 @@ module wisp_model #(
         if (!WEB) mem[ADDR] = 'x;
         DOUT = 'x;
       end else if (access) begin
-        if (!known(WEB) || (!WEB && !known(FSW)) || $isunknown(ADDR)) begin
+        if (!known(WEB) || (!WEB && !known(FSW)) || (^ADDR === 1'bx)) begin
           err = 1;
           $display("wisp_model %0t: access with WEB %b FSW %b ADDR %b", $time, WEB, FSW, ADDR);
-          if (WEB !== 1'b1 && !$isunknown(ADDR)) mem[ADDR] = 'x;
+          if (WEB !== 1'b1 && !(^ADDR === 1'bx)) mem[ADDR] = 'x;
           DOUT = 'x;
         end else begin
           aged       = ($realtime - t_preset) > p_t_age * 1e9;
@@ -352,7 +365,9 @@ module wisp_model #(
       for (int i = 0; i < 256; i++) damage[i] = 0.0;
       return;
     end
-    for (int i = 0; i < 256; i++) begin
+    for (int k = 0; k < n_reach; k++) begin
+      int i;
+      i = reach[k];
       ov = vsl - vfail[i];
       if (ov <= 0.0) damage[i] = 0.0;
       else begin
