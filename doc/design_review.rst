@@ -40,11 +40,12 @@ How to read the cells:
      - 0 bits wrong of 16 words after the stop at tt, ss, sf (extracted CR group, dev runs of this revision)
    * - C2
      - The trim search's hold is tied to nothing: a short hold reads good data at every code.
-     - open: wisp_trim is not built (``signoff/pending``). ``benches/standby.py`` already
-       holds the settling allowance plus a failing cell's decay and wakes 1 us before the
-       check.
-     - ``sim standby --corner ff``; the search's own bench: open
-     - \-
+     - wisp_trim holds 1000 cycles (15 us settling budget + the model's 5 us decay of a cell
+       half a code over its level) and wakes 50 cycles before reading; the model decays cells
+       by the same law (doc/trim.md). The decay time is a model value: no transistor run gives
+       one.
+     - ``sim trim_search --corner tt`` (rows trim_search_maps, trim_search_misses, logic_bench)
+     - 25 maps, 0 misses; a 50-cycle hold misses 23 of 25 (mutant shorthold, model)
    * - C3
      - The 50 % write-energy row binds the extracted core; the plan had no drawn core.
      - wisp_crgroup drawn (``layout/wisp_crgroup.py``) and judged extracted in
@@ -277,7 +278,7 @@ How to read the cells:
      - ``make options-table`` (klu_step20p, rw_pattern at tt)
      - runs through: 0 bits wrong of 37 words, 64.8 CPU-min (``doc/options.md``)
 
-Open or partly open, in short: C2 and R14 have nothing built; C3, R6, R8, R9, R10, R11,
+Open or partly open, in short: R14 has nothing built; C2 has its decay time from the model alone; C3, R6, R8, R9, R10, R11,
 R13, R18, R20, R21, R22, R23, R25 and R26 have the part named in their row open. Figures
 marked "dev runs of this revision" come from ``signoff sim`` runs made while the circuit
 changed (the preset steps, GK's pre-discharge and EV's rise were changed during them); CI's
@@ -386,12 +387,14 @@ C2. The trim search's hold time
 Case (held for the plan): nothing ties the search's hold to VSL's settling and to the decay
 of a failing cell; a short hold reads back good data at every code.
 
-Status: the trim search logic (``wisp_trim``) is not built yet. Its description on the
-pending list carries the rule: a hold of at least the worst-corner VSL settling plus a
-marginal cell's decay, and a wake time before the read-back, both also in the model. The
-transistor standby bench (``benches/standby.py``) already holds 15 us of settling allowance
-(VSL settled in 3.3 us at ff there on the first circuit) plus the measured decay time of a
-failing cell, and wakes for 1 us before it checks the cells.
+Status: ``rtl/wisp_trim.sv`` holds each code 1000 cycles at 50 MHz: the 15 us settling
+budget that ``benches/standby.py`` checks on every run (VSL settled in at most 9.68 us at the
+five corners and 10.07 us over 6 mismatch samples at ff, schematic) plus 5 us, the model's
+decay time of a cell half a code over its failing level; it then wakes 50 cycles (1 us, the
+wake time standby.py checks after) before it reads back. ``model/wisp_model.sv`` decays cells
+by the same law, and the search's bench checks every hold against the model's settling plus
+decay; a 50-cycle hold misses 23 of 25 maps there. Open: the decay time comes from the model
+alone, as no lone cell of the transistor bench fails at any corner (``doc/trim.md``).
 
 C3. The main energy row judged on a schematic
 ---------------------------------------------

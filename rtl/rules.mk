@@ -204,7 +204,7 @@ trim-mutants: $(TRIM_TB) $(TRIM_RST_TB) rtl/wisp_trim.sv $(TRIM_MODEL) $(TRIM_MA
 	sed "0,/      addr    <= '0;/{/      addr    <= '0;/d}" rtl/wisp_trim.sv > $(TRIM_MUT)/noreset.sv
 	sed "0,/      done    <= 1'b0;/{/      done    <= 1'b0;/d}" rtl/wisp_trim.sv > $(TRIM_MUT)/nodone.sv
 	sed 's/if (!bad_now \&\& !inv) begin/if (1'"'"'b0) begin/' rtl/wisp_trim.sv > $(TRIM_MUT)/noinv.sv
-	sed 's/parameter int HOLD_CYCLES = 750,/parameter int HOLD_CYCLES = 50,/' rtl/wisp_trim.sv > $(TRIM_MUT)/shorthold.sv
+	sed 's/parameter int HOLD_CYCLES = 1000,/parameter int HOLD_CYCLES = 50,/' rtl/wisp_trim.sv > $(TRIM_MUT)/shorthold.sv
 	@for m in $(TRIM_MUTANTS); do \
 	  if cmp -s rtl/wisp_trim.sv $(TRIM_MUT)/$$m.sv; then echo "mutant $$m: the edit did not apply" >&2; exit 1; fi; \
 	done

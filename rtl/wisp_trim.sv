@@ -39,15 +39,17 @@
 
 module wisp_trim #(
   // Clock: 50 MHz, 20 ns a cycle.
-  // Settling: VSL settles (to 5 mV of its level) in at most 9.68 us at the five corners of
-  //   the lock (benches/standby.py: ff 9.678, fs 9.449, tt 8.582, ss 7.792, sf 7.454 us;
-  //   schematic); 10 us is taken. The model's tau_vsl (1.84 us) reaches 5 mV in 9.7 us.
+  // Settling: the transistor bench's settling budget, 15 us (benches/standby.py fails a run
+  //   whose VSL takes longer to settle to 5 mV of its level). Seen: at most 9.68 us at the
+  //   five corners of the lock (ff 9.678, fs 9.449, tt 8.582, ss 7.792, sf 7.454 us) and
+  //   7.41-10.07 us over 6 fixed-seed mismatch samples at ff (schematic). The model's
+  //   tau_vsl (1.84 us) reaches 5 mV of code 7 in 9.7 us.
   // Decay: a marginal cell, half a code step (32 mV) over its failing level, loses its
   //   value in the model's t_decay = 5 us (model/wisp_model.sv; standby.py finds no lone
   //   cell that fails at any corner, doc/trim.md); it starts to decay once VSL passes its
   //   level, before VSL has settled, so settling plus decay is an upper bound.
-  // HOLD_CYCLES = (10 us + 5 us) / 20 ns = 750.
-  parameter int HOLD_CYCLES = 750,
+  // HOLD_CYCLES = (15 us + 5 us) / 20 ns = 1000.
+  parameter int HOLD_CYCLES = 1000,
   // Wake: no access within 1 us of SLEEP falling (the model's t_wake; standby.py checks the
   //   cells 1 us after wake). 1 us / 20 ns = 50 cycles; the first read reaches the macro at
   //   the rising edge half a cycle after the 50th falling edge, 1.01 us after SLEEP falls.

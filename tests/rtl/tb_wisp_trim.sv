@@ -29,7 +29,7 @@
 
 module tb_wisp_trim;
 
-  localparam int HOLD_CYCLES = 750;   // as rtl/wisp_trim.sv (checked against it on the RTL)
+  localparam int HOLD_CYCLES = 1000;   // as rtl/wisp_trim.sv (checked against it on the RTL)
   localparam int WAKE_CYCLES = 50;
   localparam int MAX_CYCLES  = 8 * (64 + 2 + HOLD_CYCLES + WAKE_CYCLES + 66);
 

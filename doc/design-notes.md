@@ -249,6 +249,41 @@ made in every group, the row is out of reach by this circuit's structure, not by
 88.2 % drawn) are recorded; write_energy_ratio, burst8_cr_over_fsw_pct and
 core_write_energy_ratio stay in signoff/pending with these figures.
 
+## The trim search and the model's standby part (wisp_trim, wisp_model)
+
+### No transistor decay time for the hold
+Seen: `signoff sim signoff/wisp.toml standby --corner C` at tt, ss, ff, sf and fs, and 6
+fixed-seed mismatch samples at ff: decay_us = 0 in every run; no lone cell loses its value up
+to VSL = 1.3 V, and code 7 holds the whole array at every corner (schematic).
+Cause: the lone cells keep a differential over half their rail at every level the loop can
+reach (see 'No lone cell fails at ff, 85 C'); the weak cells of a mismatch run are not in this
+bench.
+Fix: the hold's decay term is the model's t_decay (5 us at half a code over a cell's level), a
+model value that doc/trim.md lists as such; the hold is 1000 cycles (15 us settling budget + 5
+us). Open: a transistor decay time of a weak cell.
+
+### Settling allowance under mismatch
+Seen: the first hold allowed 10 us of settling (the largest at the five corners, 9.678 us at
+ff); 6 mismatch samples at ff settled in 7.41-10.07 us.
+Cause: the corner runs alone do not bound the settling of a sample.
+Fix: the hold takes standby.py's own settling budget, 15 us, which that bench checks on every
+run: HOLD_CYCLES 750 -> 1000.
+
+### Hold time at the macro's pins
+Seen (by the timing contract of rtl/wisp_ctrl.sv): wisp_ctrl needs its inputs held 1 ns after
+CLK rises; a search clocked on the same rising edge moves them one clock-to-Q (about 0.3 ns)
+after it.
+Fix: wisp_trim's registers load on the falling edge (half a cycle of set-up and of hold);
+DOUT alone is taken on the rising edge.
+
+### Tool slips met while building the logic
+- `weak` is a SystemVerilog keyword: the model's array of weak states is `wstate`.
+- Yosys's read_verilog -sv rejected a size cast (`CW'(...)`) and `return` in a function:
+  sized localparams and assignment to the function's name instead.
+- Icarus 13's `$isunknown` on a 21-bit concatenation returned 1 on known values, once after
+  each reset (25 false failures): the bench tests the reduction XOR against 1'bx, as
+  tb_wisp_ctrl does.
+
 # First cut (revision 1)
 
 ## Plan changes
