@@ -2,7 +2,8 @@
 #   make            build everything from source: the control logic (Yosys onto
 #                   sky130_fd_sc_hd, then SPICE) and the generated netlists and stimuli
 #   make test       the project's own tests: measurements and the core's capacitance reader
-#                   (unittest, tests/test_*.py), the control logic's benches in Icarus, the
+#                   (unittest, tests/test_*.py), the control logic's and the trim search's
+#                   benches in Icarus (rtl/rules.mk), the
 #                   SPICE converter (tests/rtl), and generated files up to date
 #   make signoff    signoff run on every configuration in signoff/ (an hour or more; -j as
 #                   many runs as cores and memory allow)
@@ -63,7 +64,8 @@ regen-check:
 	$(PYTHON) netlist/make_netlists.py
 	$(PYTHON) benches/stimulus.py
 	$(PYTHON) benches/bias_load.py
-	git diff --exit-code -- netlist benches/stim
+	$(PYTHON) tests/rtl/gen_trim_maps.py
+	git diff --exit-code -- netlist benches/stim tests/cases/trim_maps
 
 # tests/test_*.py only: discover does not enter tests/rtl (no __init__.py), which
 # rtl-converter-test runs on its own
