@@ -10,9 +10,11 @@ Steps:
  1. decay: two lone cells (one of each value) find the source-line level where a cell stops
     holding (a dc sweep), then, from a step half a code above it, how long a failing cell
     takes to lose its value. The hold is the settling budget plus that decay time.
- 2. search: for the codes 7, 6, ... 0 in turn: the 16 x 16 array holds a checkerboard (.ic,
-    in active mode), enters standby (SLEEP up at 1 us), holds, wakes (SLEEP down), and every
-    cell is checked 1 us later. The first code at which every cell holds is the code found.
+ 2. search: the code is the one the trim search logic returns (rtl/wisp_trim.sv, run in
+    Icarus around the model in its answers mode), each hold it asks for answered here on the
+    transistors: the 16 x 16 array holds a checkerboard (.ic, in active mode), enters standby
+    (SLEEP up at 1 us) at that code, holds, wakes (SLEEP down), and every cell is checked 1 us
+    later; the code passes when every cell holds.
     Its run also gives the standby figures: VSL, its settling time, the array's leakage and
     the loop's current, averaged over the last quarter of the hold.
  3. grounded: the same array with SLEEP low throughout (VSL held at VSS by the active switch)
@@ -317,6 +319,67 @@ echo "vdda_v = $&vdda_v"
                 settle_us=settle * 1e6)
 
 
+# ---- 2. the search: wisp_trim in Icarus, its holds answered by this bench's transistor runs
+TRIM_SRC = ["tests/rtl/tb_wisp_trim.sv", "rtl/wisp_trim.sv", "model/wisp_model.sv",
+            "model/wisp_energy.sv"]
+MAX_ASKS = 8                # at most every code once
+
+
+def search_by_trim(hold_us):
+    """The code wisp_trim returns when each of its holds is answered by search_step on the
+    transistors: the logic runs in Icarus around the model in its answers mode
+    (model/wisp_model.sv, +answers=FILE); a hold at a code the file lacks stops it with
+    'ask_code = N', the transistor hold at N is run, its verdict appended, and the logic run
+    again from reset. Returns the found code's step and the worst settling time seen."""
+    for f in TRIM_SRC:
+        if not os.path.exists(os.path.join(ROOT, f)):
+            fail(f"missing {f}")
+    vvp = os.path.join(WORK, "trim.vvp")
+    r = subprocess.run(["iverilog", "-g2012", "-o", vvp] + [os.path.join(ROOT, f) for f in TRIM_SRC],
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        fail(f"iverilog: {r.stderr.strip()}")
+    answers = os.path.join(WORK, "answers.txt")
+    open(answers, "w").close()
+    steps, worst = {}, 0.0
+    for _ in range(MAX_ASKS + 1):
+        r = subprocess.run(["vvp", "-n", vvp, f"+answers={answers}"], capture_output=True,
+                           text=True, cwd=WORK)
+        out = r.stdout
+        with open(os.path.join(WORK, "trim.log"), "a") as f:
+            f.write(out + r.stderr)
+        asked = [l.split("=")[1].strip() for l in out.splitlines() if l.startswith("ask_code =")]
+        done = [l.split("=")[1].strip() for l in out.splitlines() if l.startswith("trim_search.code =")]
+        if asked:
+            code = int(asked[0])
+            if code in steps or not 0 <= code <= 7:
+                fail(f"wisp_trim asked for code {code} again or out of range")
+            step = search_step(code, hold_us)
+            steps[code] = step
+            worst = max(worst, step["settle_us"])
+            print(f"step code {code}: cells lost {step['lost']}, VSL {step['vsl'] * 1000:.1f} mV, "
+                  f"settled in {step['settle_us']:.2f} us")
+            if step["settle_us"] > SETTLE_BUDGET_US:
+                fail(f"VSL took {step['settle_us']:.2f} us to settle at code {code}, "
+                     f"over the {SETTLE_BUDGET_US} us that the hold allows for")
+            with open(answers, "a") as f:
+                f.write(f"{code} {'pass' if step['lost'] == 0 else 'fail'}\n")
+            continue
+        if r.returncode != 0 or not done:
+            fail(f"wisp_trim's run ended without a code (exit {r.returncode}; trim.log)")
+        fails = [l for l in out.splitlines() if l.startswith("trim_search.failures =")]
+        if not fails or int(fails[0].split("=")[1]) != 0:
+            fail(f"wisp_trim's bench counted failures: {fails}")
+        code = int(done[0])
+        print(f"search_codes_tested = {len(steps)}")
+        if code not in steps:
+            # code 0 is returned untested when code 1 fails (no lower code exists)
+            steps[code] = search_step(code, hold_us)
+            worst = max(worst, steps[code]["settle_us"])
+        return steps[code], worst
+    fail(f"wisp_trim asked for more than {MAX_ASKS} codes")
+
+
 # ---- 3. source line grounded
 def grounded(code):
     t_end = 6.0
@@ -351,21 +414,7 @@ def main():
         print(f"vfail_mv = {vfail * 1000:.1f}")
     print(f"decay_us = {decay_us:.3f}")
     print(f"hold_us = {hold_us:.3f}")
-    found = None
-    worst_settle = 0.0
-    for code in range(7, -1, -1):
-        step = search_step(code, hold_us)
-        worst_settle = max(worst_settle, step["settle_us"])
-        print(f"step code {code}: cells lost {step['lost']}, VSL {step['vsl'] * 1000:.1f} mV, "
-              f"settled in {step['settle_us']:.2f} us")
-        if step["settle_us"] > SETTLE_BUDGET_US:
-            fail(f"VSL took {step['settle_us']:.2f} us to settle at code {code}, "
-                 f"over the {SETTLE_BUDGET_US} us that the hold allows for")
-        if step["lost"] == 0:
-            found = step
-            break
-    if found is None:
-        fail("no code holds every cell")
+    found, worst_settle = search_by_trim(hold_us)
     leak_gnd, vsl_gnd = grounded(found["code"])
     if leak_gnd <= 0 or found["leak"] <= 0:
         fail(f"leakage not positive: {found['leak']} at the code, {leak_gnd} grounded")
