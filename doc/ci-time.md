@@ -7,23 +7,25 @@ CPU-minutes in all, since a later machine may have only 2 cores.
 
 User + system time of each `signoff sim` run (GNU time over signoff and its ngspice), made
 during this revision while other runs shared the machine's 8 cores (so a little high). The
-solver column says under which the run was made: KLU (the sparse solver) is now set only on
-rw_pattern (benches/rw_pattern.sp); every other bench runs on ngspice's default solver in CI,
-about 2.0-2.6 x slower than KLU where both were measured (doc/options.md).
+solver column says under which the run was made: KLU (the sparse solver) is set on rw_pattern
+and clock_stop (in their decks), where it was shown equal to the default solver; every other
+bench runs on ngspice's default solver in CI, where KLU moved a figure (doc/options.md,
+circuit 06ca1b9: read_access, power, cell_write, preset, phase_gaps).
 
 | bench | corners (CI) | solver of the measurement | CPU-min a run | CPU-min in CI (estimate, default solver where not measured) |
 |---|---|---|---|---|
 | rw_pattern | tt ss ff sf fs | KLU | 22.0-25.3 | 116 |
-| clock_stop | tt ss sf | KLU | 11.3-13.9 | 37 with KLU; about 80 without |
+| clock_stop | tt ss sf | KLU (default 30.6 at ss) | 11.3-13.9 | 37 |
 | write_energy | tt | default / KLU | 28.7 / 13.7 | 29 |
-| read_access | ss at -40 and 85 C | KLU | 15.3 (both temperatures) | about 33 |
-| power | tt | KLU | 11.7 | about 25 |
-| cell_write | tt ss ff sf fs | KLU | 3.0-4.4 | about 35 |
-| rw_mismatch (function_mismatch) | tt, 20 samples | not measured alone | - | - |
+| read_access | ss at -40 and 85 C | default (KLU 16.0) | 21.1 (both temperatures, options table) | 21 |
+| power | tt | default (KLU 12.6) | 31.6 (options table) | 32 |
+| cell_write | tt ss ff sf fs | default at fs (KLU 3.1) | 5.4 at fs (options table) | about 27 |
+| rw_mismatch (function_mismatch) | tt, 20 samples | default | about 4 a sample (options table, 20 samples one after another, shared machine) | about 80 |
 | preset | tt ss ff sf fs, and again under the planted fault | KLU | 0.8-1.1 | about 20 |
 | phase_gaps | tt ss ff sf fs | KLU | 0.7-1.0 | about 10 |
 | stability | every corner | KLU | 0.5 | about 5 |
-| standby | ff | KLU | 0.5 | 1 |
+| standby (the search's codes on transistors, wisp_trim in Icarus) | ff | default | about 1 | 1 |
+| trim_search, logic_reset (Icarus), and the logic fault | - | - | under 1 | 1 |
 | core_energy (signoff/wisp_core.toml) | tt | KLU | 8.0 | about 16 |
 | model (line, switch, cell and group-slice runs, the model in Icarus) | tt ss ff sf fs, and at tt under its planted fault | default | 2.2-2.5 (4.0 under heavier load) | about 12, and 2.4 for the fault |
 | core_caps, DRC, LVS, extraction, layout fault | - | - | under 1 | 1 |
@@ -36,7 +38,8 @@ mismatch-corners at ss, 20 samples; make options-table (hours).
 
 Wall and CPU time of `.ci/run` on a clean clone with an empty HOME: see the last section
 (written after that run). By the estimates above, CI needs about 413 CPU-minutes: **the 200
-CPU-minute budget is not met**. With KLU on every bench it would be about 280, but KLU moved
+CPU-minute budget is not met** (the estimate before the model, the flow and clock_stop's KLU;
+with them and the measured rows above, about 430). With KLU on every bench it would be about 280, but KLU moved
 the write benches' preset energy by about 2 % (doc/options.md), which the rule of equal
 figures does not allow; trtol = 20 moved the CR energy by 2.5 %; a 20 ps maximum step runs
 through and costs 3 x. What is left is lean circuits: the control logic (832 transistors of
