@@ -56,3 +56,26 @@ The simulation and its post script ended; signoff's exit status came from a spec
 
 - 13be15d/klu_step20p/rw_pattern/tt: ngspice: tt: doAnalyses: TRAN:  Timestep too small; time = 9.6e-07, timestep = 2.5e-23: trouble with node "vdda#branch" | tt: tran simulation(s) aborted
 - 13be15d/klu_trtol20/write_energy/tt: the simulation ended; its post script exited 1 and was run again on its waveforms with the tree at 79510cf (`python3 benches/write_energy.py write_energy`, exit 0); the figures are that rerun's
+
+## Circuit 06ca1b9: every other CI bench under the base and KLU
+
+Written by `make options-table` (benches/options_table.py --table) from the runs of circuit 06ca1b9 made in a separate clone of this tree (the earlier circuits' result files were not in that clone, so their rows above are kept as written then). rw_pattern's committed deck sets KLU itself, so its klu_trtol20 run at ss has no base of the default solver. KLU is kept where it equals the base (clock_stop); the others stay on the default solver.
+
+| set | [spice] options | max step | bench | corner | CPU min | speed-up | peak GB | figures | equal to base | largest change | circuit |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| klu_trtol20 | klu trtol=20 | 0.2 ns | rw_pattern | ss | 17.8 | - | 3.2 | 0 bits wrong / 37 words; same row 0/2; turn 0/3 | no base on this circuit | - | 06ca1b9 |
+| base | - | 0.1 ns | read_access | ss | 21.1 | 1.00 | 3.19 | ss_temp_-40 0 bits wrong, ss_temp_-40 5.653 ns, ss_temp_85 0 bits wrong, ss_temp_85 5.743 ns | (base) | - | 06ca1b9 |
+| klu | klu | 0.1 ns | read_access | ss | 16.0 | 1.32 | 3.19 | ss_temp_-40 0 bits wrong, ss_temp_-40 5.675 ns, ss_temp_85 0 bits wrong, ss_temp_85 5.743 ns | no | sae_dv_mv 9.315 (base 6.429, +44.89 %); t_access_ns 5.675 (base 5.653); t_first_ns 5.675 (base 5.653) | 06ca1b9 |
+| base | - | 0.2 ns | clock_stop | ss | 30.6 | 1.00 | 3.19 | - | (base) | - | 06ca1b9 |
+| klu | klu | 0.2 ns | clock_stop | ss | 12.5 | 2.44 | 3.19 | - | yes | none | 06ca1b9 |
+| base | - | 0.1 ns | power | tt | 31.6 | 1.00 | 3.19 | - | (base) | - | 06ca1b9 |
+| klu | klu | 0.1 ns | power | tt | 12.6 | 2.50 | 3.19 | - | no | vdda_uw 29.59 (base 28.58, +3.53 %) | 06ca1b9 |
+| base | - | 0.2 ns | rw_mismatch | tt | 76.6 | 1.00 | 2.04 | - | (base) | - | 06ca1b9 |
+| klu | klu | 0.2 ns | rw_mismatch | tt | 45.3 | 1.69 | 2.04 | - | no | sae_dv_mv 193.9 (base 190.6, +1.73 %); sae_dv_mv 185.9 (base 183.2, +1.47 %); sae_dv_mv 181.5 (base 180.5, +0.55 %); sae_dv_mv 180.6 (base 177.3, +1.86 %) | 06ca1b9 |
+| base | - | 0.2 ns | cell_write | fs | 5.4 | 1.00 | 2.04 | - | (base) | - | 06ca1b9 |
+| klu | klu | 0.2 ns | cell_write | fs | 3.1 | 1.74 | 2.04 | - | no | dv_lower_mv 799 (base 1181, -32.35 %); dv_upper_mv 117.8 (base 41.59, +183.24 %); eq_residual_lo_mv 0.8599 (base 2.308, -62.74 %); eq_residual_mv 0.0003028 (base 0.0004671, -35.17 %) | 06ca1b9 |
+| base | - | 0.2 ns | preset | ss | 0.9 | 1.00 | 1.49 | - | (base) | - | 06ca1b9 |
+| klu | klu | 0.2 ns | preset | ss | 0.9 | 1.04 | 1.5 | - | no | err_aged_mv 24.21 (base 23.59, +2.63 %); err_lo_mv -13.35 (base -13.59, -1.77 %); err_mv 24.21 (base 23.59, +2.63 %); err_up_mv -24.21 (base -23.59, +2.63 %) | 06ca1b9 |
+| base | - | 0.2 ns | phase_gaps | sf | 1.0 | 1.00 | 1.49 | - | (base) | - | 06ca1b9 |
+| klu | klu | 0.2 ns | phase_gaps | sf | 0.6 | 1.63 | 1.5 | - | no | gap_wl_hold_ns 0.2782 (base 0.2672, +4.12 %) | 06ca1b9 |
+
