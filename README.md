@@ -1,5 +1,12 @@
 # wisp
 
+## Results at every corner
+
+<!-- results table: begin -->
+The table is written by doc/results_table.py from a whole `signoff run` of both configurations;
+the figures of each row, with the run that made them, are also in the section Results below.
+<!-- results table: end -->
+
 wisp is a 64-word by 4-bit SRAM macro for SKY130 battery microcontrollers that writes by
 bit-line charge recycling. The four bit-line pairs of a word form two stacks of two between
 VDDA and ground; in each write a data-steered chain of switches passes the upper pair's

@@ -66,7 +66,15 @@ figure is the worst over its outputs and both data directions; set-up allows 10 
 the clock-to-output delay; resolution 50 ps. Negative: the pin may change after (set-up) or
 before (hold) the clock edge.
 
-<!-- setup-hold table -->
+| pin | set-up ss -40 C | set-up ss 85 C | set-up ff -40 C | set-up ff 85 C | hold ss -40 C | hold ss 85 C | hold ff -40 C | hold ff 85 C |
+|---|---|---|---|---|---|---|---|---|
+| ADDR[5:0] | -0.20 | -0.28 | -0.08 | -0.10 | 0.35 | 0.35 | 0.15 | 0.22 |
+| DIN[3:0] | -0.20 | -0.28 | -0.08 | -0.10 | 0.35 | 0.35 | 0.15 | 0.22 |
+| CSB | 0.67 | 0.59 | 0.30 | 0.31 | 0.29 | 0.29 | 0.18 | 0.18 |
+| WEB | 0.58 | 0.60 | 0.31 | 0.32 | -0.13 | -0.13 | -0.03 | -0.03 |
+| FSW | 0.59 | 0.51 | 0.21 | 0.22 | -0.14 | -0.04 | -0.04 | -0.04 |
+
+Times in ns, from `make setup-hold` (ss at 1.71 V, ff at 1.89 V; reltol 1e-4). At ss 85 C, CSB's capture went either way over a 0.35 ns window of the sweep; its set-up counts from that window's start and its hold from its end. ADDR and DIN load through the clock gate, whose later clock makes their set-up negative.
 
 ## Operating range
 
@@ -108,7 +116,13 @@ other supplies and temperatures are not characterised for access (below).
 From `make leakage-codes` (benches/leakage_codes.py, the standby bench's steps at every code;
 ff 85 C 1.89/1.40 V; schematic: a 16 x 16 array of wisp_cell with its column loads on VSL).
 
-<!-- leakage table -->
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | grounded |
+|---|---|---|---|---|---|---|---|---|---|
+| VSL (mV) | 509.1 | 573.0 | 637.0 | 700.8 | 764.6 | 828.2 | 891.9 | 955.4 | 0 |
+| array leakage (nA) | 1.07 | 1.18 | 1.39 | 1.60 | 1.72 | 1.76 | 1.73 | 1.67 | 6.70 |
+| loop current (uA) | 0.925 | 0.928 | 0.929 | 0.932 | 0.929 | 0.933 | 0.933 | 0.936 | - |
+
+Every code holds every cell at ff. The search (wisp_trim, each hold answered on the transistors by the standby bench) returns code 7 after testing 3 codes: leakage ratio 0.249 (limit 0.5), loop 0.936 uA (limit 2). Leakage is least at code 0, not at the highest code that holds (doc/design-notes.md).
 
 ## Source-bias loop: gain and phase
 
