@@ -161,10 +161,13 @@ How to read the cells:
      - at tt in CI (its report); at ss 6 of 20 samples read wrong bits (``doc/mismatch.md``)
    * - R14
      - The model's parameters carried only the bit-line energy.
-     - open: the real-number model and its per-class fit are not built (``signoff/pending``:
-       wisp_model, model_agreement).
-     - \-
-     - \-
+     - model/wisp_energy.sv books eight net classes (lines, rails, gates, boot, phases,
+       wordline, its VDDA part, mux) as sum C V dV in both modes, fitted by model/fit.py from
+       block runs at each corner (model/bench.py, doc/model.md).
+     - ``sim model --corner C`` at tt, ss, ff, sf, fs (row model_agreement; the bit-line
+       class alone printed as model.blonly_err_pct)
+     - model against transistors, CR write per word: 0.93 / 0.89 / 0.22 / 0.51 / 1.97 %;
+       bit lines alone 85.9-91.3 % (the listed miss model_bitline_only)
    * - R15
      - CI time was a guess.
      - Cycle timed on the whole macro; the stop held clock-stopped (clock_stop); ``make
@@ -278,7 +281,7 @@ How to read the cells:
      - ``make options-table`` (klu_step20p, rw_pattern at tt)
      - runs through: 0 bits wrong of 37 words, 64.8 CPU-min (``doc/options.md``)
 
-Open or partly open, in short: R14 has nothing built; C2 has its decay time from the model alone; C3, R6, R8, R9, R10, R11,
+Open or partly open, in short: C2 has its decay time from the model alone; C3, R6, R8, R9, R10, R11,
 R13, R18, R20, R21, R22, R23, R25 and R26 have the part named in their row open. Figures
 marked "dev runs of this revision" come from ``signoff sim`` runs made while the circuit
 changed (the preset steps, GK's pre-discharge and EV's rise were changed during them); CI's
