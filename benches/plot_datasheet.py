@@ -9,7 +9,7 @@ convert (the same drawing code as benches/plot_age.py):
                             read_access
   doc/ds_leakage.png        array leakage and VSL against the trim code at ff, from leakage_codes
                             (a command bench: its figures are in command.log)
-  doc/ds_loop.png           the bias loop's gain and phase at codes 0 and 7, every corner run,
+  doc/ds_loop.png           the bias loop's gain and phase at codes 0 and 7, at tt, ss and ff,
                             from stability
 
     python3 benches/plot_datasheet.py RUNS [--leak DIR] [--only NAME ...]
@@ -128,7 +128,8 @@ def leakage(leak):
 
 def loop(runs):
     curves = []
-    for d in run_dirs(runs, "stability"):
+    # tt and the two extremes of the loop's margin (ff lowest, ss highest at the last run)
+    for d in [x for x in run_dirs(runs, "stability") if x.name in ("tt", "ss", "ff")]:
         for code in (0, 7):
             p = d / f"loop_code{code}.txt"
             if not p.exists():
