@@ -85,7 +85,7 @@ def preset(runs):
     for k, c in enumerate(CORNERS):
         d = runs / "spec" / "preset" / c
         f = figures(d / "post.log") if (d / "post.log").exists() else figures(d / "run.log")
-        name = "preset_error_mv" if "preset_error_mv" in f else "error_mv"
+        name = "err_mv"              # the row preset_error: the worst line, from VDDA and aged
         xs.append(k)
         ys.append(need(f, name, d))
         labels.append(c)
