@@ -45,3 +45,7 @@ figures does not allow; trtol = 20 moved the CR energy by 2.5 %; a 20 ps maximum
 through and costs 3 x. What is left is lean circuits: the control logic (832 transistors of
 4 042 in every whole-macro run) and benches that do work twice (clock_stop and rw_pattern
 write and read the same macro at tt).
+
+## The clean-clone run of f53ddb6
+
+`.ci/run` with an empty HOME on a clean clone, 8 cores: 95 minutes wall; CPU time of all it ran, 477.5 min user and 3.5 min system (481 CPU-minutes, printed by .ci/run). Both configurations ended SIGNOFF OPEN. **Not met: 481 against 200 CPU-minutes**; the wall time is within the 120-minute stop, on 8 cores only.
