@@ -63,8 +63,8 @@ core-caps: layout
 layout-png: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/wisp_crgroup.gds -rd png=doc/wisp_crgroup_layout.png
 
-netlists: netlist/wisp.spice netlist/wisp_array.spice netlist/wisp_slice.spice
-netlist/wisp.spice netlist/wisp_array.spice netlist/wisp_slice.spice: netlist/make_netlists.py
+netlists: netlist/wisp.spice netlist/wisp_array.spice netlist/wisp_slice.spice netlist/wisp_presetslice.spice
+netlist/wisp.spice netlist/wisp_array.spice netlist/wisp_slice.spice netlist/wisp_presetslice.spice: netlist/make_netlists.py
 	$(PYTHON) netlist/make_netlists.py
 
 stimuli: benches/stimulus.py benches/bias_load.py

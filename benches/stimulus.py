@@ -5,6 +5,8 @@ A sequence is a list of operations, one a clock cycle (50 MHz, CLK high then low
   ("RST",)          RSTB low across the cycle's rising edge, no access
   ("I",)            idle (CSB high)
   ("W", r, c, d)    charge-recycling write of word (r, c), data d (DIN3..0)
+  ("WA", r, c, d)   charge-recycling write that finds AGED high at its rising edge (a preset
+                    inside CR mode); only sequences for a netlist with the AGED pin
   ("F", r, c, d)    full-swing write (FSW high)
   ("R", r, c)       read of word (r, c)
   ("STOP", ns)      CLK held low for ns more after the last cycle's falling edge
@@ -45,10 +47,11 @@ def checkerboard(r):
 def sequence(ops, trim=0, r_src=None):
     """Sources and expected reads for ops; returns (spice text, expect text, stop time ns).
     r_src: the pin sources' output resistance (ohm) in Norton form, or None for ideal sources."""
+    pins = PINS + (["aged"] if any(op[0] == "WA" for op in ops) else [])
     # levels at t = 0: no access, reset released, CLK low
-    start = {p: 0 for p in PINS}
+    start = {p: 0 for p in pins}
     start.update(csb=1, rstb=1, web=1, t0=trim & 1, t1=(trim >> 1) & 1, t2=(trim >> 2) & 1)
-    levels = {p: [(0.0, start[p])] for p in PINS}
+    levels = {p: [(0.0, start[p])] for p in pins}
 
     def put(pin, t, v):
         if levels[pin][-1][1] == v:
@@ -80,7 +83,7 @@ def sequence(ops, trim=0, r_src=None):
         elif kind == "I":
             put("csb", t_in, 1)
             put("sleep", t_in, 0)
-        elif kind in ("W", "F", "R"):
+        elif kind in ("W", "WA", "F", "R"):
             r, c = op[1], op[2]
             addr = r | (c << 4)          # row ADDR[3:0], column address ADDR[5:4]
             put("csb", t_in, 0)
@@ -97,6 +100,9 @@ def sequence(ops, trim=0, r_src=None):
                     put(f"d{k}", t_in, (op[3] >> k) & 1)
         else:
             raise ValueError(f"unknown operation {op!r}")
+        if "aged" in levels:
+            # AGED high across this cycle's rising edge only (set up and held as the inputs)
+            put("aged", t_in, 1 if kind == "WA" else 0)
         for _ in range(n_cycles):
             if pending is not None:
                 expect.append((t_rise + SAMPLE,) + pending)
@@ -106,7 +112,7 @@ def sequence(ops, trim=0, r_src=None):
             if kind == "RST":
                 put("rstb", t_rise + 2.0, 1)
             t_rise += T
-        if kind in ("W", "F"):
+        if kind in ("W", "WA", "F"):
             mem[(op[1], op[2])] = op[3]
         elif kind == "R":
             label = op[3] if len(op) > 3 else "pattern"
@@ -142,7 +148,7 @@ def sequence(ops, trim=0, r_src=None):
         lines.append(f"* so no branch current is left to solve; with the buffer's input (about "
                      f"2.5 fF) it adds {r_src * 2.5e-3:g} ps to the 150 ps edges.")
     levels["clk"] = clk
-    for p in PINS:
+    for p in pins:
         if r_src is None:
             lines.append(f"vs_{p} s_{p} 0 pwl({pwl(levels[p])})")
         else:
@@ -392,17 +398,26 @@ def edges(ops):
     return out
 
 
-SEQUENCES = {"rw_pattern": rw_pattern, "clock_stop": clock_stop, "write_energy": write_energy,
-             "power": power, "read_access": read_access, "rw_mismatch": rw_mismatch,
-             "cell_write": cell_write}
+
 
 
 def preset():
-    """For benches/preset.sp (the one-word slice without its control): from read mode, a CR
-    write with preset (lines from VDDA), two CR writes, then a CR write with AGED (the preset
-    from parked levels, restore first), and one more CR write."""
-    return [("RST",), ("I",), ("R", 0, 0), ("W", 1, 0, 0b0101), ("W", 2, 0, 0b1010),
-            ("W", 3, 1, 0b0110), ("WA", 4, 2, 0b1001), ("W", 5, 2, 0b0101), ("I",)]
+    """For benches/preset.sp (wisp_presetslice: the one-word slice with its control, whose AGED
+    input is a pin). Four presets, each a CR write whose cycle starts one, in the order the
+    bench reads them (PRESET_CASES): after reset (the lines at VDDA from the precharge); after
+    a read; right after a full-swing write to another column address (that write leaves one
+    line of each pair at 0 V, and its window's hold delays the preset); and aged, right after
+    a CR write (the lines parked at their CR levels, restored first, behind the write's hold,
+    as in a burst that runs past the age timer; the CR write before it is not a preset, since
+    each preset restarts the timer). Column address 1's lines are idle columns in the slice:
+    the full-swing write drives them through the mux as it drives cells' lines. The run ends
+    with the aged preset's cycle."""
+    return [("RST",), ("I",), ("W", 1, 0, 0b0101), ("R", 1, 0), ("W", 0, 0, 0b1010),
+            ("F", 3, 1, 0b0110), ("W", 0, 0, 0b0101), ("W", 1, 0, 0b1010), ("WA", 2, 0, 0b1010)]
+
+
+# the presets of preset(), in order: the CR writes that start one
+PRESET_CASES = ("reset", "read", "fsw", "aged")
 
 
 def phase_gaps():
@@ -413,7 +428,10 @@ def phase_gaps():
             ("W", 3, 0, 0b0101), ("I",)]
 
 
-CTRL_SEQUENCES = {"core_energy": core_energy, "preset": preset, "phase_gaps": phase_gaps}
+SEQUENCES = {"rw_pattern": rw_pattern, "clock_stop": clock_stop, "write_energy": write_energy,
+             "power": power, "read_access": read_access, "rw_mismatch": rw_mismatch,
+             "cell_write": cell_write, "preset": preset}
+CTRL_SEQUENCES = {"core_energy": core_energy, "phase_gaps": phase_gaps}
 
 # Benches whose pin sources have an output resistance, in Norton form (ohm): rw_pattern, which
 # the options table also runs at a 20 ps maximum step, where ngspice cannot solve an ideal

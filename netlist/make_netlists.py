@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Writes netlist/wisp_array.spice, netlist/wisp.spice and netlist/wisp_slice.spice, the levels
-above the leaf cells.
+"""Writes netlist/wisp_array.spice, netlist/wisp.spice, netlist/wisp_slice.spice,
+netlist/wisp_coreslice.spice and netlist/wisp_presetslice.spice, the levels above the leaf
+cells.
 
 The files are generated: edit this script, then run `python3 netlist/make_netlists.py` (the
 Makefile's `netlists` target). Wire loads are estimates, marked as such; they go when the block
@@ -119,11 +120,13 @@ CTRL_OUT = (["ra0", "ra1", "ra2", "ra3", "csel0", "csel1", "csel2", "csel3", "xd
              "crw", "fsww", "preset", "firstr", "wsel", "tq"])
 
 
-def body(built, idle_loads=False, with_ctrl=True):
+def body(built, idle_loads=False, with_ctrl=True, aged_pin=False):
     """Instances of the macro's blocks; `built` lists the column addresses whose array quarter
     and word drivers are present (all four for the macro, one for the mismatch slice). With
     idle_loads, the column addresses not built get each bit line pair as a whole idle column
-    (wisp_colidle) and their rails a segment's wire, so that shared nets see their real loads."""
+    (wisp_colidle) and their rails a segment's wire, so that shared nets see their real loads.
+    With aged_pin, the control's AGED input is the pin AGED and the age timer's output goes to
+    a net of its own (agedt): the timer stays as PW's load, and a bench chooses the cycle."""
     L = []
     # clock buffer (kit cell) for the control registers, the phases and the CR groups
     L.append("XCKB CLK VSS VSS VDD VDD clki sky130_fd_sc_hd__clkbuf_4")
@@ -134,8 +137,10 @@ def body(built, idle_loads=False, with_ctrl=True):
     ctrl += [f"ra{i}" for i in range(4)] + [f"csel{i}" for i in range(4)] + [f"xd{i}" for i in range(4)]
     ctrl += ["crw", "fsww", "preset", "firstr", "wsel", "tq", "VDD", "VSS"]
     if with_ctrl:
+        if aged_pin:
+            ctrl[ctrl.index("aged")] = "AGED"
         L.append("XCTRL " + " ".join(ctrl) + " wisp_ctrl")
-        L.append("XAGE pw aged VDD VSS wisp_age")
+        L.append("XAGE pw " + ("agedt" if aged_pin else "aged") + " VDD VSS wisp_age")
     L.append("XPH clki crw fsww preset firstr wsel tq wlen hold pch acc sae to ps pd pl pw pwb all "
              "VDDP VSS wisp_phases")
     L.append("XRD ra0 ra1 ra2 ra3 wlen csel0 csel1 csel2 csel3 " +
@@ -252,6 +257,23 @@ def slice_():
     return "\n".join(L) + "\n"
 
 
+def presetslice():
+    """wisp_slice with the control's AGED input as a pin: for the preset bench, which takes an
+    aged preset right after a CR write (the case a long burst meets) without simulating the age
+    timer's T_age (benches/age.sp times it)."""
+    L = [GEN.rstrip(),
+         "* wisp_presetslice: wisp_slice with the control's AGED input as a pin (AGED, VDD logic,",
+         "* sampled at CLK rising). The age timer stays, as the load of PW, its output on a net of",
+         "* its own (agedt). For benches/preset.sp.",
+         ".subckt wisp_presetslice " + " ".join(PINS) + " AGED VDD VDDA VSS"]
+    repl = {"VDDP": "VDD", "VDDG": "VDD", "VDDW": "VDD", "VDDK": "VDD", "VDDAK": "VDDA",
+            "VDDAL": "VDDA", "VDDAP": "VDDA", "VDDAR": "VDDA"}
+    for ln in body([0], idle_loads=True, aged_pin=True):
+        L.append(" ".join(repl.get(tok, tok) for tok in ln.split(" ")))
+    L.append(".ends wisp_presetslice")
+    return "\n".join(L) + "\n"
+
+
 def coreslice():
     """The one-word slice without its control: the control's outputs are pins, driven by a bench
     as wisp_ctrl would drive them (benches/stimulus.py). For the core's energy bench, where the
@@ -273,3 +295,4 @@ if __name__ == "__main__":
     (HERE / "wisp.spice").write_text(top())
     (HERE / "wisp_slice.spice").write_text(slice_())
     (HERE / "wisp_coreslice.spice").write_text(coreslice())
+    (HERE / "wisp_presetslice.spice").write_text(presetslice())
