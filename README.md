@@ -41,6 +41,8 @@ Figures of the clean-clone CI run (signoff run signoff/wisp.toml) of commit f53d
 | wisp:model_bitline_cap | Bit-line capacitance fitted by the model bench (line path of one bit: 16 cells, 128-row load and wire, mux, data line, CR group), within 15 % of the plan's 110 fF | at least 93.5 and at most 126.5 | fF | 104.2 | - | - | - | - | schematic |
 <!-- results table: end -->
 
+At fs, function is failing: rw_pattern's 0 holds for its own sequence, and CR writes down one column with alternating data leave upper-level cells unwritten (cell_write_held).
+
 wisp is a 64-word by 4-bit SRAM macro for SKY130 battery microcontrollers that writes by
 bit-line charge recycling. The four bit-line pairs of a word form two stacks of two between
 VDDA and ground; in each write a data-steered chain of switches passes the upper pair's
@@ -55,7 +57,9 @@ sky130_fd_sc_hd and simulated as the kit's transistor cells.
 
 Status: every block is transistors; the charge-recycling group (wisp_crgroup) is drawn
 (layout/wisp_crgroup.py) and every macro bench simulates its extracted netlist. The pattern
-reads right at all five corners; the write-energy rows, the upper-level write at fs, the
+reads right at tt, ss, ff and sf. At fs an upper-level CR write can fail (cell_write_held 12
+of 16), and other sequences of CR writes read upper-level bits wrong there, so function at fs
+is failing. The write-energy rows, the upper-level write at fs, the
 phase gap at sf and the first read after a CR write under mismatch at ss are not met; the
 model agrees with the transistors (doc/model.md), the trim search finds its code over the
 generated maps (doc/trim.md), and the logic passes the kit's OpenROAD flow (doc/flow.md).
@@ -93,7 +97,7 @@ PMOS) 85 C 1.71/1.30 V; fs (slow NMOS, fast PMOS) -40 C 1.71/1.40 V.
 
 | figure | row | limit | run, corner | value | status |
 |---|---|---|---|---|---|
-| Bits read wrong, pattern at 50 MHz (37 words, turns, same row) | function, function_tt | 0 | rw_pattern, extracted: tt, ss, ff, sf in CI's run with EV's earlier rise and in dev runs before it; fs on the final tree | 0 at every corner (15 at fs while EV rose earlier) | met |
+| Bits read wrong, pattern at 50 MHz (37 words, turns, same row) | function, function_tt | 0 | rw_pattern, extracted: tt, ss, ff, sf in CI's run with EV's earlier rise and in dev runs before it; fs on the final tree | 0 at tt, ss, ff, sf and, in rw_pattern's sequence alone, at fs; failing at fs in other sequences of CR writes (cell_write_held) | met |
 | Words read back | function_words | at least 32 | rw_pattern, every corner | 37 | met |
 | Bits read wrong after a 400 ns clock stop | clock_stop (own) | 0 | clock_stop at tt, ss, sf (extracted) | 0 of 16 words | met |
 | Bits read wrong, 20 mismatch samples | function_mismatch | 0 | rw_mismatch at tt (CI) | see CI's report | - |
@@ -112,7 +116,7 @@ PMOS) 85 C 1.71/1.30 V; fs (slow NMOS, fast PMOS) -40 C 1.71/1.40 V.
 | Written cells holding 5 ns after the window | cell_write_held (own) | 16 of 16 | cell_write, every corner | 16; 12 at fs (8 before EV's earlier rise) | missed at fs (pending) |
 | Smallest gap between write phases, at the local wordline | phase_gaps (own) | at least 0.05 ns | phase_gaps, every corner (extracted) | 0.043 ns at sf; 0.067 ns (ss) to 0.136 ns elsewhere | missed at sf (pending) |
 | Power, 50 MHz, bursts of reads and writes | power | at most 250 uW | power at tt (extracted) | 170.1 uW (VDD 140.5, VDDA 29.6) | met |
-| Standby leakage ratio, bias loop current | standby_leakage_ratio, bias_loop_current | 0.5, 2 uA | standby at ff (schematic; the code is wisp_trim's, each hold it asks for answered on the transistors) | 0.249 (code 7, 3 codes tested), 0.936 uA | met |
+| Standby leakage ratio, bias loop current | standby_leakage_ratio, bias_loop_current | 0.5, 2 uA | standby at ff (schematic; the code is wisp_trim's, each hold it asks for answered on the transistors; leakage of the 256 cells, the column loads fed apart and not counted) | 0.249 (code 7, 3 codes tested), 0.936 uA | met |
 | Bias loop phase margin, codes 0 and 7 | bias_loop_stability | at least 45 deg | stability, every corner (schematic) | 50.2 deg (ff) to 59.0 deg (ss) | met |
 | Crossings of the ranges | (listed) | - | make crossings (doc/crossings.md) | all hold but the bias loop at ff devices with high resistance | open (pending) |
 | Write energy per word, model against transistors (CR) | model_agreement | at most 15 % | model at tt / ss / ff / sf / fs (CR group extracted; doc/model.md) | 0.93 / 0.89 / 0.22 / 0.51 / 1.97 % (tt: model 1.649, transistors 1.634 pJ; full swing 0.86 %) | met |

@@ -127,6 +127,8 @@ Figures of the clean-clone CI run (signoff run signoff/wisp.toml) of commit f53d
 | wisp:model_bitline_cap | Bit-line capacitance fitted by the model bench (line path of one bit: 16 cells, 128-row load and wire, mux, data line, CR group), within 15 % of the plan's 110 fF | at least 93.5 and at most 126.5 | fF | 104.2 | - | - | - | - | schematic |
 <!-- results table: end -->
 
+At fs, function is failing: rw_pattern's 0 holds for its own sequence, and CR writes down one column with alternating data leave upper-level cells unwritten (cell_write_held).
+
 ## Write energy per word against burst length
 
 ![write energy against burst length](ds_energy_burst.png)
@@ -150,7 +152,7 @@ other supplies and temperatures are not characterised for access (below).
 ![leakage against trim code](ds_leakage.png)
 
 From `make leakage-codes` (benches/leakage_codes.py, the standby bench's steps at every code;
-ff 85 C 1.89/1.40 V; schematic: a 16 x 16 array of wisp_cell with its column loads on VSL).
+ff 85 C 1.89/1.40 V; schematic: a 16 x 16 array of wisp_cell; the figures count the 256 cells' current (their column rails and bit-line pins); the column loads, which stand for the rest of a 128-row column, are fed apart and not counted).
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | grounded |
 |---|---|---|---|---|---|---|---|---|---|
