@@ -15,6 +15,8 @@
 #   make age        outside CI: the age timer wisp_age alone, at every corner
 #   make mismatch-corners  outside CI: rw_mismatch, 20 samples, at ss and fs (doc/mismatch.md)
 #   make crossings  outside CI: each block's shortest bench at the crossings (doc/crossings.md)
+#   make preset-ends  outside CI: the preset bench with tt, ss and ff devices at every end of
+#                   VDD, VDDA and temperature (24 runs; doc/preset-ends.md)
 #   make options-table  outside CI: CPU time and figures of the whole-macro benches under
 #                   candidate ngspice option sets, against the decks as committed; runs in
 #                   build/options/, table in doc/options.md (hours: two runs at a time)
@@ -44,7 +46,7 @@ include rtl/rules.mk
 # the layout generator needs Python with the klayout module (and Magic on the PATH)
 LAYOUT_PY ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 
-.PHONY: flow all netlists stimuli test regen-check signoff check pattern droop-rate age options-table mismatch-corners crossings clean layout core-caps layout-png setup-hold leakage-codes
+.PHONY: flow all netlists stimuli test regen-check signoff check pattern droop-rate age options-table mismatch-corners crossings preset-ends clean layout core-caps layout-png setup-hold leakage-codes
 
 all: rtl netlists stimuli layout
 
@@ -141,6 +143,14 @@ crossings: all
 	  signoff sim benches/crossings/crossings.toml $$b --corner $(CROSS_CORNERS) -j $(JOBS) \
 	    --out build/crossings/sim-$$b > $$log 2>&1; cat $$log; \
 	done
+# the preset bench (benches/preset.sp: presets after reset, a read, a full-swing write and aged)
+# with tt, ss and ff devices (the lock's res and cap with each) at both ends of VDD, VDDA and
+# temperature, outside CI; results recorded in doc/preset-ends.md
+preset-ends: all
+	mkdir -p build/preset-ends
+	signoff sim signoff/wisp.toml preset --corner tt,ss,ff --at vdd=1.71,1.89 --at vdda=1.30,1.40 \
+	  --at temp=-40,85 -j $(JOBS) --out build/preset-ends/sim > build/preset-ends/preset.log 2>&1; \
+	  status=$$?; cat build/preset-ends/preset.log; exit $$status
 # whole-macro runs, at most three at once and only while 8 GB stay free (the script waits);
 # a run with a result in build/options/ is not run again
 options-table: all

@@ -10,7 +10,8 @@ Prints (mV)
 and (ns), for each preset, t_pw_CASE_ns (CLK rising to PW rising: what the decode and the steps
 before the equalise take) and t_eq_CASE_ns (PW rising to CLK falling: the equalise and string
 step), and for the preset after a read each step's time: t_decode_ns (CLK rising to ALL
-rising), t_restore_ns, t_dump_ns, t_link_ns (widths of the PCH, PD and PL pulses) and t_eq_ns.
+rising), t_restore_ns, t_dump_ns, t_link_ns (widths of the PCHU, PD and PL pulses; the restore
+of the upper lines and the dump of the lower ones share a step) and t_eq_ns.
 It names each preset's worst line on a comment line. A preset cycle without its PW pulse, a PW
 pulse in any other cycle, a missing step, line or file fails (exit 1)."""
 import os
@@ -27,7 +28,7 @@ import stimulus  # noqa: E402
 NS = 1e-9
 STROBE = 0.05 * NS        # the levels are read this long before CLK falls
 LINES = [(j, n) for j in range(16) for n in ("bl", "blb")]
-STEPS = ["all", "pch", "pd", "pl", "pw"]
+STEPS = ["all", "pchu", "pd", "pl", "pw"]
 
 
 def is_upper(j):
@@ -102,9 +103,9 @@ def analyse(w, rises, cases, period):
         if case == "read":
             out["t_decode_ns"] = (measure.first_crossing(t, w["all"], half, edge="rise", t_after=tr,
                                                          t_before=tf) - tr) / NS
-            for step in ("pch", "pd", "pl"):
+            for step in ("pchu", "pd", "pl"):
                 r, f = pulse(t, w[step], half, tr, tf, tf)
-                out[{"pch": "t_restore_ns", "pd": "t_dump_ns", "pl": "t_link_ns"}[step]] = (f - r) / NS
+                out[{"pchu": "t_restore_ns", "pd": "t_dump_ns", "pl": "t_link_ns"}[step]] = (f - r) / NS
             out["t_eq_ns"] = out["t_eq_read_ns"]
     # PW pulses exactly in the preset cycles
     pw_rises = measure.crossings(t, w["pw"], half, edge="rise")

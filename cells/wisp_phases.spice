@@ -11,28 +11,32 @@
 *          CLK rises, after the CR groups' EV and COLF are off, so no new address, data or mode
 *          reaches the array while the last write's wordline, chain or rails are on.
 *   ACC  = FSWW & HOLD in full-swing writes (the selected column's precharge off), and the read
-*          window in reads. PCH = !WSEL & !(HOLD & CRW), or the preset's restore step: the
-*          precharges are on outside charge-recycling mode, once the last CR window is over.
+*          window in reads. PCH = !WSEL & !(HOLD & CRW): the precharges are on outside
+*          charge-recycling mode, once the last CR window is over. PCHU, the upper bits'
+*          precharge, is PCH or the preset's restore step.
 *   Read: CV = TQ xor REF, where TQ toggles on each read through the same register and hold latch
 *          as the row address, and REF is TQ latched while CLK is high: CV rises when this read's
 *          control outputs have arrived (however long the control and its hold took). The row
 *          decoder's wait, the first-read restore wait (FIRSTR), the wordline and the signal time
 *          follow as before; SAE fires the sense amplifiers.
 *   Preset (a CR write with PRESET, CLK high, R18/R28): pst = CLK & PRESET & CRW, once HOLD and
-*          the latches behind it have settled. ALL joins every
-*          column to the data lines for the whole step sequence; RST (restore: every line to VDDA,
-*          the aged case), PD (dump the lower pairs to VSS), PL (link an upper line into a lower
-*          one), then PS falls and the CR groups' EQ runs with the string on (PW) until CLK falls.
-*          Each step is an inverter-pair delay of long-channel stages (about 0.8 ns at tt); steps
-*          never overlap (a gap of two minimum inverters between them).
+*          the latches behind it have settled. ALL joins every column to the data lines for the
+*          whole step sequence. Two timed steps: first the restore (PCHU: the upper lines to VDDA,
+*          where a full-swing write or the aged state left them) and, at the same time, the dump
+*          (PD: the lower lines to VSS; they are not restored first, since the dump sets them
+*          whatever they held); then the link (PL: an upper line into a lower one); then PS falls
+*          and the CR groups' EQ runs with the string on (PW) until CLK falls. The steps never
+*          overlap (a gap of two minimum inverters between them). Restore and dump share one
+*          step so that the equalise, the last step, keeps most of CLK high (design notes: a
+*          dump step of its own left the equalise 1.6 ns at ss 85 C after a full-swing write).
 * Ports: CLK CRW FSWW PRESET FIRSTR WSEL TQ (VDD logic, from the clock buffer and wisp_ctrl);
-* outputs WLEN HOLD PCH ACC SAE TO PS PD PL PW PWB ALL (VDD logic); VDD (phase supply), VSS.
+* outputs WLEN HOLD PCHU PCH ACC SAE TO PS PD PL PW PWB ALL (VDD logic); VDD (phase supply), VSS.
 * Loads: WLEN the row decoder's 4 gates and wire (about 10 fF); HOLD the control's 14 latch gates
-* (about 27 fF); ACC and PCH 4 mux slices (about 10 fF each); SAE 4 sense amplifiers; TO, PS two
-* CR groups; PD, PL two CR groups' 4 um devices (about 12 fF); ALL 4 mux slices; PW/PWB the
+* (about 27 fF); ACC, PCHU and PCH 4 mux slices (about 10 fF each); SAE 4 sense amplifiers; TO, PS two
+* CR groups; PD, PL the two CR groups' 2 um dump and link gates; ALL 4 mux slices; PW/PWB the
 * string's switches.
 * ---- mode: wrb = NOR(CRW, FSWW) (static in a burst), wr = !wrb; clkb = !CLK
-.subckt wisp_phases CLK CRW FSWW PRESET FIRSTR WSEL TQ WLEN HOLD PCH ACC SAE TO PS PD PL PW PWB ALL
+.subckt wisp_phases CLK CRW FSWW PRESET FIRSTR WSEL TQ WLEN HOLD PCHU PCH ACC SAE TO PS PD PL PW PWB ALL
 + VDD VSS
 XGWRNA wrb CRW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGWRNB wrb FSWW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -222,15 +226,14 @@ XIPSP pst pstn VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 p
 * ALL = pst: every mux column on the data lines (4 mux slices' select NORs, about 8 fF)
 XIALLN ALL pstn VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIALLP ALL pstn VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* step delays: t1 (restore) an inverter pair of L 1.8 um; t2 (dump) and t3 (link) one inverter of
-* L 1.5 um each (t2a, t3a), loaded by the gates of an L 1.5 um NMOS/PMOS pair (XIT2L, XIT3L: the
-* load that a second L 1.5 um inverter gave it, which sets the step's width, about 0.35 ns at tt
-* and 0.85 ns at ss -40 C), then three minimum inverters (t2, t2c, t2g; t3, t3c, t3g) before the
-* next step starts: the gap between steps, only a non-overlap margin (the next step's gate is
-* as deep as the last one's). With the second L 1.5 um inverter in the chain (the first
-* drawing), the gaps took 1.6 ns of the CLK-high half at ss and left the equalise 2.3 ns:
-* preset_error 73 mV at ss on the extracted CR group; with the load left out, the dump step
-* shrank to 0.3 ns at ss and did not reach VSS (design notes).
+* step delays: t1 (restore and dump) an inverter pair of L 1.8 um (about 1.8 ns at ss -40 C, where
+* the upper lines' 3 um precharge takes about 1.7 ns from 0 V: |Vgs| is VDDA, 1.30 V, against a
+* cold |Vt| near 1 V); t3 (link) one inverter of L 1.5 um (t3a), loaded by the gates of an L
+* 1.5 um NMOS/PMOS pair (XIT3L: the load that a second L 1.5 um inverter gave it, which sets the
+* step's width, about 0.35 ns at tt and 0.75 ns at ss -40 C; the link settles in about 0.6 ns
+* there), then three minimum inverters (t3, t3c, t3g) before the equalise starts; t1 likewise
+* passes two (t1c, t1g) before the link. These gaps are only non-overlap margins (the next
+* step's gate is as deep as the last one's).
 XIT1AN t1a pst VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT1AP t1a pst VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIT1BN t1 t1a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -239,18 +242,8 @@ XIT1CN t1c t1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd
 XIT1CP t1c t1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT1DN t1g t1c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT1DP t1g t1c VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2AN t2a t1g VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2AP t2a t1g VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT2LN VSS t2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2LP VDD t2a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIT2BN t2 t2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2BP t2 t2a VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2CN t2c t2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2CP t2c t2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2DN t2g t2c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT2DP t2g t2c VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT3AN t3a t2g VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT3AP t3a t2g VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT3AN t3a t1g VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT3AP t3a t1g VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIT3LN VSS t3a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT3LP VDD t3a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIT3BN t3 t3a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -259,11 +252,11 @@ XIT3CN t3c t3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd
 XIT3CP t3c t3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT3DN t3g t3c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT3DP t3g t3c VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* restore: rstn = NAND(pst, t1c) (pst & !t1); PCH = NAND(pchn, rstn) with pchn = !pchq,
-* pchq = NOR(WSEL, HOLD & CRW & !WSEL): PCH = (!WSEL & !(HOLD & CRW)) | restore (the NAND3 keeps
-* still in a CR burst, where WSEL is high), driven for 4 mux slices
-* (10 fF). Outside charge-recycling mode the precharges stay on (a full-swing write turns off
-* only its own column's, by ACC); after CR writes they come on once the last CR window is over
+* restore: rstn = NAND(pst, t1c) (pst & !t1); pchq = NOR(WSEL, HOLD & CRW & !WSEL) = !WSEL &
+* !(HOLD & CRW) (the NAND3 keeps still in a CR burst, where WSEL is high), pchn = !pchq;
+* PCH = !pchn and PCHU = NAND(pchn, rstn) = PCH | restore, each driven for 4 mux slices (10 fF).
+* Outside charge-recycling mode the precharges stay on (a full-swing write turns off only its own
+* column's, by ACC); after CR writes they come on once the last CR window is over
 XGRSNA rstn pst grs_x VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGRSNB grs_x t1c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGRSPA rstn pst VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -282,24 +275,27 @@ XGPC0NA pchq WSEL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.12
 XGPC0NB pchq hc VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGPC0PA gpc0_x WSEL VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XGPC0PB pchq hc gpc0_x VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIPC0N pchn pchq VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIPC0P pchn pchq VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGPCNA PCH pchn gpc_x VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIPC0N pchn pchq VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIPC0P pchn pchq VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* PCH = !pchn for the lower bits' precharge (4 mux slices' 1 um NAND inputs and wire, about 15 fF)
+XIPCLN PCH pchn VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIPCLP PCH pchn VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGPCNA PCHU pchn gpc_x VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XGPCNB gpc_x rstn VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XGPCPA PCH pchn VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XGPCPB PCH rstn VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* dump: PD = t1g & !t2: pdn = NAND(t1g, t2a) (t2a = !t2), PD =
-* !pdn, driven for two 4 um gates and wire (12 fF): 0.84/1.68 um
-XGPDNA pdn t1g gpd_x VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGPDNB gpd_x t2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGPDPA pdn t1g VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGPDPB pdn t2a VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGPCPA PCHU pchn VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGPCPB PCHU rstn VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* dump, with the restore: PD = pst & !t1: pdn = NAND(pst, t1c), PD = !pdn, driven for the two CR
+* groups' sixteen 2 um dump gates and their wire: 0.84/1.68 um
+XGPDNA pdn pst gpd_x VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGPDNB gpd_x t1c VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGPDPA pdn pst VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGPDPB pdn t1c VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIPDN PD pdn VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIPDP PD pdn VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* link: PL = t2g & !t3
-XGPLNA pln t2g gpl_x VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* link: PL = t1g & t3a (t3a: t1g through the L 1.5 um inverter, the step's delay)
+XGPLNA pln t1g gpl_x VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGPLNB gpl_x t3a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGPLPA pln t2g VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGPLPA pln t1g VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGPLPB pln t3a VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIPLN PL pln VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIPLP PL pln VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94

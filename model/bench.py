@@ -159,7 +159,7 @@ def lines_deck():
     mux = []
     for c in range(4):
         k0, k1 = 4 * c, 4 * c + 1
-        mux.append(f"XMX{c} cs{c} lo lo lo bl{k0} blb{k0} bl{k1} blb{k1} VDDA VDDA VDDA VDDA "
+        mux.append(f"XMX{c} cs{c} lo lo lo lo bl{k0} blb{k0} bl{k1} blb{k1} VDDA VDDA VDDA VDDA "
                    f"d0 db0 d1 db1 VDDA VDDA VDDA VDDA vdd VDDA VDDA 0 wisp_colmux")
     return f"""* model bench, lines: charge of the bit-line path of bits 0 and 1, column address 0
 {COMMON}

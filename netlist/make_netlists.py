@@ -141,8 +141,8 @@ def body(built, idle_loads=False, with_ctrl=True, aged_pin=False):
             ctrl[ctrl.index("aged")] = "AGED"
         L.append("XCTRL " + " ".join(ctrl) + " wisp_ctrl")
         L.append("XAGE pw " + ("agedt" if aged_pin else "aged") + " VDD VSS wisp_age")
-    L.append("XPH clki crw fsww preset firstr wsel tq wlen hold pch acc sae to ps pd pl pw pwb all "
-             "VDDP VSS wisp_phases")
+    L.append("XPH clki crw fsww preset firstr wsel tq wlen hold pchu pch acc sae to ps pd pl pw pwb "
+             "all VDDP VSS wisp_phases")
     L.append("XRD ra0 ra1 ra2 ra3 wlen csel0 csel1 csel2 csel3 " +
              " ".join(f"rs{r}" for r in range(ROWS)) + " wlc0 wlc1 wlc2 wlc3 VDDW VDDW VSS wisp_rowdec")
     L.append("XWR wsel wlsup VDDW VDDA VDD VSS wisp_wlrail")
@@ -170,7 +170,7 @@ def body(built, idle_loads=False, with_ctrl=True, aged_pin=False):
              f"{wire('phase_mux')} fF, SAE {wire('sae')} fF, preset string {wire('pw')} fF")
     for n in ("to", "ps", "pd", "pl"):
         L.append(f"CP_{n} {n} VSS {wire('phase_cr')}f")
-    for n in ("pch", "acc", "all"):
+    for n in ("pchu", "pch", "acc", "all"):
         L.append(f"CP_{n} {n} VSS {wire('phase_mux')}f")
     L.append(f"CP_sae sae VSS {wire('sae')}f")
     L.append(f"CP_pw pw VSS {wire('pw')}f")
@@ -196,7 +196,7 @@ def body(built, idle_loads=False, with_ctrl=True, aged_pin=False):
     for c in range(WORDS):
         lines = " ".join(f"bl{col(b, c)} blb{col(b, c)}" for b in range(4))
         data = " ".join(f"d{b} db{b}" for b in range(4))
-        L.append(f"XMX{c} csel{c} all pch acc {lines} {data} VDDG VDDAP VDDA VSS wisp_colmux")
+        L.append(f"XMX{c} csel{c} all pchu pch acc {lines} {data} VDDG VDDAP VDDA VSS wisp_colmux")
     L.append(f"* wire estimate: data lines, {C_DL} fF each")
     for b in range(4):
         L.append(f"CD{b} d{b} VSS {C_DL}f")

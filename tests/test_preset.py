@@ -45,8 +45,8 @@ def waves(errors, low_errors=None, pw_cycles=None):
     w["pw"] = pulses(t, [(RISES[k] + 6 * NS, RISES[k] + 10.3 * NS) for k in cycles])
     r = RISES[CASES["read"]]
     w["all"] = pulses(t, [(r + 1.5 * NS, r + 10.3 * NS)])
-    w["pch"] = pulses(t, [(r + 2.0 * NS, r + 3.5 * NS)])
-    w["pd"] = pulses(t, [(r + 3.7 * NS, r + 4.4 * NS)])
+    w["pchu"] = pulses(t, [(r + 2.0 * NS, r + 3.5 * NS)])
+    w["pd"] = pulses(t, [(r + 2.0 * NS, r + 2.7 * NS)])
     w["pl"] = pulses(t, [(r + 4.6 * NS, r + 5.3 * NS)])
     for j, n in preset.LINES:
         mid = (0.75 if preset.is_upper(j) else 0.25) * VDDA

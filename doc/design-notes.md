@@ -38,6 +38,11 @@ were made one bench at one corner while working; CI's figures are in the README.
 - **The control holds only what reaches the array** (row, column, data, mode, PRESET and TQ),
   loads its address and data registers through one clock gate, toggles TQ on reads only, and has
   no output buffers: 832 kit transistors instead of 1 271 (rtl/wisp_ctrl.sv; doc/notes-ctrl.md).
+- **Restore and dump in one step.** The plan's preset runs restore, dump, link and equalise one
+  after another. The restore acts on the upper lines alone (their own precharge gate, PCHU, in
+  each mux slice), and the CR groups dump the lower lines in the same step, since the dump sets
+  them whatever they held: three timed steps instead of four, and the equalise, the last one,
+  keeps the dump step's time (entry 'The preset after a full-swing write ran out of CLK high').
 - **Age by time, measured.** The droop bench (benches/droop_rate.sp, doc/notes-age.md) puts the
   parked lines' droop at ff/85 C at 2-8 mV/us, 240-1450 times slower than R8's estimate: a
   100 mV move takes 6.1 us on the fastest line. wisp_age (res_high_po + MIM, as planned) raises
@@ -142,6 +147,38 @@ the dump step shrank to 0.3 ns at ss and did not reach VSS, 30-60 mV worse); ss 
 17.2 mV, ff 2.8 mV. (2) the pre-discharge devices 1.68 um: ss 24.2 mV (preset bench,
 extracted; the aim of 15 mV is still missed at ss). The rest at ss is the charge steps'
 common mode (the link leaves 0.63 V, not VDDA/2) and the slow string (tau about 16 ns).
+
+### The preset after a full-swing write ran out of CLK high
+Seen: the preset bench on the slice with its control (netlist/wisp_presetslice.spice, so that
+each preset has wisp_ctrl's own timing; extracted CR group): at ss -40 C 41.5 mV right after a
+full-swing write to another column address (after reset 30.4, after a read 25.5, aged after a
+CR write 37.9 mV); at ss 85 C, 1.71/1.30 V, 98.5 mV aged and 94.6 mV after the full-swing
+write. The bench with the control's outputs driven at typical delays had shown 24.2 mV at ss:
+it had presets only after a read and aged, and ran ss only at -40 C.
+Cause: the equalise, the last of the preset's timed steps, gets what is left of CLK high.
+After a write the preset starts behind the write's hold (ALL 2.7 ns after CLK rises at ss
+85 C, against 1.8 ns after a read), and the long-channel step delays are about 1.4 times
+longer at 85 C than at -40 C (restore 2.5, dump 1.1, link 1.1 ns): PW rose 8.4 ns after CLK and
+the upper pairs were still 66 mV apart when CLK fell (equalise 1.6 ns). The restore had
+finished 1.3 ns into its 2.5 ns step.
+Fix: restore and dump share one step (plan change above): wisp_colmux has a precharge gate for
+each level (PCHU for bits 0 and 2, PCH for bits 1 and 3, each 1/1 um into half the old load),
+wisp_phases drives PD with the restore and starts the link after it. The equalise after a
+full-swing write now has 3.4 ns at ss -40 C and 2.9 ns at ss 85 C. Preset bench (signoff sim,
+extracted CR group): tt 3.2, ss 17.4, fs 11.4 mV; ss 85 C 10.0 mV; `make preset-ends` (tt, ss
+and ff devices at both ends of VDD, VDDA and temperature, 24 runs): 1.6-17.4 mV
+(doc/preset-ends.md). The plan's aim of 15 mV is still missed at ss -40 C with VDD 1.71 V
+(17.4 mV): the upper pairs end about 15 mV low in common mode, the link's non-linear charge
+sharing, which the string's upper taps (transmission gates that hardly conduct at 3VDDA/4 there)
+do not pull back in the few ns they are on; with VDD 1.89 V the same corner gives 7.7 mV.
+The change moved two figures of other benches (signoff sim on both trees, same decks):
+cell_write at fs gives 125.9 mV and 16 of 16 cells held (41.6 mV and 12 before; the burst's
+smallest lower-cell differential 616 mV against 1181), still under the row's 150 mV and not
+analysed further; read_access at ss -40 C gives 5.677 ns (5.653 before) and 3.1 mV at SAE on
+an upper bit in the first read after a CR write (6.4 before): the read's precharge now finds
+that bit's data line restored by SAE (1.306 V against 1.255 V before), so the old figure was
+partly a residual of the restore that happened to favour the stored bit. The cell's own
+signal is late there, as in 'The first read after a CR write at ss -40 C (open)' below.
 
 ### EV rises too close to the wordline at sf (open)
 Seen: phase_gaps, sf (85 C, fast NMOS, slow PMOS), extracted group: EV rose 43 ps before the
