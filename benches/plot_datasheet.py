@@ -4,7 +4,7 @@ convert (the same drawing code as benches/plot_age.py):
 
   doc/ds_energy_burst.png   write energy per word against burst length, CR (with one preset
                             and one restore a burst) and full swing, from write_energy at tt
-  doc/ds_preset.png         preset level error at each corner, from preset
+  doc/ds_preset.png         preset level error at each corner and at ss 85 C, from preset
   doc/ds_access.png         read access (worst read) at each corner and temperature run, from
                             read_access
   doc/ds_leakage.png        array leakage and VSL against the trim code at ff, from leakage_codes
@@ -82,18 +82,22 @@ def energy_burst(runs):
 
 def preset(runs):
     xs, ys, labels = [], [], []
-    for k, c in enumerate(CORNERS):
-        d = runs / "spec" / "preset" / c
+    # the lock's five corners, then ss at 85 C (the row preset_error_hot)
+    points = [(c, c) for c in CORNERS] + [("ss_temp_85", "ss 85 C")]
+    for k, (folder, label) in enumerate(points):
+        d = runs / "spec" / "preset" / folder
         f = figures(d / "post.log") if (d / "post.log").exists() else figures(d / "run.log")
-        name = "err_mv"              # the row preset_error: the worst line, from VDDA and aged
+        name = "err_mv"              # the worst line over every preset of the bench
         xs.append(k)
         ys.append(need(f, name, d))
-        labels.append(c)
+        labels.append(label)
     marks = [("h", 25, "limit 25 mV"), ("h", 15, "aim 15 mV")]
     curves = [(np.array([x - 0.2, x - 0.2, x + 0.2, x + 0.2]), np.array([0, y, y, 0]),
                f"{c}: {y:.1f} mV") for x, y, c in zip(xs, ys, labels)]
-    write_png(mvg_plot(curves, (-0.5, 4.5), (0, 30), "corner: tt ss ff sf fs (left to right)",
-                       "mV", "Preset level error, worst line (preset; extracted CR group)", marks),
+    write_png(mvg_plot(curves, (-0.5, 5.5), (0, 30),
+                       "corner: tt ss ff sf fs, ss 85 C (left to right)", "mV",
+                       "Preset level error, worst line of four presets (preset; extracted CR group)",
+                       marks),
               "ds_preset")
 
 

@@ -226,6 +226,26 @@ falls; the pattern at fs read right before EV's earlier rise and 15 upper-level 
 after it (rw_pattern). The remedy left is the
 bootstrapped upper word line on split word lines (above).
 
+### The pattern at fs after the one-step restore and dump (open)
+Seen: rw_pattern at fs in the clean-clone CI run of 025f6b4 (the circuit whose preset restores
+and dumps in one step, extracted CR group): 1 bit wrong of 37 words (0 before that change):
+the first write to word (9,3), 1100, right after a read, leaves bit 0 (upper level), which held
+1, unwritten, so the last read returns 1101 (rows function and same_row_write_read).
+Cause (rw_pattern at fs with the cell's nodes saved, both trees, signoff sim): the preset now
+leaves the upper lines 5 mV under 3VDDA/4 (1.045 V; 15 mV under before), so the written pair's
+low line ends at 0.765 V instead of 0.759 V. The access device only conducts once that line is
+under about 0.8 V (3.5 ns into the window), then pulls the old high node down at about 0.1 V/ns
+against the pull-up: when the word line falls the cell stands 78 mV the old way (6 mV the new
+way before, which then flipped). Both trees end the write at the cell's trip point, the open
+upper-level write at fs above; the preset's closer level tipped this one cell.
+Tried (cell_write at fs, extracted, signoff sim): the column mux's transmission gates wider, to
+let the written line reach the middle sooner: upper bits' gates NMOS 2 / PMOS 4 um -56.2 mV
+(10 of 16 held), upper bits' PMOS 4 um alone -216.3 mV (8 held), every bit's gates 2 / 4 um
+112.8 mV (12 held), against 125.9 mV and 16 held as drawn: every variant was worse, by up to
+340 mV (why was not analysed: the figure swings as at the trip point); not kept.
+Open: function and same_row_write_read at fs stand in signoff/pending with 1 bit wrong; the
+remedy left is the upper-level write's own (a bootstrapped upper word line on split word lines).
+
 ### The first read after a CR write at ss -40 C (open)
 Seen: read_access at ss, -40 C: in the reads that follow a CR write to the same word, the data
 lines of bits written in the CR burst had 9 to 12 mV at SAE (one of the wrong sign) against
