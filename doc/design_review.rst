@@ -53,8 +53,8 @@ How to read the cells:
        script prints the locked rows' ratio_pct. Open: the ratio (pending, three attempts).
      - ``sim-core core_energy --corner tt``
      - 98.1 % extracted (CR 2.126, FSW 2.167 pJ), rows-and-channels drawing; 69.16 %
-       schematic (``doc/wisp_crgroup_layout.md``). Current strip drawing: 86.79 % (slice),
-       88.24 % (macro, write_energy at tt, default solver)
+       schematic (``doc/wisp_crgroup_layout.md``). Current strip drawing: 86.67 % (slice),
+       89.44 % (macro, write_energy at tt, default solver; CI's run of 6e364b8)
    * - C4
      - The next address reaches the word drivers before the write's wordline is off.
      - wisp_ctrl: every output the array sees passes one of 14 hold latches, held by HOLD
@@ -68,8 +68,8 @@ How to read the cells:
      - Divided wordline: wisp_wldrv LWL = RS and WLC for each word; wisp_rowdec forms
        WLC = WLEN and CSEL.
      - ``sim rw_pattern``, every corner (rows function_tt, function, function_words)
-     - 0 bits wrong, 37 words read at tt, ss, ff, sf, fs (extracted; fs read 15 upper-level
-       bits wrong while EV rose earlier, R2)
+     - 0 bits wrong at tt, ss, ff, sf and 1 at fs (an upper-level write, R6; pending), 37 words
+       read (rw_pattern, extracted CR group, CI's run of 6e364b8)
    * - R2
      - The chained write runs past 20 ns at ss: EV into the next EQ, COLF into the next
        decode.
@@ -98,15 +98,16 @@ How to read the cells:
      - Dump, link and EQ act on both lines of every column (wisp_crgroup); the string's taps
        join D and DB of every pair (wisp_preset).
      - ``sim preset``, every corner (row preset_error, at most 25 mV)
-     - Worst line 8.2 tt, 24.2 ss, 2.7 ff, 3.0 sf, 16.4 fs mV (preset, extracted CR group, dev runs of this revision)
+     - Worst line 3.2 tt, 17.4 ss, 2.9 ff, 4.1 sf, 11.4 fs mV (preset, extracted CR group, CI's run of 6e364b8)
    * - R6
      - The upper-level cell may not write cold with a weak access device (now fs -40 C).
      - Written upper column's VSSM floats (COLF and CS); light rails (R4); cell pull-up
        L 0.5 um. Open: the boosted upper wordline (needs separate upper and lower word lines).
      - ``sim cell_write``, every corner (rows upper_write_differential, cell_write_held);
        ``sim rw_pattern --corner`` fs, ss
-     - dv_upper 216.9 mV ss, 47.5 mV fs (misses 150 mV, pending), held 12 of 16 at fs;
-       rw_pattern reads right at fs (cell_write, rw_pattern, extracted CR group, dev runs of this revision)
+     - dv_upper 197.4 mV ss, 125.9 mV fs (misses 150 mV, pending), held 16 of 16; rw_pattern
+       reads one upper-level bit wrong at fs (pending) (cell_write, rw_pattern, extracted CR
+       group, CI's run of 6e364b8)
    * - R7
      - Switches near 3VDDA/4 are nearly off at -40 C.
      - Switches chosen from the sweep: top PMOS, links and bottom NMOS, TG mux; the upper
@@ -115,7 +116,7 @@ How to read the cells:
      - ``benches/switch_sweep.sp`` at ss, VDDA 1.30 and 1.40 (no bench entry in
        ``signoff/wisp.toml``); ``sim preset --corner ss``
      - TG 128 kohm um at 0.975 V, ss (switch_sweep, kit devices, design notes); preset
-       24.2 mV ss (extracted CR group, dev runs of this revision)
+       17.4 mV ss (extracted CR group, CI's run of 6e364b8)
    * - R8
      - Parked levels droop and no preset follows.
      - One RC age timer (R26), wired in the macro; a stopped clock closes the window (C1).
@@ -247,8 +248,8 @@ How to read the cells:
      - The first read after writes restores every line; WSEL and FIRSTR leave wisp_ctrl at
        clock-to-Q, without the hold latch.
      - ``sim read_access --corner ss`` at -40 and 85 C (row read_access, at most 6 ns)
-     - t_access 5.675 ns -40 C, 5.743 ns 85 C (read_access at ss, extracted); the first
-       read after a CR write reads with 9 mV at SAE at -40 C (open, design notes); control alone: TQ 1.151 ns, CSEL3 1.571 ns after CLK at ss -40 C
+     - t_access 5.677 ns -40 C, 5.768 ns 85 C (read_access at ss, extracted, CI's run of 6e364b8); the
+       first read after a CR write reads with 3.1 mV at SAE at -40 C (open, design notes); control alone: TQ 1.151 ns, CSEL3 1.571 ns after CLK at ss -40 C
        (``make rtl-timing``, kit transistors)
    * - R26
      - Age counted in cycles misses slow clocks.
@@ -264,15 +265,17 @@ How to read the cells:
        and static nets cross; supplies booked S (VDDP, VDDW, VDDG, VDDA), K and F.
      - ``sim write_energy --corner tt``; ``sim-core core_energy --corner tt``
      - Macro 65.0 % (schematic, KLU dev run); core slice 69.16 % schematic, 98.1 % extracted
-       (rows-and-channels drawing); strip drawing 86.79 % slice, 88.24 % macro
+       (rows-and-channels drawing); strip drawing 86.67 % slice, 89.44 % macro (CI's run of 6e364b8)
    * - R28
      - The preset's steps overrun its window at ss.
-     - GK bootstrapped for the preset's EQ too; dump and link on each column's lines (2 um
-       NMOS, about 0.6 ns a step at tt); ``preset.py`` prints each step's time.
-     - ``sim preset``, every corner (err_mv; t_restore_ns, t_dump_ns, t_link_ns, t_eq_ns
-       at ss)
-     - 8.2 mV tt, 24.2 mV ss; at ss decode 1.43, restore 1.88, dump 0.63, link 0.71,
-       equalise 3.74 ns (preset, extracted CR group, dev runs of this revision)
+     - GK bootstrapped for the preset's EQ; the upper lines' restore (PCHU) and the dump
+       share one step, then the link, so the equalise keeps most of CLK high after a
+       full-swing write; ``preset.py`` prints each step's time.
+     - ``sim preset``, every corner and ss 85 C (rows preset_error, preset_after_fsw,
+       preset_error_hot; t_restore_ns, t_dump_ns, t_link_ns, t_eq_ns at ss)
+     - 3.2 mV tt, 17.4 mV ss, 10.0 mV ss 85 C; at ss decode 1.93, restore and dump 1.92 /
+       2.01, link 0.73, equalise 4.30 ns, 3.44 ns after a full-swing write (preset,
+       extracted CR group, CI's run of 6e364b8)
    * - R29
      - A 20 ps maximum step stops the whole macro with 'timestep too small'.
      - ngspice forced a 3.7e-21 s step onto a stimulus corner where the ideal sources'

@@ -21,7 +21,7 @@ circuit 06ca1b9: read_access, power, cell_write, preset, phase_gaps).
 | power | tt | default (KLU 12.6) | 31.6 (options table) | 32 |
 | cell_write | tt ss ff sf fs | default at fs (KLU 3.1) | 5.4 at fs (options table) | about 27 |
 | rw_mismatch (function_mismatch) | tt, 20 samples | default | about 4 a sample (options table, 20 samples one after another, shared machine) | about 80 |
-| preset | tt ss ff sf fs, and again under the planted fault | KLU | 0.8-1.1 | about 20 |
+| preset (the slice with its control, four presets, 182 ns) | tt ss ff sf fs, ss at 85 C, and the five corners again under the planted fault | KLU | 3.3-3.5 (dev runs of the bench on the slice with its control) | about 38 |
 | phase_gaps | tt ss ff sf fs | KLU | 0.7-1.0 | about 10 |
 | stability | every corner | KLU | 0.5 | about 5 |
 | standby (the search's codes on transistors, wisp_trim in Icarus) | ff | default | about 1 | 1 |
@@ -39,7 +39,8 @@ mismatch-corners at ss, 20 samples; make options-table (hours).
 Wall and CPU time of `.ci/run` on a clean clone with an empty HOME: see the last section
 (written after that run). By the estimates above, CI needs about 413 CPU-minutes: **the 200
 CPU-minute budget is not met** (the estimate before the model, the flow and clock_stop's KLU;
-with them and the measured rows above, about 430). With KLU on every bench it would be about 280, but KLU moved
+with them and the measured rows above, about 450 since the preset bench runs the slice with its
+control). With KLU on every bench it would be about 280, but KLU moved
 the write benches' preset energy by about 2 % (doc/options.md), which the rule of equal
 figures does not allow; trtol = 20 moved the CR energy by 2.5 %; a 20 ps maximum step runs
 through and costs 3 x. What is left is lean circuits: the control logic (832 transistors of
@@ -49,3 +50,12 @@ write and read the same macro at tt).
 ## The clean-clone run of f53ddb6
 
 `.ci/run` with an empty HOME on a clean clone, 8 cores: 95 minutes wall; CPU time of all it ran, 477.5 min user and 3.5 min system (481 CPU-minutes, printed by .ci/run). Both configurations ended SIGNOFF OPEN. **Not met: 481 against 200 CPU-minutes**; the wall time is within the 120-minute stop, on 8 cores only.
+
+## The clean-clone run of 6e364b8
+
+`.ci/run` with an empty HOME on a clean clone, 8 cores: 106 minutes wall; CPU time of all it
+ran, 519.7 min user and 3.6 min system (523 CPU-minutes, printed by .ci/run). Both
+configurations ended SIGNOFF OPEN. **Not met: 523 against 200 CPU-minutes**; the wall time is
+within the 120-minute stop, with 14 minutes to spare, on 8 cores only. Against the run of
+f53ddb6 the preset bench grew (the slice with its control, four presets, and the row at ss
+85 C).
