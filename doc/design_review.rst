@@ -167,8 +167,8 @@ How to read the cells:
        block runs at each corner (model/bench.py, doc/model.md).
      - ``sim model --corner C`` at tt, ss, ff, sf, fs (row model_agreement; the bit-line
        class alone printed as model.blonly_err_pct)
-     - model against transistors, CR write per word: 0.93 / 0.89 / 0.22 / 0.51 / 1.97 %;
-       bit lines alone 85.9-91.3 % (the listed miss model_bitline_only)
+     - model against transistors, CR write per word: 2.15 / 0.62 / 0.14 / 0.65 / 1.51 %;
+       bit lines alone 86.5-91.0 % (the listed miss model_bitline_only; CI's run of 6e364b8)
    * - R15
      - CI time was a guess.
      - Cycle timed on the whole macro; the stop held clock-stopped (clock_stop); ``make

@@ -124,7 +124,7 @@ PMOS) 85 C 1.71/1.30 V; fs (slow NMOS, fast PMOS) -40 C 1.71/1.40 V.
 | Bias loop phase margin, codes 0 and 7 | bias_loop_stability | at least 45 deg | stability, every corner (schematic) | 50.2 deg (ff) to 59.0 deg (ss) | met |
 | Crossings of the ranges | (listed) | - | make crossings (doc/crossings.md) | all hold but the bias loop at ff devices with high resistance | open (pending) |
 | Write energy per word, model against transistors (CR) | model_agreement | at most 15 % | model at tt / ss / ff / sf / fs (CR group extracted; CI's run of 6e364b8; doc/model.md) | 2.15 / 0.62 / 0.14 / 0.65 / 1.51 % (full swing at tt 0.78 %) | met |
-| The same with the bit-line class alone | printed (listed miss) | - | model, every corner | 85.9-91.3 % | listed (pending) |
+| The same with the bit-line class alone | printed (listed miss) | - | model, every corner (CI's run of 6e364b8) | 86.5-91.0 % | listed (pending) |
 | Fitted bit-line capacitance | model_bitline_cap (own) | 93.5-126.5 fF | model at tt | 104.2 fF | met |
 | Trim search over generated cell maps (model) | trim_search_maps, trim_search_misses | at least 20 maps, 0 misses | trim_search at tt (Icarus, RTL and gate level, doc/trim.md) | 25 maps, 0 misses (25 exact), 3 codes tested against 8 | met |
 | Logic bench and reset test of wisp_trim | logic_bench, logic_reset | 0, 0 | trim_search, logic_reset at tt (RTL and gate level) | 0 failures, 0 unknown outputs | met |

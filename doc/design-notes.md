@@ -233,11 +233,12 @@ the first write to word (9,3), 1100, right after a read, leaves bit 0 (upper lev
 1, unwritten, so the last read returns 1101 (rows function and same_row_write_read).
 Cause (rw_pattern at fs with the cell's nodes saved, both trees, signoff sim): the preset now
 leaves the upper lines 5 mV under 3VDDA/4 (1.045 V; 15 mV under before), so the written pair's
-low line ends at 0.765 V instead of 0.759 V. The access device only conducts once that line is
-under about 0.8 V (3.5 ns into the window), then pulls the old high node down at about 0.1 V/ns
-against the pull-up: when the word line falls the cell stands 78 mV the old way (6 mV the new
-way before, which then flipped). Both trees end the write at the cell's trip point, the open
-upper-level write at fs above; the preset's closer level tipped this one cell.
+low line ends at 0.765 V instead of 0.759 V. The old high node stays at 1.49 V until that line
+is under about 0.8 V (3.5 ns into the window; read as the access device, its source at the line,
+barely on), then falls at about 0.1 V/ns against the pull-up: when the word line falls the cell
+stands 78 mV the old way (6 mV the new way before, which then flipped). Both trees end the
+write at the cell's trip point, the open upper-level write at fs above; the preset is the one
+change between them, so its closer level is what moved this cell to the wrong side.
 Tried (cell_write at fs, extracted, signoff sim): the column mux's transmission gates wider, to
 let the written line reach the middle sooner: upper bits' gates NMOS 2 / PMOS 4 um -56.2 mV
 (10 of 16 held), upper bits' PMOS 4 um alone -216.3 mV (8 held), every bit's gates 2 / 4 um

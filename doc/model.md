@@ -45,20 +45,21 @@ The transistors' reference is the same group slice (one CR group with its 8 colu
 loads, the phases, row decoder, word drivers, muxes, string and bias; the other group's half
 of the word taken out) writing a CR write with preset, eight CR writes, a full-swing write
 and eight full-swing writes, every cell flipping; a word is 2 x the group's supplies plus the
-shared ones (stack B writes what stack A writes). At tt it gives CR 1.634 pJ and FSW 1.802 pJ,
-against 1.606 and 1.850 pJ from core_energy's whole slice (signoff/wisp_core.toml, README).
+shared ones (stack B writes what stack A writes). At tt it gives CR 1.633 pJ and FSW 1.805 pJ,
+against 1.603 and 1.850 pJ from core_energy's whole slice (signoff/wisp_core.toml, README; both
+from the clean-clone CI run of 6e364b8).
 
-## Figures (signoff sim signoff/wisp.toml model --corner C; CR group extracted, other blocks schematic)
+## Figures (signoff sim signoff/wisp.toml model --corner C, in the clean-clone CI run of 6e364b8; CR group extracted, other blocks schematic)
 
 Model against transistors, pJ a word (energy_err_pct is the CR row's figure):
 
 | corner | CR model | CR transistors | energy_err_pct | FSW model | FSW transistors | FSW error | bit lines alone | blonly_err_pct |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.649 | 1.634 | 0.93 | 1.786 | 1.802 | 0.86 | 0.198 | 87.9 |
-| ss | 1.417 | 1.405 | 0.89 | 1.603 | 1.618 | 0.89 | 0.198 | 85.9 |
-| ff | 2.131 | 2.127 | 0.22 | 2.108 | 2.127 | 0.90 | 0.185 | 91.3 |
-| sf | 1.447 | 1.439 | 0.51 | 1.617 | 1.630 | 0.83 | 0.176 | 87.8 |
-| fs | 1.484 | 1.513 | 1.97 | 1.785 | 1.791 | 0.31 | 0.191 | 87.4 |
+| tt | 1.668 | 1.633 | 2.15 | 1.791 | 1.805 | 0.78 | 0.195 | 88.0 |
+| ss | 1.415 | 1.406 | 0.62 | 1.603 | 1.617 | 0.85 | 0.190 | 86.5 |
+| ff | 2.136 | 2.133 | 0.14 | 2.116 | 2.136 | 0.95 | 0.191 | 91.0 |
+| sf | 1.447 | 1.438 | 0.65 | 1.619 | 1.631 | 0.73 | 0.177 | 87.7 |
+| fs | 1.488 | 1.511 | 1.51 | 1.789 | 1.788 | 0.06 | 0.199 | 86.8 |
 
 Split of the CR write, model / transistors, pJ a word:
 
@@ -105,7 +106,7 @@ What the figures say:
 
 With the bit-line class alone (c_bl and its fitted swing, what the specification's parameter
 list alone would carry), the model gives 0.18-0.20 pJ a CR write against 1.41-2.13 pJ on the
-transistors: it misses by 85.9-91.3 % at every corner. It stays in signoff/pending
+transistors: it misses by 86.5-91.0 % at every corner (CI's run of 6e364b8). It stays in signoff/pending
 (model_bitline_only) to show why the other classes are in the model (R14).
 
 ## The planted fault
