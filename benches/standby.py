@@ -7,7 +7,8 @@ cells), works in $SIGNOFF_DIR, runs ngspice, and exits non-zero when a simulatio
 figure cannot be read. The rows that read it are at ff (85 C, 1.89 V, VDDA 1.40 V).
 
 Steps:
- 1. decay: two lone cells (one of each value) find the source-line level where a cell stops
+ 1. decay: four lone cells (one of each value at each level's pull-up length) find the
+    source-line level where a cell stops
     holding (a dc sweep), then, from a step half a code above it, how long a failing cell
     takes to lose its value. The hold is the settling budget plus that decay time.
  2. search: the code is the one the trim search logic returns (rtl/wisp_trim.sv, run in
@@ -195,21 +196,28 @@ xb ibp t0 t1 t2 slp vsl vsl vddb vdda 0 wisp_bias
 
 # ---- 1. decay time of a failing cell
 def decay():
-    text = COMMON.replace("{title}", "standby: retention limit and decay time of a lone cell") + """
+    text = COMMON.replace("{title}", "standby: retention limit and decay time of lone cells of both levels") + """
 vdda vdda 0 {vdda}
 vsl vsl 0 0
 x0 vdda vdda 0 vdda vsl vdda 0 wisp_cell
 x1 vdda vdda 0 vdda vsl vdda 0 wisp_cell
+* the lower level's cells, their pull-up 2 um long (netlist/make_netlists.py)
+x2 vdda vdda 0 vdda vsl vdda 0 wisp_cell lpu=2
+x3 vdda vdda 0 vdda vsl vdda 0 wisp_cell lpu=2
 .nodeset v(x0.q)=0 v(x0.qb)={vdda} v(x1.q)={vdda} v(x1.qb)=0
+.nodeset v(x2.q)=0 v(x2.qb)={vdda} v(x3.q)={vdda} v(x3.qb)=0
 .control
 set num_threads=1
-save v(vsl) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(vdda)
+save v(vsl) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(vdda)
 dc vsl 0 {DC_TOP_V} 0.005
 * a cell holds while its differential is over half the rail-to-rail voltage
 let m0 = (v(x0.qb) - v(x0.q)) - 0.5 * (v(vdda) - v(vsl))
 let m1 = (v(x1.q) - v(x1.qb)) - 0.5 * (v(vdda) - v(vsl))
-let mm = m0
-let mm = (m0 lt m1) * m0 + (m0 ge m1) * m1
+let m2 = (v(x2.qb) - v(x2.q)) - 0.5 * (v(vdda) - v(vsl))
+let m3 = (v(x3.q) - v(x3.qb)) - 0.5 * (v(vdda) - v(vsl))
+let ma = (m0 lt m1) * m0 + (m0 ge m1) * m1
+let mb = (m2 lt m3) * m2 + (m2 ge m3) * m3
+let mm = (ma lt mb) * ma + (ma ge mb) * mb
 let mm_min = vecmin(mm)
 echo "mm_min = $&mm_min"
 if mm_min < 0
@@ -235,14 +243,21 @@ vdda vdda 0 {{vdda}}
 vsl vsl 0 pwl(0 0 100n 0 200n {vstep:.4f})
 x0 vdda vdda 0 vdda vsl vdda 0 wisp_cell
 x1 vdda vdda 0 vdda vsl vdda 0 wisp_cell
+x2 vdda vdda 0 vdda vsl vdda 0 wisp_cell lpu=2
+x3 vdda vdda 0 vdda vsl vdda 0 wisp_cell lpu=2
 .ic v(x0.q)=0 v(x0.qb)={{vdda}} v(x1.q)={{vdda}} v(x1.qb)=0
+.ic v(x2.q)=0 v(x2.qb)={{vdda}} v(x3.q)={{vdda}} v(x3.qb)=0
 .control
 set num_threads=1
-save v(vsl) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(vdda)
+save v(vsl) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(vdda)
 tran 10n 300u 0 50n
 let m0 = (v(x0.qb) - v(x0.q)) - 0.5 * (v(vdda) - v(vsl))
 let m1 = (v(x1.q) - v(x1.qb)) - 0.5 * (v(vdda) - v(vsl))
-let mm = (m0 lt m1) * m0 + (m0 ge m1) * m1
+let m2 = (v(x2.qb) - v(x2.q)) - 0.5 * (v(vdda) - v(vsl))
+let m3 = (v(x3.q) - v(x3.qb)) - 0.5 * (v(vdda) - v(vsl))
+let ma = (m0 lt m1) * m0 + (m0 ge m1) * m1
+let mb = (m2 lt m3) * m2 + (m2 ge m3) * m3
+let mm = (ma lt mb) * ma + (ma ge mb) * mb
 meas tran tdecay when mm = 0 fall = 1
 let decay_us = (tdecay - 200n) / 1u
 echo "decay_us = $&decay_us"

@@ -14,8 +14,9 @@ Runs (ngspice, one thread each, at most two at a time):
           source, held 14 ns at each level; the charge of each step (bit-line capacitance).
   switch  the extracted CR group in DC with its window open (CLK 0, CRW 1, XU = XL = 1): the
           top, link and bottom switches' currents at their CR operating points.
-  cell    a lone wisp_cell in DC: the line differential that flips it with its word line at
-          VDD, centred on each level's midpoint (write threshold), and its leakage from VDDA
+  cell    lone wisp_cells in DC: the line differential that flips a cell of each level (its
+          own pull-up length) with its word line at VDD, centred on the level's midpoint (write
+          threshold), and the leakage from VDDA of a cell, the mean of one of each level,
           against the source-line bias, 0 to 0.6 V (word line low, lines at VDDA).
   fit     one CR group of the slice (model/groupslice.py) with its real loads, driven as
           wisp_ctrl drives it (benches/stimulus.py ctrl_sequence): a CR write with preset, a
@@ -150,7 +151,7 @@ def lines_deck():
     cells = []
     for r in range(16):
         cells.append(f"X{r}_0 bl0 blb0 lwl VDDA vssm0 VDDA 0 wisp_cell")
-        cells.append(f"X{r}_1 bl1 blb1 lwl vddm1 0 VDDA 0 wisp_cell")
+        cells.append(f"X{r}_1 bl1 blb1 lwl vddm1 0 VDDA 0 wisp_cell lpu=2")
     idle = []
     for c in (1, 2, 3):
         for b in (0, 1):
@@ -287,11 +288,17 @@ bbl bl 0 v = v(mid) - v(dv) / 2
 bblb blb 0 v = v(mid) + v(dv) / 2
 xw bl blb wl VDDA 0 VDDA 0 wisp_cell
 .nodeset v(xw.q)={{vdda}} v(xw.qb)=0
-* leakage: word line low, lines and VDDM at VDDA from the measured source, VSSM at VSL
+* the lower level's cell (its pull-up 2 um long, netlist/make_netlists.py) on the same lines
+xwl bl blb wl VDDA 0 VDDA 0 wisp_cell lpu=2
+.nodeset v(xwl.q)={{vdda}} v(xwl.qb)=0
+* leakage: word line low, lines and VDDM at VDDA from the measured source, VSSM at VSL; one
+* cell of each level, so that the printed leakage is the mean of the array's two kinds of cell
 vlk vlk 0 {{vdda}}
 vsb vsb 0 0
 xl vlk vlk 0 vlk vsb vlk 0 wisp_cell
 .nodeset v(xl.q)={{vdda}} v(xl.qb)=0
+xll vlk vlk 0 vlk vsb vlk 0 wisp_cell lpu=2
+.nodeset v(xll.q)={{vdda}} v(xll.qb)=0
 .control
 set num_threads=1
 dc vdv {-0.5 * VDDA:.4f} {0.5 * VDDA:.4f} 0.002
@@ -300,11 +307,11 @@ meas dc dv_upper when flip = 0 fall = 1
 echo "vwr_upper = $&dv_upper"
 alter vmid = {mids['lower']:.5f}
 dc vdv {-0.5 * VDDA:.4f} {0.5 * VDDA:.4f} 0.002
-let flip = v(xw.q) - v(xw.qb)
+let flip = v(xwl.q) - v(xwl.qb)
 meas dc dv_lower when flip = 0 fall = 1
 echo "vwr_lower = $&dv_lower"
 dc vsb 0 0.6 0.1
-let ileak = -i(vlk)
+let ileak = -i(vlk) / 2
 print ileak
 .endc
 .end

@@ -23,7 +23,8 @@ Inputs (runs.txt):
                                  across it, window open (switch run)
   cell_vwr_upper, cell_vwr_lower line differential (V) that flips a lone cell, centred on each
                                  level's midpoint, word line at VDD (cell run)
-  leak_vsb_K, leak_i_K           a lone cell's leakage from VDDA (A) at source bias VSB (V),
+  leak_vsb_K, leak_i_K           a cell's leakage from VDDA (A, the mean of a lone cell of each
+                                 level) at source bias VSB (V),
                                  K = 0, 1, ... (at least 3 points)
 
 A word is two CR groups (stack A and stack B write the same data in the bench's sequence):

@@ -80,7 +80,7 @@ def netlist(core):
             # bits 0 and 1 of the array quarter, cell by cell (netlist/wisp_array.spice)
             for r in range(ROWS):
                 out.append(f"X{r}_0 bl0 blb0 lwl{r}_0 VDDA vssm0 VDDA VSS wisp_cell")
-                out.append(f"X{r}_1 bl1 blb1 lwl{r}_0 vddm1 vsl VDDA VSS wisp_cell")
+                out.append(f"X{r}_1 bl1 blb1 lwl{r}_0 vddm1 vsl VDDA VSS wisp_cell lpu=2")
             out.append("XL0 bl0 blb0 VDDA VSS wisp_colload")
             out.append("XL1 bl1 blb1 VDDA VSS wisp_colload")
             # the array quarter's wire estimates of these nets (netlist/wisp_array.spice)

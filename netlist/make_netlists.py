@@ -12,6 +12,10 @@ import pathlib
 ROWS, COLS, WORDS = 16, 16, 4          # 16 rows x 16 columns, 4:1 column mux
 UPPER_BITS = (0, 2)                    # stack A: bit 0 over bit 1; stack B: bit 2 over bit 3
 LOWER_BITS = (1, 3)
+# wisp_cell's pull-up length by level (cells/wisp_cell.spice gives the reasons): 0.5 um in the
+# upper level's cells, 2 um in the lower level's, whose pull-up pumps the floated VDDM into the
+# stack's middle line during a CR write
+LPU_UPPER, LPU_LOWER = 0.5, 2
 
 # Wire estimates (fF). Floorplan: cell pitch 2.0 um (row) x 3.5 um (column), so the array is
 # 56 um wide; the mux slices and the two CR groups sit below it, the control, phases and row
@@ -65,7 +69,8 @@ def array():
          "* column (wisp_colload). wisp_core places four of them (c = 0..3): 16 x 16 in all. Upper-",
          "* level columns (bits 0 and 2) have their own VSSM and tie VDDM to VDDA; lower-level",
          "* columns (bits 1 and 3) have their own VDDM and tie VSSM to VSL. The CR group floats the",
-         "* written upper column's VSSM (R6) and the written lower column's VDDM.",
+         "* written upper column's VSSM (R6) and the written lower column's VDDM. The cells' pull-up",
+         f"* length lpu is {LPU_UPPER} um in the upper level and {LPU_LOWER} um in the lower (cells/wisp_cell.spice).",
          "* (A quarter a subcircuit also keeps every line under ngspice's port-count trap: see",
          "* doc/design-notes.md.)",
          ".subckt wisp_array"]
@@ -79,8 +84,9 @@ def array():
     for b in range(4):
         vssm = f"VSSM{b}" if b in UPPER_BITS else "VSL"
         vddm = "VDDA" if b in UPPER_BITS else f"VDDM{b}"
+        lpu = LPU_UPPER if b in UPPER_BITS else LPU_LOWER
         for r in range(ROWS):
-            L.append(f"X{r}_{b} BL{b} BLB{b} LWL{r} {vddm} {vssm} VDDA VSS wisp_cell")
+            L.append(f"X{r}_{b} BL{b} BLB{b} LWL{r} {vddm} {vssm} VDDA VSS wisp_cell lpu={lpu}")
         L.append(f"XL{b} BL{b} BLB{b} VDDA VSS wisp_colload")
         L.append(f"* wire estimate: bit lines of 128 rows, {C_BL} fF each")
         L.append(f"CBL{b} BL{b} VSS {C_BL}f")

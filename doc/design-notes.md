@@ -30,8 +30,10 @@ were made one bench at one corner while working; CI's figures are in the README.
   chain of two or three starved stages (minimum devices, R17) whose rise and fall delays differ
   by the depth of their stacks, in place of chains of inverters: EV rises about 0.45 ns after
   CLK falls and falls after the word line; WLEN rises after EV; HOLD falls after EV.
-- **The cell's pull-up is 0.5 um long** (entry below): the plan kept the cell and listed cell
-  ratio as the third remedy for the upper write (R6); at the lock's new fs corner it was needed.
+- **The cell's pull-up is 0.5 um long in the upper level, 2 um in the lower** (entries below):
+  the plan kept the cell and listed cell ratio as the third remedy for the upper write (R6); at
+  the lock's new fs corner it was needed, and the lower cells' pull-up, which feeds the stack's
+  middle line during a CR write, turned out to matter as much as the upper cells'.
 - **Mux slices by column address.** wisp_colmux is one column address's four bit columns with
   one select and one precharge driver, not one bit's four columns: a column change or an access
   moves one driver a slice (and 168 fewer transistors in the macro).
@@ -226,7 +228,7 @@ falls; the pattern at fs read right before EV's earlier rise and 15 upper-level 
 after it (rw_pattern). The remedy left is the
 bootstrapped upper word line on split word lines (above).
 
-### The pattern at fs after the one-step restore and dump (open)
+### The pattern at fs after the one-step restore and dump
 Seen: rw_pattern at fs in the clean-clone CI run of 025f6b4 (the circuit whose preset restores
 and dumps in one step, extracted CR group): 1 bit wrong of 37 words (0 before that change):
 the first write to word (9,3), 1100, right after a read, leaves bit 0 (upper level), which held
@@ -244,8 +246,28 @@ let the written line reach the middle sooner: upper bits' gates NMOS 2 / PMOS 4 
 (10 of 16 held), upper bits' PMOS 4 um alone -216.3 mV (8 held), every bit's gates 2 / 4 um
 112.8 mV (12 held), against 125.9 mV and 16 held as drawn: every variant was worse, by up to
 340 mV (why was not analysed: the figure swings as at the trip point); not kept.
-Open: function and same_row_write_read at fs stand in signoff/pending with 1 bit wrong; the
-remedy left is the upper-level write's own (a bootstrapped upper word line on split word lines).
+Found (cell_write at fs with the written word's devices' currents saved, signoff sim): the
+middle line ends 50-75 mV above VDDA/2 (0.77 V against 0.70 V) when the lower cell of the stack
+is written with the value it holds. Its high node sits on the middle line through its access
+device, and its pull-up feeds the floated lower VDDM's charge into that line all through the
+window: 14.3 fC through the access device, 13.5 fC through the pull-up, against about 1 fC from
+the upper cell, while the upper line gives the link 22 fC. In a burst each write's equalise
+carries half of that excess into the next, so consecutive writes end higher still. The same
+run showed that cell_write's first pass already missed an upper-level bit at fs (row 4, a
+write its figures do not measure, 212 mV the old way); the burst it measures read right.
+Tried: WLEN's rise in writes later by two, three and four NMOS-starved stages (word line
+0.24-0.47 ns later at fs, to let the link settle before the lower cell's access device opens):
+6, 6 and 2 bits wrong in cell_write at fs; not kept. Every cell's pull-up 1.0 and 1.5 um long:
+the middle line lower and every write right, but the upper cells then regenerate slowly (8 of
+16 written cells under 200 mV 5 ns after the window); not kept.
+Fix: the lower level's cells alone get a 2 um pull-up (wisp_cell's parameter lpu, set by
+netlist/make_netlists.py; the upper cells keep 0.5 um). cell_write, extracted CR group: upper
+write 170.7 mV at fs (125.9 before), 256 at ss, 446 at tt, 748 at ff, 598 at sf; lower write
+579 mV or more; 16 of 16 held at every corner (1.5 um gave 156.1 mV at fs). rw_pattern at fs:
+0 wrong, word (9,3) ends 91 mV the right way. A held lower cell still feeds 12 fC (its access
+device, not its pull-up, sets the current), so a write whose upper cell flips while its lower
+cell holds, after another such write, stays the upper write's weakest case: cell_write's first
+pass has one at fs that ends 21 mV the right way (then 76 mV, 5 ns later).
 
 ### The first read after a CR write at ss -40 C (open)
 Seen: read_access at ss, -40 C: in the reads that follow a CR write to the same word, the data
