@@ -53,9 +53,11 @@
 * Stability: Miller capacitor (with a nulling resistor) from the OTA output to VSL across the
 *   sink. The OTA output is the dominant pole; the second pole is gm(sink)/C(VSL). The bleed
 *   keeps the sink at 240 nA or more, so gm(sink) >= 3 uS (tt) even where the array leaks
-*   picoamps; array leakage (ff, fs at 85 C) only raises gm(sink) and the second pole, so the
-*   least margin is at the least sink current (tt and sf/ss, code 0), not at ff. Simulated
-*   phase margin (Tian probe, array on VSL, codes 0 and 7): 50.2 deg (ff) to 59.0 deg (ss) with the sink at L 8.
+*   picoamps; array leakage (ff, fs at 85 C) raises gm(sink) and the second pole. By that
+*   reasoning the least margin would be at the least sink current (tt, sf, ss, code 0); the
+*   simulation puts it at ff, code 0 (the reason was not separated). Simulated
+*   phase margin (Tian probe, array on VSL, codes 0 and 7): 49.8 deg (ff) to 66.3 deg (ss) with the sink
+*   at L 8 and Rz 700 kOhm (below).
 * Junction areas: W x 0.29 um for a contacted single finger; the active switch is 10 fingers
 *   of 2 um with shared diffusions.
 .subckt wisp_bias IBIAS TRIM0 TRIM1 TRIM2 SLEEP VSL VSLS VDD VDDA VSS
@@ -127,12 +129,19 @@ XMS VSL OUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 p
 * XM1's gate). The least gm(sink) is at the least sink current, the bleed alone (tt, ss, sf,
 * where the array leaks picoamps): 3.0 uS at tt (simulated), p2 about 3.8e6 rad/s. With gm1
 * 0.5 uS (20 nA, tt), Cc = 0.4 pF puts the UGF near 1.25e6 rad/s, a third of p2.
-* Rz = 350 kOhm >= 1 / gm(sink) at the least current, so the Miller zero stays in the left
-* half plane (or at infinity) at every corner instead of the right-half-plane zero
-* gm(sink)/Cc; the pole Rz with C(OUT) (about 12 fF) is at 2.4e8 rad/s, far above the UGF.
-* Rz is two string units (res_high_po W 0.35 L 175); Cc is cap_mim_m3_1 14 um x 14 um.
+* Rz = 700 kOhm > 1 / gm(sink) at the least current (333 kOhm), so the Miller zero stays in
+* the left half plane at every corner instead of the right-half-plane zero gm(sink)/Cc, at
+* 1 / (Cc (Rz - 1/gm(sink))), about 7e6 rad/s at tt by hand and lower at ff; the pole Rz with
+* C(OUT) (about 12 fF) is at 1.2e8 rad/s, far above the UGF. At 350 kOhm the zero sat near
+* 1e8 rad/s by hand: ff code 0 had 44.4 deg with the lower cells' 2 um pull-up (wisp_cell;
+* read as less array leakage, so less sink gm, at ff: not separated) (stability, CI run of
+* 4c2a0ca); 525 kOhm gave 47.1 deg at ff, 700 kOhm gives 49.8 deg (ff)
+* to 66.3 deg (ss) (stability at each corner, signoff sim).
+* Rz is four string units (res_high_po W 0.35 L 175); Cc is cap_mim_m3_1 14 um x 14 um.
 XRZ1 OUT CZ1 VSS sky130_fd_pr__res_high_po_0p35 L=175
-XRZ2 CZ1 CZ VSS sky130_fd_pr__res_high_po_0p35 L=175
+XRZ2 CZ1 CZ2 VSS sky130_fd_pr__res_high_po_0p35 L=175
+XRZ3 CZ2 CZ3 VSS sky130_fd_pr__res_high_po_0p35 L=175
+XRZ4 CZ3 CZ VSS sky130_fd_pr__res_high_po_0p35 L=175
 XCC CZ VSL sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
 * ---- reference string: 15 equal res_high_po units (W 0.35 L 175, Ru = 175 kOhm at tt, head
