@@ -53,8 +53,8 @@ How to read the cells:
        script prints the locked rows' ratio_pct. Open: the ratio (pending, three attempts).
      - ``sim-core core_energy --corner tt``
      - 98.1 % extracted (CR 2.126, FSW 2.167 pJ), rows-and-channels drawing; 69.16 %
-       schematic (``doc/wisp_crgroup_layout.md``). Current strip drawing: 86.67 % (slice),
-       89.44 % (macro, write_energy at tt, default solver; CI's run of 6e364b8)
+       schematic (``doc/wisp_crgroup_layout.md``). Current strip drawing: 84.94 % (slice),
+       87.65 % (macro, write_energy at tt, default solver; CI's run of 4c2a0ca)
    * - C4
      - The next address reaches the word drivers before the write's wordline is off.
      - wisp_ctrl: every output the array sees passes one of 14 hold latches, held by HOLD
@@ -68,8 +68,7 @@ How to read the cells:
      - Divided wordline: wisp_wldrv LWL = RS and WLC for each word; wisp_rowdec forms
        WLC = WLEN and CSEL.
      - ``sim rw_pattern``, every corner (rows function_tt, function, function_words)
-     - 0 bits wrong at tt, ss, ff, sf and 1 at fs (an upper-level write, R6; pending), 37 words
-       read (rw_pattern, extracted CR group, CI's run of 6e364b8)
+     - 0 bits wrong at every corner, 37 words read (rw_pattern, extracted CR group, CI's run of 4c2a0ca)
    * - R2
      - The chained write runs past 20 ns at ss: EV into the next EQ, COLF into the next
        decode.
@@ -85,7 +84,7 @@ How to read the cells:
      - wisp_colmux: 3 um PMOS precharge and 1.5 um equaliser a line; PCH = !WSEL and
        !(HOLD and CRW), or the preset's restore; ACC turns off only the selected column's.
      - ``sim rw_pattern``, every corner (reads across column addresses after each burst)
-     - 0 bits wrong at tt, ss, ff, sf (rw_pattern; fs: R1); see R25 for the first read at ss
+     - 0 bits wrong at every corner (rw_pattern); see R25 for the first read at ss
    * - R4
      - Floating rails spanning 128 rows are too heavy to assist or to be cheap.
      - Rails split per column over the 16 rows (5 fF wire each, ``make_netlists.py``); the
@@ -98,16 +97,16 @@ How to read the cells:
      - Dump, link and EQ act on both lines of every column (wisp_crgroup); the string's taps
        join D and DB of every pair (wisp_preset).
      - ``sim preset``, every corner (row preset_error, at most 25 mV)
-     - Worst line 3.2 tt, 17.4 ss, 2.9 ff, 4.1 sf, 11.4 fs mV (preset, extracted CR group, CI's run of 6e364b8)
+     - Worst line 2.6 tt, 18.5 ss, 2.9 ff, 4.1 sf, 11.1 fs mV (preset, extracted CR group, CI's run of 4c2a0ca)
    * - R6
      - The upper-level cell may not write cold with a weak access device (now fs -40 C).
      - Written upper column's VSSM floats (COLF and CS); light rails (R4); cell pull-up
-       L 0.5 um. Open: the boosted upper wordline (needs separate upper and lower word lines).
+       L 0.5 um in the upper level, 2 um in the lower (whose pull-up fed the stack's middle
+       line). The boosted upper wordline is not built.
      - ``sim cell_write``, every corner (rows upper_write_differential, cell_write_held);
        ``sim rw_pattern --corner`` fs, ss
-     - dv_upper 197.4 mV ss, 125.9 mV fs (misses 150 mV, pending), held 16 of 16; rw_pattern
-       reads one upper-level bit wrong at fs (pending) (cell_write, rw_pattern, extracted CR
-       group, CI's run of 6e364b8)
+     - dv_upper 256.7 mV ss, 170.7 mV fs, held 16 of 16; rw_pattern 0 wrong at ss and fs
+       (cell_write, rw_pattern, extracted CR group, CI's run of 4c2a0ca); weakest case in the design notes
    * - R7
      - Switches near 3VDDA/4 are nearly off at -40 C.
      - Switches chosen from the sweep: top PMOS, links and bottom NMOS, TG mux; the upper
@@ -116,7 +115,7 @@ How to read the cells:
      - ``benches/switch_sweep.sp`` at ss, VDDA 1.30 and 1.40 (no bench entry in
        ``signoff/wisp.toml``); ``sim preset --corner ss``
      - TG 128 kohm um at 0.975 V, ss (switch_sweep, kit devices, design notes); preset
-       17.4 mV ss (extracted CR group, CI's run of 6e364b8)
+       18.5 mV ss (extracted CR group, CI's run of 4c2a0ca)
    * - R8
      - Parked levels droop and no preset follows.
      - One RC age timer (R26), wired in the macro; a stopped clock closes the window (C1).
@@ -142,10 +141,10 @@ How to read the cells:
        crossing ff devices with high resistance still 130 mV under (open, ``doc/crossings.md``)
    * - R11
      - The bleed does not hold the loop's poles.
-     - Miller capacitor 0.4 pF (MIM) with a 350 kohm nulling resistor; the bench has the
+     - Miller capacitor 0.4 pF (MIM) with a 700 kohm nulling resistor; the bench has the
        16 x 16 array and column loads on VSL. Open: the TRIM step transient (with wisp_trim).
      - ``sim stability``, every corner, codes 0 and 7
-     - phase margin 50.2 deg ff to 59.0 deg ss (stability, schematic, dev runs)
+     - phase margin 49.8 deg ff to 66.3 deg ss (stability, schematic, signoff sim of 5ab0eb4)
    * - R12
      - The write energy budget counted only the ideal term.
      - wisp_core's supplies split by class (VDDP, VDDW, VDDG, VDDK, VDDAK, VDDA, VDDAL, VDDAP,
@@ -167,8 +166,8 @@ How to read the cells:
        block runs at each corner (model/bench.py, doc/model.md).
      - ``sim model --corner C`` at tt, ss, ff, sf, fs (row model_agreement; the bit-line
        class alone printed as model.blonly_err_pct)
-     - model against transistors, CR write per word: 2.15 / 0.62 / 0.14 / 0.65 / 1.51 %;
-       bit lines alone 86.5-91.0 % (the listed miss model_bitline_only; CI's run of 6e364b8)
+     - model against transistors, CR write per word: 0.88 / 0.09 / 0.12 / 0.004 / 0.98 %;
+       bit lines alone 84.7-91.0 % (the listed miss model_bitline_only; CI's run of 4c2a0ca)
    * - R15
      - CI time was a guess.
      - Cycle timed on the whole macro; the stop held clock-stopped (clock_stop); ``make
@@ -197,8 +196,8 @@ How to read the cells:
        with PW) trims. Per-column state not built (R24). Own row burst8_cr_over_fsw_pct in
        ``signoff/wisp.toml`` (missed, pending).
      - ``sim write_energy --corner tt`` (break_even_writes, burst8_cr_over_fsw_pct)
-     - 8-write burst 119.5 % of full swing, break-even 21.3 writes (write_energy at tt,
-       extracted, default solver); 96.6 % on the schematic (earlier circuit)
+     - 8-write burst 118.4 % of full swing, break-even 19.9 writes (write_energy at tt,
+       extracted, default solver, CI's run of 4c2a0ca); 96.6 % on the schematic (earlier circuit)
    * - R19
      - The CR equaliser stalls at 3VDDA/4 through three transmission gates.
      - Every column's pair shorted on its own bit lines (wisp_crgroup): upper 1 um PMOS with
@@ -248,8 +247,8 @@ How to read the cells:
      - The first read after writes restores every line; WSEL and FIRSTR leave wisp_ctrl at
        clock-to-Q, without the hold latch.
      - ``sim read_access --corner ss`` at -40 and 85 C (row read_access, at most 6 ns)
-     - t_access 5.677 ns -40 C, 5.768 ns 85 C (read_access at ss, extracted, CI's run of 6e364b8); the
-       first read after a CR write reads with 3.1 mV at SAE at -40 C (open, design notes); control alone: TQ 1.151 ns, CSEL3 1.571 ns after CLK at ss -40 C
+     - t_access 5.749 ns -40 C, 5.770 ns 85 C (read_access at ss, extracted, CI's run of 4c2a0ca); the
+       first read after a CR write reads with 1.7 mV at SAE at -40 C (open, design notes); control alone: TQ 1.151 ns, CSEL3 1.571 ns after CLK at ss -40 C
        (``make rtl-timing``, kit transistors)
    * - R26
      - Age counted in cycles misses slow clocks.
@@ -265,7 +264,7 @@ How to read the cells:
        and static nets cross; supplies booked S (VDDP, VDDW, VDDG, VDDA), K and F.
      - ``sim write_energy --corner tt``; ``sim-core core_energy --corner tt``
      - Macro 65.0 % (schematic, KLU dev run); core slice 69.16 % schematic, 98.1 % extracted
-       (rows-and-channels drawing); strip drawing 86.67 % slice, 89.44 % macro (CI's run of 6e364b8)
+       (rows-and-channels drawing); strip drawing 84.94 % slice, 87.65 % macro (CI's run of 4c2a0ca)
    * - R28
      - The preset's steps overrun its window at ss.
      - GK bootstrapped for the preset's EQ; the upper lines' restore (PCHU) and the dump
@@ -273,9 +272,9 @@ How to read the cells:
        full-swing write; ``preset.py`` prints each step's time.
      - ``sim preset``, every corner and ss 85 C (rows preset_error, preset_after_fsw,
        preset_error_hot; t_restore_ns, t_dump_ns, t_link_ns, t_eq_ns at ss)
-     - 3.2 mV tt, 17.4 mV ss, 10.0 mV ss 85 C; at ss decode 1.93, restore and dump 1.92 /
-       2.01, link 0.73, equalise 4.30 ns, 3.44 ns after a full-swing write (preset,
-       extracted CR group, CI's run of 6e364b8)
+     - 2.6 mV tt, 18.5 mV ss, 10.0 mV ss 85 C; at ss decode 1.90, restore and dump 1.90 /
+       2.01, link 0.72, equalise 4.34 ns, 3.44 ns after a full-swing write (preset,
+       extracted CR group, CI's run of 4c2a0ca)
    * - R29
      - A 20 ps maximum step stops the whole macro with 'timestep too small'.
      - ngspice forced a 3.7e-21 s step onto a stimulus corner where the ideal sources'

@@ -59,3 +59,13 @@ configurations ended SIGNOFF OPEN. **Not met: 523 against 200 CPU-minutes**; the
 within the 120-minute stop, with 14 minutes to spare, on 8 cores only. Against the run of
 f53ddb6 the preset bench grew (the slice with its control, four presets, and the row at ss
 85 C).
+
+## The clean-clone run of 4c2a0ca
+
+`.ci/run` with an empty HOME on a clean clone, 8 cores: 104 minutes wall; CPU time of all it
+ran, 546.5 min user and 3.9 min system (550 CPU-minutes, printed by .ci/run). The macro
+configuration ended SIGNOFF FAIL (bias_loop_stability at ff, mended in 5ab0eb4), so `make
+signoff` stopped before signoff/wisp_core.toml, whose run (core_energy at tt, the drawn
+group's checks) was made afterwards on the same clone and is not in these counts (about 16
+CPU-minutes by the table above). **Not met: about 566 against 200 CPU-minutes**; 120 minutes of
+wall time would be near its end on 8 cores with wisp_core's run added.

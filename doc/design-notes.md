@@ -686,6 +686,17 @@ nulling resistor: 65.6 degrees at tt; 65.6-80.4 over the corners and codes. The 
 sink's smallest gm, so the worst margin is at the smallest sink current (tt, code 0), not at
 ff as R11 assumed.
 
+### 44 degrees at ff, code 0, after the lower cells' longer pull-up
+Seen: stability in CI's run of 4c2a0ca (the lower level's cells with a 2 um pull-up, so the
+standby load of benches/bias_load.py changed with them): 44.4 deg at ff, code 0 (50.2 before;
+limit 45); 48.7-56.6 deg at the other corners.
+Cause: not separated; read as the array's smaller leakage at ff (the lower cells' off pull-up is
+4 x longer), which lowers the sink's current and gm there, and with it the second pole.
+Fix: the nulling resistor from two string units to four (700 kohm), which moves the Miller
+zero from about 1e8 rad/s down towards the crossover: 49.8 deg (ff) to 66.3 deg (ss); three
+units gave 47.1 deg at ff (stability at each corner, signoff sim). Standby at ff: leakage
+ratio 0.167, code 7, settle 12.0 us, loop 0.94 uA.
+
 ### Other bias-loop fixes
 An NMOS-only tap mux capped VREF at 1.03 V at ss/-40 C (codes 6 and 7 merged): transmission
 gates. Trapezoidal integration rang in the standby transient (+-25 uA on the supplies, loop

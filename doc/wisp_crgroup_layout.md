@@ -32,19 +32,19 @@ signoff/wisp_core.toml core_caps` (layout/core_caps.py on the extracted netlist)
 
 `signoff sim signoff/wisp_core.toml core_energy` at tt (benches/core_energy.sp, post script
 benches/write_energy.py core_energy): pJ a word, eight CR writes then eight full-swing writes
-of the same words on the one-word slice, both CR groups extracted; figures of the clean-clone CI
-run of 6e364b8.
+of the same words on the one-word slice, both CR groups extracted; figures of signoff run
+signoff/wisp_core.toml on the clean clone of CI's run of 4c2a0ca.
 
 | figure | extracted core |
 |---|---|
-| CR write, counted supplies | 1.603 |
-| of which VDDK (the groups' logic) | 0.644 |
+| CR write, counted supplies | 1.586 |
+| of which VDDK (the groups' logic) | 0.645 |
 | of which VDDAK (bootstrap drivers, equaliser gates) | 0.253 |
-| of which VDDAL (the chain's line supply) | 0.197 |
-| full-swing write | 1.850 |
-| S_cr / K / S_fsw / F | 0.510 / 1.094 / 0.650 / 1.200 |
-| ratio (row core_write_energy_ratio, limit 50 %) | 86.67 % (pending) |
-| preset / restore / break-even writes | 2.030 / 2.594 / 18.8 |
+| of which VDDAL (the chain's line supply) | 0.199 |
+| full-swing write | 1.867 |
+| S_cr / K / S_fsw / F | 0.489 / 1.097 / 0.655 / 1.213 |
+| ratio (row core_write_energy_ratio, limit 50 %) | 84.94 % (pending) |
+| preset / restore / break-even writes | 2.156 / 2.663 / 17.1 |
 | bits read wrong (check reads) | 0 of 9 words |
 
 On the schematic, before this drawing, the same slice gave 61.4 % (CR 1.063, full swing
