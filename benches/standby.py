@@ -8,8 +8,7 @@ figure cannot be read. The rows that read it are at ff (85 C, 1.89 V, VDDA 1.40 
 
 Steps:
  1. decay: four lone cells (one of each value at each level's pull-up length) find the
-    source-line level where a cell stops
-    holding (a dc sweep), then, from a step half a code above it, how long a failing cell
+    source-line level where a cell stops holding (a dc sweep), then, from a step half a code above it, how long a failing cell
     takes to lose its value. The hold is the settling budget plus that decay time.
  2. search: the code is the one the trim search logic returns (rtl/wisp_trim.sv, run in
     Icarus around the model in its answers mode), each hold it asks for answered here on the

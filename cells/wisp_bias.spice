@@ -132,11 +132,9 @@ XMS VSL OUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 p
 * Rz = 700 kOhm > 1 / gm(sink) at the least current (333 kOhm), so the Miller zero stays in
 * the left half plane at every corner instead of the right-half-plane zero gm(sink)/Cc, at
 * 1 / (Cc (Rz - 1/gm(sink))), about 7e6 rad/s at tt by hand and lower at ff; the pole Rz with
-* C(OUT) (about 12 fF) is at 1.2e8 rad/s, far above the UGF. At 350 kOhm the zero sat near
-* 1e8 rad/s by hand: ff code 0 had 44.4 deg with the lower cells' 2 um pull-up (wisp_cell;
-* read as less array leakage, so less sink gm, at ff: not separated) (stability, CI run of
-* 4c2a0ca); 525 kOhm gave 47.1 deg at ff, 700 kOhm gives 49.8 deg (ff)
-* to 66.3 deg (ss) (stability at each corner, signoff sim).
+* C(OUT) (about 12 fF) is at 1.2e8 rad/s, far above the UGF. Simulated (stability, every
+* corner): 49.8 deg at ff, code 0, the least; 350 kOhm gave 44.4 deg and 525 kOhm 47.1 deg there
+* (design notes).
 * Rz is four string units (res_high_po W 0.35 L 175); Cc is cap_mim_m3_1 14 um x 14 um.
 XRZ1 OUT CZ1 VSS sky130_fd_pr__res_high_po_0p35 L=175
 XRZ2 CZ1 CZ2 VSS sky130_fd_pr__res_high_po_0p35 L=175

@@ -12,9 +12,7 @@ import pathlib
 ROWS, COLS, WORDS = 16, 16, 4          # 16 rows x 16 columns, 4:1 column mux
 UPPER_BITS = (0, 2)                    # stack A: bit 0 over bit 1; stack B: bit 2 over bit 3
 LOWER_BITS = (1, 3)
-# wisp_cell's pull-up length by level (cells/wisp_cell.spice gives the reasons): 0.5 um in the
-# upper level's cells, 2 um in the lower level's, whose pull-up pumps the floated VDDM into the
-# stack's middle line during a CR write
+# wisp_cell's pull-up length (um) by level; cells/wisp_cell.spice gives the reasons
 LPU_UPPER, LPU_LOWER = 0.5, 2
 
 # Wire estimates (fF). Floorplan: cell pitch 2.0 um (row) x 3.5 um (column), so the array is

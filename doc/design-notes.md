@@ -261,13 +261,18 @@ Tried: WLEN's rise in writes later by two, three and four NMOS-starved stages (w
 the middle line lower and every write right, but the upper cells then regenerate slowly (8 of
 16 written cells under 200 mV 5 ns after the window); not kept.
 Fix: the lower level's cells alone get a 2 um pull-up (wisp_cell's parameter lpu, set by
-netlist/make_netlists.py; the upper cells keep 0.5 um). cell_write, extracted CR group: upper
-write 170.7 mV at fs (125.9 before), 256 at ss, 446 at tt, 748 at ff, 598 at sf; lower write
-579 mV or more; 16 of 16 held at every corner (1.5 um gave 156.1 mV at fs). rw_pattern at fs:
-0 wrong, word (9,3) ends 91 mV the right way. A held lower cell still feeds 12 fC (its access
-device, not its pull-up, sets the current), so a write whose upper cell flips while its lower
-cell holds, after another such write, stays the upper write's weakest case: cell_write's first
-pass has one at fs that ends 21 mV the right way (then 76 mV, 5 ns later).
+netlist/make_netlists.py; the upper cells keep 0.5 um). cell_write, extracted CR group, CI's
+run of 4c2a0ca: upper write 445.1 / 256.7 / 747.3 / 597.6 / 170.7 mV at tt / ss / ff / sf / fs
+(125.9 at fs before); lower write 579 mV or more; 16 of 16 held at every corner (a dev run with
+1.5 um gave 156.1 mV at fs). rw_pattern: 0 wrong at every corner (same CI run); in a dev run at
+fs, word (9,3) ends 91 mV the right way. A held lower cell still feeds 12 fC at 2 um (14.3 at
+0.5 um; read as the access device, not the pull-up, setting that current: not separated), so
+a write whose upper cell flips while its lower cell holds, after another such write, stays the
+upper write's weakest case: in a dev run cell_write's first pass has one at fs that ends 21 mV
+the right way (then 76 mV, 5 ns later).
+Not checked: whether a 2 um pull-up fits the cell pitch that the wire estimates assume
+(2.0 x 3.5 um in netlist/make_netlists.py, 2.9 x 1.7 um in benches/bias_load.py); the array is
+not drawn, and the estimates were left as they were.
 
 ### The first read after a CR write at ss -40 C (open)
 Seen: read_access at ss, -40 C: in the reads that follow a CR write to the same word, the data
